@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design by reading it against the specification and by stepping the ideal loop
+equations over each CLK half period. Each fault below was shown by a concrete case, and the plan was fixed before
+the circuits were drawn up. A second reading of the plan added the start-up case S1. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The loop delay from threshold to DAC edge is 47 ns at F = 8 and 31 ns at F = 16, so one hysteresis
+       fraction runs the F = 16 loop 11 to 26% faster. Tuned for F = 8 it reaches 3.2 MHz at the res-low,
+       -40 C crossing; tuned for F = 16 the F = 8 loop falls to 1.37 MHz at ss_cold.
+     - high
+     - RANGE selects the hysteresis tap (a = 0.2 for F = 8, 0.2424 for F = 16 in the first cut). Final taps
+       come from the model with the measured delays.
+     - Rows lc_f8 and lc_f16 at every corner; ``make crossings`` runs lc8, lc16 and dc at res/cap high with
+       125 C and res/cap low with -40 C (doc/crossings.txt).
+   * - R2
+     - The corner spread scaled 2 MHz by 1/(R2 C2) and left out the fixed loop delay and the fs/N steps;
+       with 12 ns of extra delay F = 8 reads 1.39 MHz at ss_cold.
+     - high
+     - Extra loop delay budgeted at 10 ns at ss_cold and measured per corner.
+     - Rows lc_f8 and lc_f16 at every corner and the crossing runs. The model's delay sweep is not built yet
+       (pending).
+   * - R3
+     - The zero-input orbit depends on the start state (1.65 to 2.00 MHz from twenty starts), so a model
+       started at zero and a transistor run started from railed integrators disagree by 10%.
+     - high
+     - RESET_N shorts each integrating capacitor, clears the DAC flip-flop and stops the strobe; its release
+       is synchronised to CLK inside the sampler, and every loop bench releases it on a CLK edge.
+     - Every loop bench (lc8, lc16, dc, dcfs, sine) starts in reset and releases it on the falling CLK edge
+       at 270.875 ns. Row model_lc is not built yet (pending).
+   * - R4
+     - At x = +0.5 V and 16 MHz a plain mean over whole cycles in 40 us is off by up to 2.3 mV, and the
+       finite-gain term is 1.0 mV at 60 dB; the budget summed to 5.8 to 6.7 mV against 5 mV.
+     - high
+     - The dc benches weight whole limit cycles with a triangle over 42 us and print the plain mean beside it;
+       op-amp 1 gain of 70 dB or more.
+     - Row dc_error at every corner; tests/test_bitstream.py checks both averages on known pulse trains and
+       that the triangle removes the end state of a first-order loop.
+   * - R5
+     - Slew was sized for 0.59 V at typical w: at ff_hot and +-0.8 V op-amp 1 needs 4.5 V/us and op-amp 2
+       10.4 V/us.
+     - medium
+     - At least 6 V/us (op-amp 1) and 13 V/us (op-amp 2), differential, at every corner.
+     - Row dc_large; the slew runs of the datasheet.
+   * - R6
+     - v2 reaches +-0.64 V per side at \|x\| = 0.8 and F = 8, at the edge of the output range at 1.62 V;
+       beyond \|x\| = 0.9 op-amp 2 clips.
+     - medium
+     - Swings restated; the stable input range is +-0.9 V.
+     - dc and dcfs print v1_peak_v, v2_peak_v and the lowest and highest side voltage; row dc_large.
+   * - R7
+     - The CPU budget counted 150 devices at 2 s per us; the loop holds far more, and the 264 us sine record
+       alone was estimated at 18 to 26 minutes.
+     - medium
+     - The rate is measured on the whole loop and the benches are sized from it; the sine record is a job of
+       its own.
+     - The CPU time of each bench in the README.
+   * - R8
+     - A bias that settles before a slow ramp ends gives a negative start-up time, which a lone maximum
+       fails.
+     - medium
+     - The start-up bench prints max(0, t_settled - t_ramp_end).
+     - Row startup at both ramps and every corner; tests/test_settle.py.
+   * - S1
+     - The constant-gm bias has a second stable state near zero current. If the start-up branch fails, every
+       current stays at its leakage value, which the bench would take as its final value, and the row would
+       pass on a dead chip.
+     - high
+     - The targets come from an operating point of the running bias at the same corner. The bench fails when
+       a target is not live or a current never reaches 5% of it.
+     - Row startup; tests/test_settle.py plants a dead bias, which must fail.
