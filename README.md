@@ -22,14 +22,21 @@ A third-order CIC decimating to 500 kS/s follows; it is not built yet.
 
 ## Results
 
-Schematic runs of `signoff sim` at tt, first cut. A whole `signoff run` has not been made yet; the rows not
-yet met are listed in signoff/pending.
+From the whole `signoff run signoff/pwsdm.toml` of 2026-12-22, schematic netlists, corners tt, ss_cold and
+ff_hot (worst figure and where). Rows of the model and the CIC are not built yet and stand in signoff/pending.
 
-| Figure | Value | Run |
-|---|---|---|
-| zero-input limit cycle, F = 16 | 1.79 MHz | lc16, tt, schematic |
-| power from supply and reference, 32 MHz | 0.96 mW | lc16, tt, schematic |
-| start-up after a 1 us / 100 us ramp | 0.23 / 0 us | startup, tt, schematic, stand-in diodes on IB1 and IB2 |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| lc_f8 | 1.4 to 2.8 MHz | 1.62 (1.62 to 2.06) MHz | ss_cold | schematic |
+| lc_f16 | 1.4 to 2.8 MHz | 1.63 (1.63 to 2.06) MHz | ss_cold | schematic |
+| dc_error | +-5 mV | 3.08 mV | ff_hot, vin = -0.5 | schematic |
+| dc_large | +-8 mV | 4.88 mV | ff_hot, vin = -0.8 | schematic |
+| sndr_transistor | >= 57 dB | 75.3 dB | tt | schematic |
+| offset_sigma | <= 4 mV | 1.93 mV | tt, 30 samples | schematic |
+| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 55.9 / 69.7 deg | ff_hot / tt | schematic |
+| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 60.0 / 68.8 deg | ff_hot / tt | schematic |
+| startup | <= 20 us | 0.42 us | ss_cold, 1 us ramp | schematic |
+| power | <= 2 mW | 0.965 mW | tt | schematic |
 
 ## Use
 
@@ -44,6 +51,6 @@ The test command, which CI runs: `make ci` (unit tests of the measurements, then
 
 ## CPU time
 
-Measured on this machine, one thread: lc16 at tt took 187 s for 24 us of loop time (about 5 s per us with a
-1 ns maximum step); dc with stand-in integrators took 262 s for 46 us. The sine record (263 us) is estimated
-at about 25 minutes and has not been run yet.
+One thread a run, this machine: lc16 took 187 s for 24 us of loop time (about 5 s per us with a 1 ns maximum
+step). The whole sign-off run took 3011 s of wall time on 8 cores, the sine record being the longest job.
+The times of the other benches were not recorded separately.
