@@ -1,17 +1,10 @@
-"""Loop gain and phase margins from Tian's probes.
-
-Reads four ngspice wrdata files (wr_singlescale, wr_vecnames) written by a loop
-bench: PREFIX_dm_v.txt, PREFIX_dm_i.txt, PREFIX_cm_v.txt, PREFIX_cm_i.txt, each
-with the columns frequency, vx (re, im), ix (re, im). vx is the probe node on the
-load side, ix the current from the load side into the driver side through the
-probe source; _v is the voltage injection run, _i the current injection run.
-Prints pm_deg, pm_cm_deg and the crossovers fc_mhz, fc_cm_mhz.
-"""
 import argparse
 import os
 import sys
 
 import numpy as np
+
+from meas import wrdata
 
 LOW_PHASE_DEG = 120.0
 
@@ -20,37 +13,27 @@ class LoopError(Exception):
     pass
 
 
+# one wrdata file a run: frequency, vx (re, im) on the load side, ix (re, im) from the load side
 def read_probe(path):
-    if not os.path.isfile(path):
-        raise LoopError(f"missing file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
+    try:
+        header, data = wrdata.table(path, least=3)
+    except wrdata.DataError as err:
+        raise LoopError(str(err)) from err
     if header != ["frequency", "vx", "vx", "ix", "ix"]:
         raise LoopError(f"{path}: unexpected header {' '.join(header)}")
-    if len(rows) < 3:
-        raise LoopError(f"{path}: fewer than three rows")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as err:
-        raise LoopError(f"{path}: unparsed line ({err})") from err
-    if table.ndim != 2 or table.shape[1] != 5:
-        raise LoopError(f"{path}: rows of unequal length")
-    if not np.all(np.isfinite(table)):
-        raise LoopError(f"{path}: a value is not finite")
-    f = table[:, 0]
+    f = data[:, 0]
     if np.any(f <= 0) or np.any(np.diff(f) <= 0):
         raise LoopError(f"{path}: frequency not positive and rising")
-    return f, table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+    return f, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 
 def tian(v1, i1, v2, i2):
-    """Return ratio T; run 1 injects voltage, run 2 current (Tian, 2001)."""
+    # run 1 injects voltage, run 2 current (Tian, 2001)
     return -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
 def crossings(f, t):
-    """(frequency, phase margin) at every unity crossing of |t|, low to high."""
+    # (frequency, phase margin) at each unity crossing, low to high
     mag = 20.0 * np.log10(np.abs(t))
     phase = np.degrees(np.unwrap(np.angle(t)))
     phase -= 360.0 * np.round(phase[0] / 360.0)
@@ -82,7 +65,7 @@ def loop(folder, prefix, mode):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="phase margins from Tian's probes")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--prefix", default="loop")
     args = parser.parse_args(argv)

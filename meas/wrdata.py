@@ -6,7 +6,7 @@ class DataError(Exception):
     pass
 
 
-def read(path, columns):
+def table(path, least=2):
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -15,20 +15,25 @@ def read(path, columns):
         raise DataError(f"{path}: {error.strerror}") from error
     if not header:
         raise DataError(f"{path}: empty file")
+    if len(rows) < least:
+        raise DataError(f"{path}: fewer than {least} rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise DataError(f"{path}: unparsed line ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise DataError(f"{path}: rows of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise DataError(f"{path}: a value is not finite")
+    return header, data
+
+
+def read(path, columns):
+    header, data = table(path)
     missing = [heading for heading in columns.values() if heading not in header]
     if missing:
         raise DataError(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
-    if len(rows) < 2:
-        raise DataError(f"{path}: fewer than two rows")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise DataError(f"{path}: unparsed line ({error})") from error
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise DataError(f"{path}: rows of unequal length")
-    if not np.all(np.isfinite(table)):
-        raise DataError(f"{path}: a value is not finite")
-    return {name: table[:, header.index(heading)] for name, heading in columns.items()}
+    return {name: data[:, header.index(heading)] for name, heading in columns.items()}
 
 
 def number(text, what):

@@ -42,7 +42,7 @@ def write(folder, prefix, mode, t):
 
 def run(folder):
     return subprocess.run(
-        [sys.executable, os.path.join(ROOT, "meas", "loopgain.py"), str(folder)],
+        [sys.executable, "-m", "meas.loopgain", str(folder)],
         capture_output=True, text=True, cwd=ROOT,
     )
 
