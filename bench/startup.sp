@@ -1,15 +1,19 @@
-bias start-up, supply ramp 0 to vdd in tramp, comp on ib3, nfet diodes for integ1 and integ2
+bias start-up, supply ramp 0 to vdd in tramp, bias loaded by integ1, integ2 and comp held in reset
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vtr tr 0 {tramp}
 xb vdd 0 ib1 ib2 ib3 bias
 va1 ib1 d1 0
 va2 ib2 d2 0
 va3 ib3 d3 0
-* stand-ins for the op-amps' input diodes until integ1 and integ2 exist
-xd1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcm vcm 0 {vcm}
-xc vdd 0 d3 vcm vcm vcm vcm 0 vdd 0 q qb comp
+vcm vcm 0 dc {vcm} pwl(0 0 {tramp} {vcm})
+* RESET_N is low through power-up, so the sampler holds RST high
+xi1 vdd 0 vcm d1 vcm vcm vcm vcm vdd 0 v1p v1n v1p v1n integ1
+xi2 vdd 0 vcm d2 v1p v1n vcm vcm vdd 0 v2p v2n v2p v2n integ2
+xc vdd 0 d3 v2p v2n vcm vcm 0 vdd 0 q qb comp
+cw_v1p v1p 0 20f
+cw_v1n v1n 0 20f
+cw_v2p v2p 0 20f
+cw_v2n v2n 0 20f
 .control
 set num_threads=1
 save tr i(va1) i(va2) i(va3) i(vsup)
