@@ -3,12 +3,16 @@ BENCH ?= lc8
 CORNER ?= tt
 CROSSINGS := hot_rchigh cold_rclow
 
-.PHONY: all sim test signoff crossings ci
+.PHONY: all sim block test signoff crossings ci
 
 all: test signoff
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches of bench/ outside sign-off, for example BENCH=integ_ol
+block:
+	signoff sim blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests

@@ -2,7 +2,7 @@ integ1 open-loop gain, dc loop closed through the dac resistors
 vdd vdd 0 {vdd}
 vcm vcm0 0 {vcm}
 rcm vcm0 vcm 10
-ib vdd ib 10u
+xb vdd 0 ib vdd vdd bias
 vip ip0 vcm dc 0 ac 1
 vin in0 vcm dc 0
 rip ip0 inp 100

@@ -6,7 +6,7 @@ vin inn_s 0 {vcm}
 
 .control
 save v(clk) v(bs) v(vdd) v(vrp_s) v(vrn_s) v(vcm_s) vdd#branch vrp#branch vrn#branch vcm#branch
-tran 1n 24u
+tran 2n 24u
 let supplied = -(v(vdd) * i(vdd) + v(vrp_s) * i(vrp) + v(vrn_s) * i(vrn) + v(vcm_s) * i(vcm))
 meas tran supplied_w avg supplied from=4u to=24u
 let power_mw = supplied_w * 1e3

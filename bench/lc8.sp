@@ -6,7 +6,7 @@ vin inn_s 0 {vcm}
 
 .control
 save v(clk) v(bs)
-tran 1n 24u
+tran 2n 24u
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(clk) v(bs)

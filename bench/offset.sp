@@ -2,7 +2,8 @@ offset of integ1 referred to the modulator input, dc loop through its own dac re
 vdd vdd 0 {vdd}
 vcm vcm0 0 {vcm}
 rcm vcm0 vcm 10
-ib1 vdd ib1 10u
+* ib2 and ib3 go unused, their mirrors tied off at vdd
+xb vdd 0 ib1 vdd vdd bias
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 rip vcm inp 100

@@ -7,6 +7,7 @@ vin inn_s 0 sin({vcm} {-amplitude / 2} {ftone} {trel})
 
 .control
 save v(clk) v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+* keep the 1 ns step: 2 ns gave 72.6 dB against 75.3 dB at tt
 tran 1n 263u
 set wr_singlescale
 set wr_vecnames

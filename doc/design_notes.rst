@@ -2,7 +2,7 @@ Design notes
 ============
 
 Failures met while the blocks were designed, each with its cause and its fix. Figures are from schematic runs
-of ``signoff sim`` on the named bench.
+of ``signoff sim`` on the named bench (``make block`` for the block benches).
 
 Sampler
 -------
@@ -16,6 +16,24 @@ Slow gate drive skewed the DAC edges
   A kit inv_4 driving about 0.5 pF of switch gates gave 0.4 to 0.6 ns edges and 107 ps of rise-fall skew at
   tt (bench sampler_tran, by zero crossing). Own drivers (P 8 / N 4) from BS and its complement bring the
   equal-area skew to 5, 15 and 38 ps at tt, ss_cold and ff_hot.
+
+Integrators
+-----------
+
+Op-amp 1 gain at ff_hot
+  Bench integ_ol (op-amp 1 closed at DC through its DAC resistors, 100 k and 20 fF a side, running bias) gives
+  73.1 dB at tt and 76.8 dB at ss_cold over outputs of VCM +- 0.45 V, but 48.4 dB at ff_hot against the
+  70 dB of the DC-error budget. At 1.98 V and 125 C the second-stage PMOS needs only 0.40 V of gate drive, so
+  the first-stage PMOS loads sit at 0.40 V against a saturation voltage of 0.49 V, in triode. Three resizings
+  were run. Loads three and four times wider gave 57.9 and 60.2 dB, and four times wider with a longer second
+  stage (W 120 / L 2 over W 192 / L 4) gave 70.4 dB. With the four-times loads the differential phase margin
+  at ff_hot fell to 53.1 degrees and the common-mode loop at ss_cold stopped crossing unity (bench loop1), and
+  the longer second stage brought the margin down to 47.5 degrees. The sizes are unchanged until the
+  compensation is reworked, dc_error is met at ff_hot, and the gain stands in the pending list.
+
+Op-amp 2 gain
+  Bench integ2_ol, loaded by the comparator, gives 75.1, 79.1 and 50.1 dB at tt, ss_cold and ff_hot over
+  VCM +- 0.45 V, above the 50 dB that op-amp 2 needs, with little room at ff_hot for the same reason.
 
 Bias
 ----

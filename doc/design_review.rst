@@ -45,13 +45,14 @@ the circuits were drawn up. A second reading of the plan added the start-up case
      - The dc benches weight whole limit cycles with a triangle over 42 us and print the plain mean beside it;
        op-amp 1 gain of 70 dB or more.
      - Row dc_error at every corner; tests/test_bitstream.py checks both averages on known pulse trains and
-       that the triangle removes the end state of a first-order loop.
+       that the triangle removes the end state of a first-order loop. Op-amp 1 reaches only 48.4 dB at
+       ff_hot (bench integ_ol), which is pending.
    * - R5
      - Slew was sized for 0.59 V at typical w: at ff_hot and +-0.8 V op-amp 1 needs 4.5 V/us and op-amp 2
        10.4 V/us.
      - medium
      - At least 6 V/us (op-amp 1) and 13 V/us (op-amp 2), differential, at every corner.
-     - Row dc_large; the slew runs of the datasheet.
+     - Row dc_large. No slew bench has been run yet (pending).
    * - R6
      - v2 reaches +-0.64 V per side at \|x\| = 0.8 and F = 8, at the edge of the output range at 1.62 V;
        beyond \|x\| = 0.9 op-amp 2 clips.
