@@ -1,60 +1,6 @@
 integ2 open-loop gain, dc loop closed through the dac resistors, comparator load
-vdd vdd 0 {vdd}
-vcm vcm0 0 {vcm}
-rcm vcm0 vcm 10
 xb vdd 0 ib vdd ibc bias
-vip ip0 vcm dc 0 ac 1
-vin in0 vcm dc 0
-rip ip0 inp 100
-rin in0 inn 100
-lp outp dp 1e9
-ln outn dn 1e9
-cdp dp dpa 1
-cdn dn dna 1
-rdp dpa vcm 200
-rdn dna vcm 200
-vrst rst 0 0
-vrstb rstb 0 {vdd}
 xdut vdd 0 vcm ib inp inn dp dn rst rstb outp outn outp outn integ2
 xc vdd 0 ibc outp outn vcm vcm 0 vdd 0 q qb comp
-cwp outp 0 20f
-cwn outn 0 20f
-.control
-set num_threads=1
-op
-let idd_ua = -1e6*i(vdd)
-echo "idd_ua = $&idd_ua"
-noise v(outp,outn) vip dec 10 1e3 1e7
-setplot noise1
-let k = 0
-while k < 41
-  let ff = frequency[k]
-  let vn = inoise_spectrum[k]
-  echo "noise f $&ff in $&vn"
-  let k = k + 10
-end
-setplot const
-foreach x 0 0.9 -0.9 1.32 -1.32
-  alter vip dc = $x/2
-  alter vin dc = -$x/2
-  op
-  let vo = v(outp)-v(outn)
-  let vtop = v(outp)
-  let vbot = v(outn)
-  echo "x $x vo $&vo outp $&vtop outn $&vbot"
-  ac dec 20 1 1e9
-  let a = (v(outp)-v(outn))/(v(xdut.sp)-v(xdut.sn))
-  let adb = db(a)
-  let a0 = adb[0]
-  let ph = 180/pi*cph(a)
-  let k = 0
-  let g = 1
-  while g > 0
-    let g = adb[k]
-    let k = k + 1
-  end
-  let fu = frequency[k-1]
-  echo "x $x a0 $&a0 funity $&fu"
-end
-.endc
+.include bench/opamp_ol.inc
 .end
