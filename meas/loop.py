@@ -25,7 +25,7 @@ def peaks(data, start):
     }
 
 
-def measure(kind, data, start, vdd, vs, vin=None, samples=None, band=62.5e3):
+def measure(kind, data, start, vdd, vs, vin=None, samples=None, band=62.5e3, rate=None):
     times, bits = bitstream.clock_samples(data["time"], data["clk"], data["bs"], vdd / 2, start)
     figures = {}
     if kind == "lc":
@@ -41,7 +41,9 @@ def measure(kind, data, start, vdd, vs, vin=None, samples=None, band=62.5e3):
         if len(bits) < samples:
             raise DataError(f"{len(bits)} samples after {start:g} s, {samples} wanted")
         bits = bits[:samples]
-        rate = 1.0 / np.mean(np.diff(times[:samples]))
+        measured = 1.0 / np.mean(np.diff(times[:samples]))
+        if abs(measured / rate - 1.0) > 1e-4:
+            raise DataError(f"CLK edges give {measured:.6g} Hz, not the nominal {rate:.6g} Hz")
         figures["sndr_db"], tone = spectrum.sndr(bitstream.levels(bits, vs), rate, band)
         figures["tone_khz"] = tone / 1e3
         figures.update(peaks(data, start))
@@ -54,7 +56,10 @@ def main(argv=None):
     parser.add_argument("--file", default="loop.txt")
     parser.add_argument("--start", type=float, required=True, help="settling time to skip, s")
     parser.add_argument("--samples", type=int, default=8192)
+    parser.add_argument("--rate", type=float, help="nominal sample rate of a sine record, Hz")
     args = parser.parse_args(argv)
+    if args.kind == "sine" and not args.rate:
+        parser.error("a sine record needs --rate")
     try:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
         columns = {"time": "time", "clk": "v(clk)", "bs": "v(bs)"}
@@ -64,7 +69,7 @@ def main(argv=None):
         vdd = corner_value("vdd")
         vs = corner_value("vrefp") - corner_value("vrefn")
         vin = corner_value("vin") if args.kind == "dc" else None
-        figures = measure(args.kind, data, args.start, vdd, vs, vin, args.samples)
+        figures = measure(args.kind, data, args.start, vdd, vs, vin, args.samples, rate=args.rate)
     except DataError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

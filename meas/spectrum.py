@@ -17,7 +17,8 @@ def sndr(y, sample_rate, band):
     if n < 256:
         raise DataError(f"{n} samples are too few for a spectrum")
     power = np.abs(np.fft.rfft((y - y.mean()) * blackman_harris(n))) ** 2
-    last = int(np.floor(band * n / sample_rate))
+    # the band edge bin counts: take the nominal rate, and let no rounding hair drop it
+    last = int(np.floor(band * n / sample_rate * (1 + 1e-9)))
     if last <= DC_BINS + 2 * SIGNAL_BINS:
         raise DataError("the band holds too few bins")
     tone = DC_BINS + int(np.argmax(power[DC_BINS:last + 1]))

@@ -123,3 +123,14 @@ def test_post_script_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VIN")
     assert loop.main(["dc", "--start", "0"]) == 1
+
+
+def test_sine_post_script_needs_the_nominal_rate(tmp_path, monkeypatch, capsys):
+    set_corner(monkeypatch, tmp_path, "0")
+    bits = np.random.default_rng(3).random(8300) > 0.5
+    write_loop_file(tmp_path / "loop.txt", bits)
+    assert loop.main(["sine", "--start", "0", "--samples", "8192", "--rate", str(FCLK)]) == 0
+    assert "sndr_db" in capsys.readouterr().out
+    assert loop.main(["sine", "--start", "0", "--samples", "8192", "--rate", str(FCLK / 2)]) == 1
+    with pytest.raises(SystemExit):
+        loop.main(["sine", "--start", "0", "--samples", "8192"])
