@@ -3,6 +3,8 @@
 Reads startup_op.txt (tramp and the target currents, from an operating point
 with the supply on) and startup_tran.txt (the currents during the supply ramp),
 both ngspice wrdata files, and prints settle_us = max(0, t_settled - tramp).
+A current that has not settled well inside the record prints the record length
+after the ramp, a lower bound, with settled = 0.
 """
 import os
 import sys
@@ -12,6 +14,8 @@ import numpy as np
 BAND = 0.05
 LIVE_A = (3e-6, 30e-6)
 MIN_TAIL_S = 2e-6
+# an unsettled start-up is printed as the record after the ramp, so that record must exceed the limit
+MIN_BOUND_S = 30e-6
 
 
 class SettleError(Exception):
@@ -60,7 +64,8 @@ def settle_one(t, i, target):
     """Time after which i stays within BAND of target."""
     out = np.abs(i - target) > BAND * abs(target)
     if out[-1]:
-        raise SettleError(f"current never settles to {target:.4g} A (ends at {i[-1]:.4g} A)")
+        print(f"settle: current never settles to {target:.4g} A (ends at {i[-1]:.4g} A)", file=sys.stderr)
+        return None
     if not out.any():
         return float(t[0])
     k = int(np.nonzero(out)[0][-1])
@@ -71,7 +76,7 @@ def settle_one(t, i, target):
 
 
 def settle_time(t, currents, targets, tramp):
-    """max(0, t_settled - tramp) in seconds, and each current's own figure."""
+    """max(0, t_settled - tramp) in seconds, each current's own figure, and whether all settled."""
     if len(currents) != len(targets) or len(targets) == 0:
         raise SettleError(f"{len(currents)} currents against {len(targets)} targets")
     for n, target in enumerate(targets):
@@ -82,10 +87,11 @@ def settle_time(t, currents, targets, tramp):
     if t[-1] < tramp:
         raise SettleError(f"record ends at {t[-1]:.4g} s, before the ramp ends at {tramp:.4g} s")
     each = [settle_one(t, i, target) for i, target in zip(currents, targets)]
-    worst = max(each)
-    if t[-1] - worst < MIN_TAIL_S:
-        raise SettleError(f"settled at {worst:.4g} s, too close to the record end {t[-1]:.4g} s")
-    return max(0.0, worst - tramp), [max(0.0, e - tramp) for e in each]
+    each = [t[-1] if e is None or t[-1] - e < MIN_TAIL_S else e for e in each]
+    settled = max(each) < t[-1]
+    if not settled and t[-1] - tramp < MIN_BOUND_S:
+        raise SettleError(f"not settled, and the record ends {t[-1] - tramp:.4g} s after the ramp, too short to bound it")
+    return max(0.0, max(each) - tramp), [max(0.0, e - tramp) for e in each], settled
 
 
 def main(argv):
@@ -96,13 +102,14 @@ def main(argv):
     try:
         tramp, targets = read_op(os.path.join(folder, "startup_op.txt"))
         t, currents = read_tran(os.path.join(folder, "startup_tran.txt"))
-        settle, each = settle_time(t, currents, targets, tramp)
+        settle, each, settled = settle_time(t, currents, targets, tramp)
     except SettleError as err:
         print(f"settle: {err}", file=sys.stderr)
         return 1
     for n, e in enumerate(each):
         print(f"settle{n + 1}_us = {e * 1e6:.4f}")
     print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"settled = {int(settled)}")
     return 0
 
 

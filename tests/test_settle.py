@@ -49,12 +49,14 @@ def test_known_waveform(tmp_path):
     assert r.returncode == 0, r.stderr
     # 5% band at tau ln 20 = 8.99 us after the ramp end, not after its start
     assert figure(r.stdout, "settle_us") == pytest.approx(tau * math.log(20) * 1e6, abs=0.02)
+    assert figure(r.stdout, "settled") == 1
 
 
 def test_overshoot_from_above():
     t = np.linspace(0, 50e-6, 5001)
     i = 10e-6 * (1 + np.exp(-t / 2e-6))
-    s, _ = settle.settle_time(t, [i], [10e-6], 1e-6)
+    s, _, settled = settle.settle_time(t, [i], [10e-6], 1e-6)
+    assert settled
     assert s == pytest.approx(2e-6 * math.log(20) - 1e-6, abs=2e-8)
 
 
@@ -89,20 +91,30 @@ def test_dead_target_fails(tmp_path):
     assert "settle_us" not in r.stdout
 
 
-def test_dead_transient_fails(tmp_path):
+def test_dead_transient_prints_the_record_as_bound(tmp_path):
     t = np.linspace(0, 41e-6, 4101)
     cur = [rise(t, 1e-6, 1e-6, 10e-6), np.full_like(t, 9e-12)]
     write_case(tmp_path, 1e-6, t, cur, [10e-6, 10e-6])
     r = run(tmp_path)
-    assert r.returncode != 0
+    assert r.returncode == 0, r.stderr
     assert "never settles" in r.stderr
+    assert figure(r.stdout, "settle_us") == pytest.approx(40.0)
+    assert figure(r.stdout, "settle1_us") == pytest.approx(math.log(20), abs=0.02)
+    assert figure(r.stdout, "settled") == 0
 
 
-def test_settles_at_record_end_fails():
+def test_settles_at_record_end_is_unsettled():
     t = np.linspace(0, 41e-6, 4101)
     i = rise(t, 38.5e-6, 0.5e-6, 10e-6)
+    s, _, settled = settle.settle_time(t, [i], [10e-6], 1e-6)
+    assert not settled
+    assert s == pytest.approx(40e-6)
+
+
+def test_unsettled_in_a_short_record_fails():
+    t = np.linspace(0, 21e-6, 2101)
     with pytest.raises(settle.SettleError):
-        settle.settle_time(t, [i], [10e-6], 1e-6)
+        settle.settle_time(t, [np.full_like(t, 9e-12)], [10e-6], 1e-6)
 
 
 def test_missing_file_fails(tmp_path):
