@@ -1,0 +1,347 @@
+import os
+import klayout.db as db
+
+LAYERS = dict(
+    nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
+    li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20),
+    via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20), nsdm=(93, 44),
+    psdm=(94, 20), lvtn=(125, 44), npc=(95, 20), rpm=(86, 20), polyres=(66, 13),
+    capm=(89, 44), m3label=(70, 5),
+)
+PORTS = "VDD VSS VCM IB INP INN DP DN RST RSTB AOP AON OUTP OUTN".split()
+PROBES = ["SP", "SN", "X1", "X2"]
+# high-impedance and loop nets take the spines nearest the devices
+FIRST = "X1 X2 AOP AON ZA ZB OUTP OUTN SP SN C1 C2".split()
+TRACK = 0.9
+SPINE = 1.5
+SPINE_RAIL = 0.9
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("integ1")
+idx = {k: ly.layer(*v) for k, v in LAYERS.items()}
+pins = []
+channels = []
+
+
+def g(v):
+    return int(round(v * 200)) * 5
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(idx[layer]).insert(db.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
+
+
+def sq(layer, x, y, a, b=None):
+    b = a if b is None else b
+    box(layer, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
+
+
+def via1(x, y):
+    sq("via1", x, y, 0.15)
+    sq("m1", x, y, 0.26, 0.32)
+    sq("m2", x, y, 0.26, 0.32)
+
+
+def via2(x, y):
+    sq("via2", x, y, 0.2)
+    sq("m2", x, y, 0.28, 0.37)
+    sq("m3", x, y, 0.33, 0.33)
+
+
+def via3(x, y):
+    sq("via3", x, y, 0.2)
+    sq("m3", x, y, 0.38, 0.33)
+    sq("m4", x, y, 0.33, 0.33)
+
+
+def pin(x, y, net):
+    pins.append((len(channels), x, y, net))
+
+
+def contacts(x, y1, y2, pitch=0.34):
+    # contact centres between y1 and y2
+    n = max(1, int((y2 - y1 - 0.17) / pitch) + 1)
+    y0 = (y1 + y2) / 2 - (n - 1) * pitch / 2
+    return [y0 + i * pitch for i in range(n)]
+
+
+def island(x0, y0, w, l, strips, gates, pfet=False, lvt=False):
+    # fingers on one diffusion: strips are the source/drain nets, gates the gate nets between them
+    sd = max(0.29, 0.9 - l)
+    n = len(gates)
+    x2 = x0 + (n + 1) * sd + n * l
+    box("diff", x0, y0, x2, y0 + w)
+    box("psdm" if pfet else "nsdm", x0 - 0.125, y0 - 0.125, x2 + 0.125, y0 + w + 0.125)
+    if lvt:
+        box("lvtn", x0 - 0.18, y0 - 0.18, x2 + 0.18, y0 + w + 0.18)
+    for i, net in enumerate(strips):
+        cx = x0 + i * (sd + l) + sd / 2
+        ys = contacts(cx, y0 + 0.06, y0 + w - 0.06)
+        for y in ys:
+            sq("licon", cx, y, 0.17)
+        for y in contacts(cx, ys[0] - 0.085, ys[-1] + 0.085, 0.36):
+            sq("mcon", cx, y, 0.17)
+        box("li", cx - 0.085, ys[0] - 0.165, cx + 0.085, ys[-1] + 0.165)
+        box("m1", cx - 0.115, ys[0] - 0.145, cx + 0.115, ys[-1] + 0.145)
+        via1(cx, y0 + w - 0.16)
+        pin(cx, y0 + w - 0.16, net)
+    gy = y0 + w + 0.235 + 0.085
+    for i, net in enumerate(gates):
+        cx = x0 + (i + 1) * sd + i * l + l / 2
+        box("poly", cx - l / 2, y0 - 0.13, cx + l / 2, gy + 0.165)
+        sq("licon", cx, gy, 0.17)
+        sq("npc", cx, gy, 0.37)
+        sq("li", cx, gy, 0.33, 0.17)
+        sq("mcon", cx, gy, 0.17)
+        via1(cx, gy)
+        pin(cx, gy, net)
+    return x2, gy + 0.165
+
+
+def pairs(src, units):
+    # two fingers a unit, sharing the source strips: (gate, drain) each
+    strips, gates = [src], []
+    for gnet, dnet in units:
+        strips += [dnet, src]
+        gates += [gnet, gnet]
+    return strips, gates
+
+
+def ring(x1, y1, x2, y2, net, ntap=False):
+    # tap ring outside the box, tied on first metal
+    t = 0.41
+    sides = [(x1 - t, y1 - t, x2 + t, y1), (x1 - t, y2, x2 + t, y2 + t),
+             (x1 - t, y1 - t, x1, y2 + t), (x2, y1 - t, x2 + t, y2 + t)]
+    for a, b, c, d in sides:
+        box("tap", a, b, c, d)
+        box("li", a + 0.12, b + 0.12, c - 0.12, d - 0.12)
+        box("m1", a + 0.09, b + 0.09, c - 0.09, d - 0.09)
+        horiz = (c - a) > (d - b)
+        if horiz:
+            spots = [(x, (b + d) / 2) for x in contacts(0, a + 0.3, c - 0.3, 0.5)]
+        else:
+            spots = [((a + c) / 2, y) for y in contacts(0, b + t + 0.3, d - t - 0.3, 0.5)]
+        for x, y in spots:
+            sq("licon", x, y, 0.17)
+            sq("mcon", x, y, 0.17)
+        box("nsdm" if ntap else "psdm", a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    if ntap:
+        box("nwell", x1 - t - 0.3, y1 - t - 0.3, x2 + t + 0.3, y2 + t + 0.3)
+    via1(x1 - t / 2, y2 + t / 2)
+    pin(x1 - t / 2, y2 + t / 2, net)
+
+
+def res_strip(x, y0, l, w):
+    # high-resistance poly strip, body from y0 to y0 + l, contact heads at both ends
+    box("poly", x - w / 2, y0 - 2.08, x + w / 2, y0 + l + 2.08)
+    box("polyres", x - w / 2, y0, x + w / 2, y0 + l)
+    box("npc", x - w / 2 - 0.095, y0 - 2.175, x + w / 2 + 0.095, y0 + l + 2.175)
+    # end slots of 0.19 x 2.0 as on the kit's res_high_po
+    nslot = max(1, int((w - 0.16 + 0.3) / 0.5))
+    for yh in (y0 - 1.0, y0 + l + 1.0):
+        for k in range(nslot):
+            sx = x + (k - (nslot - 1) / 2) * 0.5
+            sq("licon", sx, yh, 0.19, 2.0)
+        box("li", x - max(w, 0.35) / 2, yh - 1.08, x + max(w, 0.35) / 2, yh + 1.08)
+        for y in contacts(x, yh - 1.0, yh + 1.0, 0.36):
+            sq("mcon", x, y, 0.17)
+        box("m1", x - 0.125, yh - 1.05, x + 0.125, yh + 1.05)
+
+
+def res_group(x0, y0, l, w, order, ends):
+    # strips in pairs joined at the top, pairs of one resistor joined in series through the channel
+    pitch = max(1.2, w + 0.9)
+    count = {}
+    for i, name in enumerate(order):
+        xa, xb = x0 + 2 * i * pitch, x0 + (2 * i + 1) * pitch
+        res_strip(xa, y0, l, w)
+        res_strip(xb, y0, l, w)
+        box("m1", xa - 0.125, y0 + l + 0.5, xb + 0.125, y0 + l + 1.5)
+        k = count.get(name, 0)
+        count[name] = k + 1
+        npairs = order.count(name)
+        a, b = ends[name]
+        na = a if k == 0 else "%s_%d" % (name, k)
+        nb = b if k == npairs - 1 else "%s_%d" % (name, k + 1)
+        for xs, net in ((xa, na), (xb, nb)):
+            via1(xs, y0 - 1.0)
+            pin(xs, y0 - 1.0, net)
+    x2 = x0 + (2 * len(order) - 1) * pitch
+    box("rpm", x0 - w / 2 - 0.46, y0 - 2.28, x2 + w / 2 + 0.46, y0 + l + 2.28)
+    box("psdm", x0 - w / 2 - 0.775, y0 - 2.855, x2 + w / 2 + 0.775, y0 + l + 2.855)
+    return x2 + w / 2 + 0.775, y0 + l + 2.855
+
+
+def mim(x0, y0, w, l, tnet, bnet):
+    # top plate (metal 4) first, bottom plate (metal 3) second
+    box("capm", x0, y0, x0 + w, y0 + l)
+    box("m3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+    box("m4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+    n = int((w - 0.8) / 0.4) + 1
+    m = int((l - 0.8) / 0.4) + 1
+    ox = x0 + (w - (n - 1) * 0.4) / 2
+    oy = y0 + (l - (m - 1) * 0.4) / 2
+    for i in range(n):
+        for j in range(m):
+            sq("via3", ox + i * 0.4, oy + j * 0.4, 0.2)
+    xb, xt = x0 + 1.0, x0 + w - 1.0
+    # the top plate's landing stays 1.34 off the cap and 1.2 off the bottom plate
+    yp = y0 + l + 1.0
+    yq = y0 + l + 2.2
+    box("m3", xb - 0.2, y0 + l, xb + 0.2, yp + 0.2)
+    via2(xb, yp)
+    pin(xb, yp, bnet)
+    box("m4", xt - 0.25, y0 + l - 1.0, xt + 0.25, yq + 0.2)
+    via3(xt, yq)
+    via2(xt, yq)
+    sq("m3", xt, yq, 0.6)
+    pin(xt, yq, tnet)
+    return x0 + w + 0.2, yq + 0.2
+
+
+def channel(y):
+    # one metal 3 track for each net of the row below; returns the top of the channel
+    nets = []
+    for ch, x, yy, net in pins:
+        if ch == len(channels) and net not in nets:
+            nets.append(net)
+    nets.sort(key=lambda n: min(p[1] for p in pins if p[0] == len(channels) and p[3] == n))
+    ys = {n: y + 0.6 + i * TRACK for i, n in enumerate(nets)}
+    channels.append(ys)
+    return y + 0.6 + len(nets) * TRACK + 0.3
+
+
+def route(xspine):
+    # vertical metal 4 spines left of the rows join a net's tracks in several channels
+    where = {}
+    for c, ys in enumerate(channels):
+        for n in ys:
+            where.setdefault(n, []).append(c)
+    spine = {}
+    for n in sorted(where, key=lambda n: FIRST.index(n) if n in FIRST else len(FIRST)):
+        if len(where[n]) > 1:
+            spine[n] = xspine
+            xspine -= SPINE if n in FIRST else SPINE_RAIL
+    for ch, x, y, net in pins:
+        yt = channels[ch][net]
+        box("m2", x - 0.1, y, x + 0.1, yt)
+        via2(x, yt)
+    for c, ys in enumerate(channels):
+        for n, yt in ys.items():
+            xs = [p[1] for p in pins if p[0] == c and p[3] == n]
+            xl = spine[n] - 0.2 if n in spine else min(xs) - 0.165
+            box("m3", xl, yt - 0.165, max(max(xs) + 0.165, xl + 0.8), yt + 0.165)
+            if n in spine:
+                via3(spine[n], yt)
+    for n, xsp in spine.items():
+        yy = [channels[c][n] for c in where[n]]
+        box("m4", xsp - 0.165, min(yy) - 0.165, xsp + 0.165, max(yy) + 0.165)
+    done = set()
+    for c, ys in enumerate(channels):
+        for n, yt in ys.items():
+            if (n in PORTS or n in PROBES) and n not in done:
+                xs = min(p[1] for p in pins if p[0] == c and p[3] == n)
+                top.shapes(idx["m3label"]).insert(db.Text(n, db.Trans(g(xs), g(yt))))
+                done.add(n)
+
+
+def row(y, items, gap=1.2):
+    # items: callables drawing at (x, y) and returning (right, top)
+    x, ytop = 0.0, y
+    for item in items:
+        x2, yt = item(x, y)
+        x, ytop = x2 + gap, max(ytop, yt)
+    return x - gap, ytop
+
+
+def fets(w, l, strips, gates, pfet=False, lvt=False):
+    return lambda x, y: island(x, y, w, l, strips, gates, pfet, lvt)
+
+
+def dummy(w, l, rail, pfet=False, lvt=False):
+    return fets(w, l, [rail, rail], [rail], pfet, lvt)
+
+
+# integrating caps side by side, the Miller pair above them between the cmfb caps
+x, yt = row(0.0, [
+    lambda x, y: mim(x, y, 49, 49, "SP", "OUTN"),
+    lambda x, y: mim(x, y, 49, 49, "SN", "OUTP"),
+], gap=2.0)
+y = channel(yt + 0.3)
+x, yt = row(y + 1.5, [
+    lambda x, y: mim(x, y, 7, 7, "OUTP", "CMS"),
+    lambda x, y: mim(x, y, 31, 31, "X1", "ZA"),
+    lambda x, y: mim(x, y, 31, 31, "X2", "ZB"),
+    lambda x, y: mim(x, y, 7, 7, "OUTN", "CMS"),
+], gap=2.0)
+y = channel(yt + 0.3)
+
+# resistors, bodies from y + 3
+ends = {"rin1": ("INP", "SP"), "rdac1": ("DN", "SP"), "rin2": ("INN", "SN"), "rdac2": ("DP", "SN"),
+        "rcp": ("OUTP", "CMS"), "rcn": ("OUTN", "CMS"), "rrk": ("RK", "RT"),
+        "rz1": ("ZA", "AOP"), "rz2": ("ZB", "AON"), "dl": ("VSS", "VSS"), "dr": ("VSS", "VSS")}
+yb = y + 3.0
+x, yt = row(yb, [
+    lambda x, y: res_group(x, y, 99.5 / 4, 0.35, ["dl", "rin1", "rdac1", "rin2", "rdac2", "rdac2", "rin2", "rdac1", "rin1", "dr"], ends),
+    lambda x, y: res_group(x, y, 398 / 16, 0.35, ["dl"] + ["rcp", "rcn", "rcn", "rcp"] * 4 + ["dr"], ends),
+    lambda x, y: res_group(x, y, 24 / 2, 0.35, ["rrk"], ends),
+    lambda x, y: res_group(x, y, 3 / 2, 1.0, ["rz1"], ends),
+    lambda x, y: res_group(x, y, 3 / 2, 1.0, ["rz2"], ends),
+], gap=2.0)
+y = channel(yt + 0.3)
+
+# input pair, abba over baab with dummies, cascodes and replicas beside it, in a p-tap ring
+A, B = ("SP", "C1"), ("SN", "C2")
+casc1 = fets(4.5, 0.5, ["C1", "X1", "C1"], ["VBC"] * 2, lvt=True)
+casc2 = fets(4.5, 0.5, ["C2", "X2", "C2"], ["VBC"] * 2, lvt=True)
+r0 = y + 1.2
+x1, yt = row(r0, [dummy(5, 2, "VSS", lvt=True),
+                  fets(5, 2, *pairs("TAIL", [A, B, B, A]), lvt=True),
+                  dummy(5, 2, "VSS", lvt=True),
+                  casc1, casc2,
+                  fets(6.5, 2, ["RT", "VDD", "RT"], ["VCM", "VCM"], lvt=True)])
+y = channel(yt + 0.3)
+x2, yt = row(y + 0.4, [dummy(5, 2, "VSS", lvt=True),
+                       fets(5, 2, *pairs("TAIL", [B, A, A, B]), lvt=True),
+                       dummy(5, 2, "VSS", lvt=True),
+                       casc2, casc1,
+                       fets(3, 0.5, ["RK", "VBC", "RK"], ["VBC", "VBC"], lvt=True),
+                       fets(2, 2, ["CT", "CMO", "CT"], ["CMS", "CMS"], lvt=True),
+                       fets(2, 2, ["X1", "CT", "X2"], ["VCM", "VCM"], lvt=True)])
+ring(-0.7, r0 - 0.7, max(x1, x2) + 0.7, yt + 0.5, "VSS")
+y = channel(yt + 0.5 + 0.41 + 0.3)
+
+# mirrors from IB, second-stage sinks, start-up pair and reset switches
+r0 = y + 1.2
+x, yt = row(r0, [
+    fets(4, 1, *pairs("VSS", [("IB", d) for d in ["TAIL", "CT", "TAIL", "RT", "TAIL", "IB", "PB", "TAIL", "RT", "TAIL", "CT", "TAIL"]])),
+    fets(8, 2, *pairs("VSS", [("IB", d) for d in ["AOP", "AON", "AON", "AOP", "AOP", "AON", "AON", "AOP"]])),
+    fets(8, 1, ["X1", "TAIL", "X2"], ["VCM", "VCM"]),
+    fets(0.5, 0.5, ["SP", "OUTN"], ["RST"]),
+    fets(0.5, 0.5, ["SN", "OUTP"], ["RST"]),
+])
+ring(-0.7, r0 - 0.7, x + 0.7, yt + 0.5, "VSS")
+y = channel(yt + 0.5 + 0.41 + 0.3)
+
+# pmos loads and mirrors over the output pmos, one n-well
+r0 = y + 1.5
+x1, yt = row(r0, [
+    fets(5, 3, *pairs("VDD", [("PB", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
+    fets(2, 3, *pairs("VDD", [("CMO", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
+    fets(4, 3, *pairs("VDD", [("PB", "PB"), ("PB", "VBC"), ("CMO", "CMO")]), pfet=True, lvt=True),
+])
+y = channel(yt + 0.3)
+x2, yt = row(y + 0.4, [
+    fets(10, 1.2, *pairs("VDD", [("X1", "AOP"), ("X2", "AON"), ("X2", "AON"), ("X1", "AOP")] * 3), pfet=True, lvt=True),
+    fets(1, 0.5, ["SP", "OUTN"], ["RSTB"], pfet=True),
+    fets(1, 0.5, ["SN", "OUTP"], ["RSTB"], pfet=True),
+])
+ring(-0.9, r0 - 0.9, max(x1, x2) + 0.9, yt + 0.7, "VDD", ntap=True)
+y = channel(yt + 0.7 + 0.41 + 0.6)
+
+route(-2.5)
+os.makedirs("build/gds", exist_ok=True)
+ly.write("build/gds/integ1.gds")
+bb = top.dbbox()
+print("integ1: %.1f x %.1f um" % (bb.width(), bb.height()))
