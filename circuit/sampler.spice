@@ -31,15 +31,15 @@ xdnn gn na VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 
 * dac switch pairs, pmos to vrefp, nmos to vrefn
 xp1p D1P gp VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, ron 163 at ss_cold, body at vdd
-xn1p D1P gp VREFN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ ron 169 at ss_cold
+xn1p D1P gp VREFN VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ ron 210 at w 7 at the ff, 1.62 v, 125 c crossing
 xp1n D1N gn VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, ron 163 at ss_cold, body at vdd
-xn1n D1N gn VREFN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ ron 169 at ss_cold
+xn1n D1N gn VREFN VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ ron 210 at w 7 at the ff, 1.62 v, 125 c crossing
 xp2p D2P gp VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, ron 163 at ss_cold, body at vdd
-xn2p D2P gp VREFN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ ron 169 at ss_cold
+xn2p D2P gp VREFN VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ ron 210 at w 7 at the ff, 1.62 v, 125 c crossing
 xp2n D2N gn VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, ron 163 at ss_cold, body at vdd
-xn2n D2N gn VREFN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ ron 169 at ss_cold
+xn2n D2N gn VREFN VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ ron 210 at w 7 at the ff, 1.62 v, 125 c crossing
 xp3p D3P gp VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, ron 163 at ss_cold, body at vdd
-xn3p D3P gp VREFN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ ron 169 at ss_cold
+xn3p D3P gp VREFN VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ ron 210 at w 7 at the ff, 1.62 v, 125 c crossing
 xp3n D3N gn VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, ron 163 at ss_cold, body at vdd
-xn3n D3N gn VREFN VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ ron 169 at ss_cold
+xn3n D3N gn VREFN VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ ron 210 at w 7 at the ff, 1.62 v, 125 c crossing
 .ends sampler
