@@ -17,6 +17,18 @@ Slow gate drive skewed the DAC edges
   tt (bench sampler_tran, by zero crossing). Own drivers (P 8 / N 4) from BS and its complement bring the
   equal-area skew to 5, 15 and 38 ps at tt, ss_cold and ff_hot.
 
+DAC NMOS on-resistance at the hot crossing
+  The NMOS switch to VREFN (W 7 / L 0.15) gave 210 ohm at the crossing hot_rchigh (ff, 1.62 V, 125 C) in bench
+  sampler_ron, against the 200 ohm of the plan. It is now W 9: 162 ohm there, 129 ohm at ss_cold. The
+  rise-fall skew of bench sampler_tran stays at 5.6, 14.9 and 38.7 ps at tt, ss_cold and ff_hot.
+
+Single DAC devices, not transmission gates
+  Bench sampler_ron adds the complementary device beside each switch (an NMOS at VREFP on the complementary
+  drive, a PMOS at VREFN). It has only VDD - 1.3 V or 0.3 V of gate drive, so it changes the on-resistance by
+  0.0 to -0.1% at tt, ss_cold and cold_rclow, -4.2% at hot_rchigh and -12.6% at ff_hot (VREFP), where the
+  resistance is lowest already. It adds 60 to 140 ps of delay to the DAC node, slows the falling edge by up to
+  two times, and adds 25 to 38% to the supply charge of each edge. The switches stay single devices.
+
 Integrators
 -----------
 
@@ -34,6 +46,12 @@ Op-amp 1 gain at ff_hot
 Op-amp 2 gain
   Bench integ2_ol, loaded by the comparator, gives 75.1, 79.1 and 50.1 dB at tt, ss_cold and ff_hot over
   VCM +- 0.45 V, above the 50 dB that op-amp 2 needs, with little room at ff_hot for the same reason.
+
+Slew probes
+  A capacitor step into the virtual grounds read 30 to 110 V/us, because the virtual ground floated 1 to 3 V
+  with the output and the slope was feedthrough. One current ramp of 0 to 100 uA in 90 ns read 5.1 V/us for
+  op-amp 1 at ss_cold, because the input pair saturated on the output's lag. Benches slew1 and slew2 step
+  20 to 80 uA into each virtual ground through 20 k and take the steepest 2 ns slope over all steps.
 
 Bias
 ----
@@ -64,3 +82,38 @@ Time step of the comparator benches
   With a 0.1 ns maximum step, ss_cold resolved the wrong way with 23 mV at the latch input, and a 20 ps step
   stopped ff_hot with "timestep too small". The ramp benches use a 25 ps maximum step and the edge benches
   10 ps.
+
+Layout of integ1
+----------------
+
+MIM landing too near the plates
+  The top plate's metal-3 landing sat 0.6 um above the bottom plate and neighbouring caps were 1.1 um apart
+  (capm.2b_a, capm.11). The landing now sits 2.2 um above the cap and the caps 2 um apart.
+
+Resistor strips too close
+  W 1 strips at a 1.2 um pitch broke poly.2. The pitch is now w + 0.9 um.
+
+Tap ring corners
+  Contacts at the ring corners broke mcon spacing and li and metal-1 enclosure. Contacts now stop 0.3 um inside
+  each side.
+
+Small metal-3 pieces
+  Tracks with one pin and the top-plate landings were under 0.24 um2 (m3.6). Tracks are now at least 0.8 um
+  long and the landings 0.6 um square.
+
+Wiring load of op-amp 1
+  All caps in one 200 um row with the metal-4 spines on the right cut the unity-gain frequency at tt from
+  84 MHz (schematic) to 57 MHz (bench integ1_gbw, extracted). Two cap rows, spines at the left with the
+  high-impedance nets nearest, 0.9 um track and 1.5 um spine pitch give 72.1, 124.0 and 50.8 MHz at tt, ss_cold
+  and ff_hot (extracted).
+
+Resistor heads and plate capacitance
+  Each of the four strips of a 100 k resistor adds its own contact heads, so Rin and Rdac extract at 102.9 k
+  against 100.0 k in the schematic, and the CMFB sense resistors at 411 k against 397 k. Magic also puts
+  about 0.09 fF/um2 of metal capacitance beside each MIM (about 4.5% on C1, C2 and the Miller caps). Together
+  they lower w1 by about 7% on the extraction (integrator ramp 3.40 against 3.65 V/us at tt, bench slew1).
+  Rin and Rdac move together, so the DC gain of the loop is unchanged. The strip lengths are unchanged.
+
+Row on integ1 alone
+  With the bias block in bench integ1_gbw the row failed, because the bias has no layout. The bench feeds IB
+  from a 10 uA source.
