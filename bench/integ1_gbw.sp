@@ -23,8 +23,6 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 cwp outp 0 20f
 cwn outn 0 20f
-* a second dc state with both outputs at VSS and X near 0.9 V exists at ss_cold; start the search in the working one
-.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.x1)={vdd-0.8} v(xdut.x2)={vdd-0.8}
 .control
 set num_threads=1
 op

@@ -33,7 +33,7 @@ xmrs RT IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=
 xmrp VBC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10u
 xmrd VBC VBC RK VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ replica of xmc at 10u
 xrrk RK RT VSS sky130_fd_pr__res_high_po w=0.35 l=24  $ 25k, 0.25 v at 10u
-* with the inputs well below VCM these take the tail and pull X down, so no state with the pair off holds
+* with the inputs well below VCM these take the tail and pull X down; at ss, -40 C they only match the loads
 xmh1 X1 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ standard vt: off at an input cm of VCM
 xmh2 X2 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xmh1
 
@@ -64,4 +64,13 @@ xm8 CMO CMS CT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xm9a X1 VCM CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5u into X1
 xm9b X2 VCM CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5u into X2
 xm10 CMO CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode
+
+* dead-state release: a second dc state holds the outputs at VSS and X at VDD - 0.55 (ss, -40 C);
+* CMS below VCM - vt turns xmd on, REL rises and xmk1/xmk2 pull X down
+xmd RELB VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, trips at CMS 0.24 to 0.39 v
+xmdu RELB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.24u, holds RELB at VDD
+xmdp REL RELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
+xmdk REL IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 80n, holds REL at VSS
+xmk1 X1 REL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 250u on, 0.1n off at ff_hot
+xmk2 X2 REL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmk1
 .ends integ2

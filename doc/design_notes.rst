@@ -47,6 +47,18 @@ Op-amp 2 gain
   Bench integ2_ol, loaded by the comparator, gives 75.1, 79.1 and 50.1 dB at tt, ss_cold and ff_hot over
   VCM +- 0.45 V, above the 50 dB that op-amp 2 needs, with little room at ff_hot for the same reason.
 
+Second DC state of op-amps 1 and 2
+  At ss, 1.62 V, -40 C the input pair goes off with both outputs at VSS. The squeezed tail (36 uA) through the
+  helpers xmh1 and xmh2, with 7 uA from the CMFB, only matches the 25 uA loads, so X sits at 1.07 V and the
+  output PMOS gets 0.55 V of gate drive against a 0.69 V threshold. The operating points of integ_ol,
+  integ2_ol, loop1 and loop2 found this state at the crossing cold_rclow, and integ1_gbw at ss_cold. A release
+  chain now sits in both op-amps: an lvt NMOS (gate VCM, source CMS) pulls RELB low when the output common mode
+  falls below 0.24 to 0.39 V, an inverter raises REL, and lvt NMOS of W 1 / L 0.5 pull X1 and X2 to VSS. Weak
+  mirrors hold RELB at VDD and REL at VSS in normal operation. Gain, supply current and unity-gain frequency
+  are unchanged within 0.1 dB, 0.001 uA and 0.1 MHz, and the margins move by 0.2 degrees at most (schematic).
+  A start with both outputs forced to 0 V recovers within 1 us at the three corners and both crossings
+  (schematic, copies of the decks with a nodeset and .ic, not kept as benches).
+
 Slew probes
   A capacitor step into the virtual grounds read 30 to 110 V/us, because the virtual ground floated 1 to 3 V
   with the output and the slope was feedthrough. One current ramp of 0 to 100 uA in 90 ns read 5.1 V/us for
@@ -116,4 +128,4 @@ Resistor heads and plate capacitance
 
 Row on integ1 alone
   With the bias block in bench integ1_gbw the row failed, because the bias has no layout. The bench feeds IB
-  from a 10 uA source.
+  from a 10 uA source. Before the release chain the bench needed a nodeset on X1 and X2 at ss_cold.

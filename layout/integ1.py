@@ -308,7 +308,9 @@ x2, yt = row(y + 0.4, [dummy(5, 2, "VSS", lvt=True),
                        casc2, casc1,
                        fets(3, 0.5, ["RK", "VBC", "RK"], ["VBC", "VBC"], lvt=True),
                        fets(2, 2, ["CT", "CMO", "CT"], ["CMS", "CMS"], lvt=True),
-                       fets(2, 2, ["X1", "CT", "X2"], ["VCM", "VCM"], lvt=True)])
+                       fets(2, 2, ["X1", "CT", "X2"], ["VCM", "VCM"], lvt=True),
+                       fets(2, 1, ["RELB", "CMS"], ["VCM"], lvt=True),
+                       fets(1, 0.5, ["X1", "VSS", "X2"], ["REL", "REL"], lvt=True)])
 ring(-0.7, r0 - 0.7, max(x1, x2) + 0.7, yt + 0.5, "VSS")
 y = channel(yt + 0.5 + 0.41 + 0.3)
 
@@ -320,6 +322,7 @@ x, yt = row(r0, [
     fets(8, 1, ["X1", "TAIL", "X2"], ["VCM", "VCM"]),
     fets(0.5, 0.5, ["SP", "OUTN"], ["RST"]),
     fets(0.5, 0.5, ["SN", "OUTP"], ["RST"]),
+    fets(0.5, 8, ["REL", "VSS"], ["IB"]),
 ])
 ring(-0.7, r0 - 0.7, x + 0.7, yt + 0.5, "VSS")
 y = channel(yt + 0.5 + 0.41 + 0.3)
@@ -330,6 +333,8 @@ x1, yt = row(r0, [
     fets(5, 3, *pairs("VDD", [("PB", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
     fets(2, 3, *pairs("VDD", [("CMO", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
     fets(4, 3, *pairs("VDD", [("PB", "PB"), ("PB", "VBC"), ("CMO", "CMO")]), pfet=True, lvt=True),
+    fets(0.5, 8, ["RELB", "VDD"], ["PB"], pfet=True, lvt=True),
+    fets(1, 0.5, ["REL", "VDD"], ["RELB"], pfet=True),
 ])
 y = channel(yt + 0.3)
 x2, yt = row(y + 0.4, [
