@@ -95,6 +95,14 @@ Time step of the comparator benches
   stopped ff_hot with "timestep too small". The ramp benches use a 25 ps maximum step and the edge benches
   10 ps.
 
+Benches
+-------
+
+Sine record past its time limit
+  On the extracted integ1 the 1 ns sine record had not finished after the bench's 40 minutes in the whole
+  run, because the extraction adds about 500 wiring capacitors to the loop (lc16 at tt took 222 s against
+  150 s on the schematic). The record keeps its 1 ns step and gets 90 minutes.
+
 Layout of integ1
 ----------------
 

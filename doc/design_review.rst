@@ -118,8 +118,9 @@ sign-off run added D1 to D6. No limit was eased.
      - medium
      - None in sign-off: signoff keeps the plain kit SPICE whatever the cell's key (parasitics, netlist,
        schematic). It stays in the pending list with a reason that starts with 'tool:'.
-     - The stand-in bench kit_junctions (``make junctions``), which compares the sampler with Magic-extracted
-       copies of its cells.
+     - The stand-in bench kit_junctions (``make junctions``, doc/kit_junctions.txt), which puts the sampler on
+       Magic-extracted copies of its cells: the DAC edges come 122 to 427 ps later and the sampler draws 3.1
+       to 3.4 uA more at tt, ss_cold and ff_hot (schematic sampler).
    * - D6
      - The start-up of the bias had no planted fault, so nothing showed that row startup can fail.
      - medium
