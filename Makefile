@@ -3,7 +3,7 @@ BENCH ?= lc8
 CORNER ?= tt
 CROSSINGS := hot_rchigh cold_rclow
 
-.PHONY: all sim block test signoff crossings crossings-doc sine_corners ci gds layout_png
+.PHONY: all sim block test signoff crossings crossings-doc sine_corners junctions ci gds layout_png
 
 all: test signoff
 
@@ -75,7 +75,6 @@ layout_png: gds
 
 # the sampler on Magic-extracted kit cells against the kit's plain SPICE, outside CI; results in doc/kit_junctions.txt
 KIT_CELLS := dfrtp_1 dfrtn_1 dlclkp_1 nand2_1 inv_1 inv_2 clkbuf_2
-.PHONY: junctions
 junctions:
 	@for cell in $(KIT_CELLS); do signoff extract $(CONFIG) sky130_fd_sc_hd__$$cell || exit 1; done
 	python3 bench/kit_junctions.py
