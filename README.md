@@ -173,5 +173,6 @@ sine record first). Wall time a run, from the run folder's files.
 | integ1.toml, DRC, LVS, extraction, gbw1, fault | | | | about 20 s in all |
 
 Every bench but the sine record ends 20 minutes into the run. The sine record, on the extracted integ1, takes
-the rest, so the whole `.ci/run` took 44 minutes against the 30 that CI aims at (listed in signoff/pending).
+the rest, so the whole `.ci/run` took 44 and 51 minutes in two runs against the 30 that CI aims at (listed in
+signoff/pending).
 All loop runs use KLU.
