@@ -1,21 +1,6 @@
-* op-amp closed at dc through its dac resistors by 1e9 h, ac drive at vip; the deck gives bias, dut and load
-vdd vdd 0 {vdd}
-vcm vcm0 0 {vcm}
-rcm vcm0 vcm 10
+.include bench/opamp_dc_loop.inc
 vip ip0 vcm dc 0 ac 1
 vin in0 vcm dc 0
-rip ip0 inp 100
-rin in0 inn 100
-lp outp dp 1e9
-ln outn dn 1e9
-cdp dp dpa 1
-cdn dn dna 1
-rdp dpa vcm 200
-rdn dna vcm 200
-vrst rst 0 0
-vrstb rstb 0 {vdd}
-cwp outp 0 20f
-cwn outn 0 20f
 .control
 set num_threads=1
 op
