@@ -3,7 +3,7 @@ BENCH ?= lc8
 CORNER ?= tt
 CROSSINGS := hot_rchigh cold_rclow
 
-.PHONY: all sim block test signoff crossings crossings-doc sine_corners junctions ci gds layout_png
+.PHONY: all sim block test signoff crossings crossings-doc sine_corners plots junctions ci gds layout_png
 
 all: test signoff
 
@@ -61,6 +61,10 @@ sine_corners:
 	@signoff sim $(CONFIG) sine --corner ss_cold,ff_hot -j 2 --out build/signoff/sine_corners 2>&1 \
 		| grep -v '^Not a sign-off' >> doc/sine_corners.txt
 	@cat doc/sine_corners.txt
+
+# the datasheet's plots from the last whole run, outside CI: doc/sndr_amplitude.png, doc/spectrum_f16.png, doc/lc_dc.png
+plots:
+	python3 doc/plots.py
 
 ci: test signoff
 

@@ -162,37 +162,36 @@ module pwsdm_model (
         end
     endtask
 
-    // transition over dt from a cache keyed on dt in fs
-    task automatic transition(real dt);
+    // transition over dt from a cache keyed on dt in fs; returns its offset in ecache
+    task automatic transition(real dt, output int base);
         longint key;
-        int hit;
         key = longint'(dt * 1e15);
-        hit = -1;
-        for (int c = 0; c < used; c++) if (keys[c] == key) hit = c;
-        if (hit < 0) begin
-            expm(real'(key) * 1e-15);
+        base = -1;
+        for (int c = 0; c < used; c++) if (keys[c] == key) base = c * N * N;
+        if (base < 0) begin
             if (used == CACHE) $fatal(1, "model: more than %0d distinct intervals", CACHE);
-            hit = used;
-            keys[hit] = key;
-            for (int i = 0; i < N * N; i++) ecache[hit*N*N+i] = e[i];
+            expm(real'(key) * 1e-15);
+            keys[used] = key;
+            for (int i = 0; i < N * N; i++) ecache[used*N*N+i] = e[i];
+            base = used * N * N;
             used++;
         end
-        for (int i = 0; i < N * N; i++) e[i] = ecache[hit*N*N+i];
     endtask
 
     // advance the integrators from t_last to t_to with the dac held
     task automatic advance(real t_to);
-        real dt, x, r [0:N-1];
+        real dt, x, r [0:3];
+        int base;
         dt = t_to - t_last;
         if (dt <= 0) return;
         x = input_at(t_last + dt / 2) + 2 * vos1;
         if (en1 > 0) x += en1 / $sqrt(2 * dt) * gauss();
         s[4] = w1x * x - w1y * y1;
         s[5] = -w2y * y2;
-        transition(dt);
-        for (int i = 0; i < N; i++) begin
+        transition(dt, base);
+        for (int i = 0; i < 4; i++) begin
             r[i] = 0;
-            for (int k = 0; k < N; k++) r[i] += e[i*N+k] * s[k];
+            for (int k = 0; k < N; k++) r[i] += ecache[base+i*N+k] * s[k];
         end
         for (int i = 0; i < 4; i++) s[i] = r[i];
         t_last = t_to;
