@@ -54,11 +54,12 @@ module cic_tb;
         due = idx + r;
         // the integrators' pipeline: the newest bit of a word is 3 before the last one taken
         e = idx - 3;
-        if (e - (3 * r - 3) < n_ev) return;
-        want = expected(e, r);
-        checked++;
-        if ($signed(dout) !== want)
-            fail($sformatf("dout %0d, expected %0d", $signed(dout), want));
+        if (e - (3 * r - 3) >= n_ev) begin
+            want = expected(e, r);
+            checked++;
+            if ($signed(dout) !== want)
+                fail($sformatf("dout %0d, expected %0d", $signed(dout), want));
+        end
     endtask
 
     // 2 ns before each rising edge: stb and bs settled, dout and dvalid from the last edge

@@ -137,3 +137,31 @@ Resistor heads and plate capacitance
 Row on integ1 alone
   With the bias block in bench integ1_gbw the row failed, because the bias has no layout. The bench feeds IB
   from a 10 uA source. Before the release chain the bench needed a nodeset on X1 and X2 at ss_cold.
+
+Model
+-----
+
+Model limit cycle 21% fast
+  With the op-amp poles set from GBW (71 and 70 MHz at tt) the model ran at 2.18 MHz against the transistors'
+  1.80 MHz (bench model, tt, integ1 extracted). AC runs of each integrator show an excess lag of 5.8 and 5.5 ns
+  over 1 to 6 MHz, against 2.2 ns from GBW, and the preamp lags V2 by 6.4 ns. The rest is the distributed RC
+  of the 100 k resistors and the tap's resistance into the preamp. The decks now print lag1, lag2 and
+  lag_comp, and the model lags the comparator's input and its hysteresis step together. The model then runs
+  at 1.74 MHz (-3.2%).
+
+DAC edge asymmetry costs SNDR
+  The ideal model with 2 ns between rising and falling DAC edges loses 9 dB at F = 8 and 15 dB at F = 16,
+  because the pulse-width error then follows (1 - x^2) and folds into a second harmonic. The transistor
+  DAC edges differ by 0.04 ns at tt (bench model, loop deck), so the driver sizing is kept.
+
+Logic
+-----
+
+Decimation factor by range
+  The output rate is 500 kS/s in both ranges, so RANGE = 1 (fs = 32 MHz) decimates by 64 and RANGE = 0
+  (fs = 16 MHz) by 32, with its word shifted left by three.
+
+Critical path of the CIC
+  BS changes on the falling CLK edge and feeds the first integrator's adder, so at the slow corner the path
+  has half a period. The routed CIC keeps 0.94 ns of setup slack on it (bench flow). Registering BS first would
+  cost a cycle of latency and was not needed.

@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 // real-number model of the modulator, at the pins of the transistor top level
-// state s = [u1 v1 u2 v2 c1 c2], c1 and c2 the inputs held over an interval:
+// state s = [u1 v1 u2 v2 q c1 c2 c3], c1 to c3 the inputs held over an interval:
 //   du1/dt = c1 - l1 u1            c1 = w1x (x + 2 vos1 + noise) - w1y y1
-//   dv1/dt = p1 (u1 - v1)          op-amp 1 pole
+//   dv1/dt = (u1 - v1) / lag1      integrator 1 excess lag
 //   du2/dt = w2x v1 + c2 - l2 u2   c2 = -w2y y2
-//   dv2/dt = p2 (u2 - v2)          op-amp 2 pole
-// l = (wx + wy) / a is the leak of finite gain, p = 2 pi gbw; a or gbw of 0 is ideal.
-// decision at a sampling edge, ck_delay after clk: d = v2 > th(range, y), y the dac level then applied;
+//   dv2/dt = (u2 - v2) / lag2      integrator 2 excess lag
+//   dq/dt = (v2 + c3 - q) / lag_comp   comparator preamp, c3 = -th(range, y)
+// l = (wx + wy) / a is the leak of finite gain; a or a lag of 0 is ideal.
+// decision at a sampling edge, ck_delay after clk: d = q > 0, th(range, y) the threshold at the dac level y;
 // the dac takes d delay_rise or delay_fall after the sampling edge.
 module pwsdm_model (
     input  logic clk,
@@ -15,12 +16,12 @@ module pwsdm_model (
     output logic bs,
     output logic stb
 );
-    localparam int N = 6;
+    localparam int N = 8;
     localparam int CACHE = 16;
 
     // parameters, ideal unless +params=FILE names them
     real w1x = 2e6, w1y = 2e6, w2x = 4e6, w2y = 4e6;
-    real a1 = 0, a2 = 0, gbw1 = 0, gbw2 = 0;
+    real a1 = 0, a2 = 0, lag1 = 0, lag2 = 0, lag_comp = 0;
     real vos1 = 0, en1 = 0, jitter = 0;
     real th_r1_yp = -0.32, th_r1_ym = 0.32, th_r0_yp = -0.25, th_r0_ym = 0.25;
     real dac_hi = 1, dac_lo = -1, dac2_hi = 1, dac2_lo = -1;
@@ -62,22 +63,20 @@ module pwsdm_model (
     task automatic read_params();
         string path;
         logic [8*16-1:0] name;
-        int fd, code;
+        int fd, code, given;
         real value;
-        if (!$value$plusargs("params=%s", path)) return;
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "model: cannot open %s", path);
-        while (!$feof(fd)) begin
+        given = $value$plusargs("params=%s", path);
+        if (given) fd = $fopen(path, "r");
+        if (given && fd == 0) $fatal(1, "model: cannot open %s", path);
+        while (given && !$feof(fd)) begin
             code = $fscanf(fd, "%s %f\n", name, value);
-            if (code != 2) begin
-                if ($feof(fd)) break;
-                $fatal(1, "model: unreadable line in %s", path);
-            end
-            case (name)
+            if (code != 2 && !$feof(fd)) $fatal(1, "model: unreadable line in %s", path);
+            if (code == 2) case (name)
                 "w1x": w1x = value;          "w1y": w1y = value;
                 "w2x": w2x = value;          "w2y": w2y = value;
                 "a1": a1 = value;            "a2": a2 = value;
-                "gbw1": gbw1 = value;        "gbw2": gbw2 = value;
+                "lag1": lag1 = value;        "lag2": lag2 = value;
+                "lag_comp": lag_comp = value;
                 "vos1": vos1 = value;        "en1": en1 = value;
                 "jitter": jitter = value;
                 "th_r1_yp": th_r1_yp = value; "th_r1_ym": th_r1_ym = value;
@@ -90,7 +89,7 @@ module pwsdm_model (
                 default: $fatal(1, "model: unknown parameter %s", name);
             endcase
         end
-        $fclose(fd);
+        if (given) $fclose(fd);
     endtask
 
     // system matrix of the state equations above
@@ -98,20 +97,21 @@ module pwsdm_model (
         real l1, l2, p1, p2;
         l1 = a1 > 0 ? (w1x + w1y) / a1 : 0;
         l2 = a2 > 0 ? (w2x + w2y) / a2 : 0;
-        p1 = 6.283185307179586 * gbw1;
-        p2 = 6.283185307179586 * gbw2;
         for (int i = 0; i < N * N; i++) m[i] = 0;
-        m[0*N+0] = -l1; m[0*N+4] = 1;
-        if (gbw1 > 0) begin
-            m[1*N+0] = p1; m[1*N+1] = -p1;
+        m[0*N+0] = -l1; m[0*N+5] = 1;
+        if (lag1 > 0) begin
+            m[1*N+0] = 1 / lag1; m[1*N+1] = -1 / lag1;
         end else begin
-            m[1*N+0] = -l1; m[1*N+4] = 1;
+            m[1*N+0] = -l1; m[1*N+5] = 1;
         end
-        m[2*N+1] = w2x; m[2*N+2] = -l2; m[2*N+5] = 1;
-        if (gbw2 > 0) begin
-            m[3*N+2] = p2; m[3*N+3] = -p2;
+        m[2*N+1] = w2x; m[2*N+2] = -l2; m[2*N+6] = 1;
+        if (lag2 > 0) begin
+            m[3*N+2] = 1 / lag2; m[3*N+3] = -1 / lag2;
         end else begin
-            m[3*N+1] = w2x; m[3*N+3] = -l2; m[3*N+5] = 1;
+            for (int k = 0; k < N; k++) m[3*N+k] = m[2*N+k];
+        end
+        if (lag_comp > 0) begin
+            m[4*N+3] = 1 / lag_comp; m[4*N+4] = -1 / lag_comp; m[4*N+7] = 1 / lag_comp;
         end
     endtask
 
@@ -178,23 +178,30 @@ module pwsdm_model (
         end
     endtask
 
+    function automatic real threshold();
+        if (rsel) return y1 > 0 ? th_r1_yp : th_r1_ym;
+        return y1 > 0 ? th_r0_yp : th_r0_ym;
+    endfunction
+
     // advance the integrators from t_last to t_to with the dac held
     task automatic advance(real t_to);
-        real dt, x, r [0:3];
+        real dt, x, r [0:4];
         int base;
         dt = t_to - t_last;
-        if (dt <= 0) return;
-        x = input_at(t_last + dt / 2) + 2 * vos1;
-        if (en1 > 0) x += en1 / $sqrt(2 * dt) * gauss();
-        s[4] = w1x * x - w1y * y1;
-        s[5] = -w2y * y2;
-        transition(dt, base);
-        for (int i = 0; i < 4; i++) begin
-            r[i] = 0;
-            for (int k = 0; k < N; k++) r[i] += ecache[base+i*N+k] * s[k];
+        if (dt > 0) begin
+            x = input_at(t_last + dt / 2) + 2 * vos1;
+            if (en1 > 0) x += en1 / $sqrt(2 * dt) * gauss();
+            s[5] = w1x * x - w1y * y1;
+            s[6] = -w2y * y2;
+            s[7] = -threshold();
+            transition(dt, base);
+            for (int i = 0; i < 5; i++) begin
+                r[i] = 0;
+                for (int k = 0; k < N; k++) r[i] += ecache[base+i*N+k] * s[k];
+            end
+            for (int i = 0; i < 5; i++) s[i] = r[i];
+            t_last = t_to;
         end
-        for (int i = 0; i < 4; i++) s[i] = r[i];
-        t_last = t_to;
     endtask
 
     // a dac edge late by dj holds the old level for dj longer
@@ -214,6 +221,7 @@ module pwsdm_model (
         s[2] = v2_reset; s[3] = v2_reset;
         y1 = dac_lo;
         y2 = dac2_lo;
+        s[4] = v2_reset - threshold();
         edge_due = 0;
         t_last = $realtime * 1e-9;
     endtask
@@ -246,7 +254,7 @@ module pwsdm_model (
     // sampling edge: clk rises with stb high
     logic d;
     always @(posedge clk) begin : sampling
-        real now, slope, vc, th;
+        real now, slope, vc;
         now = $realtime * 1e-9 + ck_delay;
         if (!rstn_s) begin
             hold_reset();
@@ -254,10 +262,12 @@ module pwsdm_model (
         end else if (stb) begin
             if (edge_due) dac_edge();
             advance(now);
-            slope = gbw2 > 0 ? 6.283185307179586 * gbw2 * (s[2] - s[3]) : 0;
-            vc = s[3] + slope * jitter * gauss();
-            th = rsel ? (y1 > 0 ? th_r1_yp : th_r1_ym) : (y1 > 0 ? th_r0_yp : th_r0_ym);
-            d = vc > th;
+            if (lag_comp > 0) begin
+                slope = (s[3] - threshold() - s[4]) / lag_comp;
+                vc = s[4] + slope * jitter * gauss();
+            end else
+                vc = s[3] - threshold();
+            d = vc > 0;
             y1_next = d ? dac_hi : dac_lo;
             y2_next = d ? dac2_hi : dac2_lo;
             if (y1_next != y1) begin

@@ -73,7 +73,7 @@ def test_benches_release_on_falling_edge(deck):
 
 FIGURES = {
     "w1x": -2.1e6, "w1y": 1.9e6, "w2x": 4.2e6, "w2y": -3.8e6, "a1": 3000.0, "a2": 400.0,
-    "gbw1": 7e7, "gbw2": 9e7, "vos1": 1e-4, "en1": 1e-7,
+    "lag1": 5.8e-9, "lag2": 5.5e-9, "lag_comp": 1e-9, "vos1": 1e-4, "en1": 1e-7,
     "th_r1_yp": -0.31, "th_r1_ym": 0.33, "th_r0_yp": -0.24, "th_r0_ym": 0.26,
     "dac_hi": -0.98, "dac_lo": 0.99, "dac2_hi": 0.97, "dac2_lo": -0.96,
     "delay_rise": 18e-9, "delay_fall": 17e-9, "v1_reset": -0.18, "v2_reset": 0.21,
@@ -92,7 +92,7 @@ def test_parameters_take_sizes_and_clock_phase():
 
 def test_parameters_missing_figure_fails():
     figures = dict(FIGURES)
-    del figures["gbw2"]
+    del figures["lag2"]
     with pytest.raises(DataError):
         model.model_parameters(figures)
 
@@ -113,3 +113,15 @@ def test_garbled_bits_fail(tmp_path):
     path.write_text("1.0 1\n2.0 2\n")
     with pytest.raises(DataError):
         model.read_bits(str(path))
+
+
+@pytest.mark.parametrize("lag", [-1e-9, 0.0, 0.5e-6])
+def test_parameters_lag_off_branch_fails(lag):
+    figures = dict(FIGURES, lag_comp=lag)
+    with pytest.raises(DataError):
+        model.model_parameters(figures)
+
+
+def test_parameters_missed_ramp_fails():
+    with pytest.raises(DataError):
+        model.model_parameters(dict(FIGURES, missed_windows=1))

@@ -1,0 +1,171 @@
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from meas import bitstream, model_params, spectrum
+from meas.wrdata import DataError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = [os.path.join(ROOT, "rtl", "pwsdm_model.sv"), os.path.join(ROOT, "bench", "model_tb.sv")]
+
+# -10 dBFS of the 1 V full scale; bin 41 of both records, near 10 kHz
+TONE_V = 0.3162
+TONE_HZ = 41 * 16e6 / 65536
+BAND_HZ = 62.5e3
+RECORDS = {"f8": (0, 16e6, 65536), "f16": (1, 32e6, 131072)}
+SWEEP_DBFS = [-60, -40, -20, -10, -6, -3, -2]
+DC_INPUTS = [-0.8, -0.5, -0.2, 0.2, 0.5, 0.8]
+# assumed, not measured: ngspice has no clock jitter
+JITTER_S = 10e-12
+CLK_PERIOD_S = 31.25e-9
+CLK_MID_RISE_S = 5.25e-9
+
+MODEL_KEYS = [
+    "w1x", "w1y", "w2x", "w2y", "a1", "a2", "lag1", "lag2", "lag_comp", "vos1", "en1",
+    "th_r1_yp", "th_r1_ym", "th_r0_yp", "th_r0_ym",
+    "dac_hi", "dac_lo", "dac2_hi", "dac2_lo", "delay_rise", "delay_fall",
+    "v1_reset", "v2_reset",
+]
+
+
+def model_parameters(figures):
+    """Block-run figures to the model's parameters, in its own signs."""
+    missing = [key for key in MODEL_KEYS + ["t_first_sample"] if key not in figures]
+    if missing:
+        raise DataError("block runs lack " + ", ".join(missing))
+    p = {key: float(figures[key]) for key in MODEL_KEYS}
+    if figures.get("missed_windows", 0) != 0:
+        raise DataError("a comparator trip fell outside its ramp: the thresholds are not measured")
+    # the model integrates x - y with positive rates; the dac and reset levels keep their sizes
+    for key in ("w1x", "w1y", "w2x", "w2y", "dac_hi", "dac2_hi", "v1_reset", "v2_reset"):
+        p[key] = abs(p[key])
+    for key in ("dac_lo", "dac2_lo"):
+        p[key] = -abs(p[key])
+    for tap in ("r1", "r0"):
+        if not p[f"th_{tap}_yp"] < p[f"th_{tap}_ym"]:
+            raise DataError(f"threshold at +Vs not below the one at -Vs for {tap}: no hysteresis")
+    for key in ("a1", "a2", "delay_rise", "delay_fall"):
+        if not p[key] > 0:
+            raise DataError(f"{key} = {p[key]:g} is not positive")
+    # a lag outside 0 to 20 ns is a phase read off the wrong branch
+    for key in ("lag1", "lag2", "lag_comp"):
+        if not 0 < p[key] < 20e-9:
+            raise DataError(f"{key} = {p[key]:g} s is outside 0 to 20 ns")
+    phase = (float(figures["t_first_sample"]) - CLK_MID_RISE_S) % CLK_PERIOD_S
+    p["ck_delay"] = phase
+    p["jitter"] = JITTER_S
+    return p
+
+
+def write_parameters(path, p):
+    with open(path, "w") as out:
+        for key, value in p.items():
+            out.write(f"{key} {value:.9g}\n")
+
+
+def compile_model(directory):
+    binary = os.path.join(directory, "model.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary] + SOURCES, check=True)
+    return binary
+
+
+def read_bits(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise DataError(f"{path}: {error}")
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isin(data[:, 1], (0, 1))):
+        raise DataError(f"{path} is not a list of times and bits")
+    return data[:, 0] * 1e-9, data[:, 1] > 0.5
+
+
+def run(binary, directory, name, **plusargs):
+    out = os.path.join(directory, name + ".txt")
+    args = ["vvp", "-n", binary, f"+out={out}"] + [f"+{key}={value}" for key, value in plusargs.items()]
+    subprocess.run(args, check=True, stdout=subprocess.DEVNULL, cwd=directory)
+    return read_bits(out)
+
+
+def sndr(binary, directory, params, record, amplitude, name=None, tone=TONE_HZ, seed=1):
+    range_sel, rate, samples = RECORDS[record]
+    _, bits = run(binary, directory, name or f"sndr_{record}", params=params, range=range_sel, amp=amplitude,
+                  ftone=tone, every=0, samples=samples, start=20000, seed=seed)
+    if len(bits) != samples:
+        raise DataError(f"{len(bits)} samples, {samples} wanted")
+    return spectrum.sndr(bitstream.levels(bits, 1.0), rate, BAND_HZ)[0]
+
+
+def lc_frequency(binary, directory, params, vin=0.0, name="lc"):
+    # the lc bench's window: reset released at 270.625 ns, counted from 4 us to 24 us at 16 MHz
+    times, bits = run(binary, directory, name, params=params, range=0, vin=vin, start=4000, stop=24000, seed=1)
+    return bitstream.frequency(times, bits)
+
+
+def sine_bench(binary, directory, params):
+    # the sine bench's stimulus and record: 19.53 kHz from the release, 8192 samples after 6.3 us
+    _, bits = run(binary, directory, "sine", params=params, range=1, amp=TONE_V, ftone=19531.25,
+                  start=6300, samples=8192, seed=1)
+    return spectrum.sndr(bitstream.levels(bits, 1.0), 32e6, BAND_HZ)[0]
+
+
+def measure(directory, figures):
+    p = model_parameters(figures)
+    params = os.path.join(directory, "model.params")
+    write_parameters(params, p)
+    binary = compile_model(directory)
+    out = {}
+    out["sndr_f8_db"] = sndr(binary, directory, params, "f8", TONE_V)
+    out["sndr_f16_db"] = sndr(binary, directory, params, "f16", TONE_V)
+    lc_model = lc_frequency(binary, directory, params)
+    lc_transistor = float(figures["lc_freq"])
+    out["lc_model_mhz"] = lc_model / 1e6
+    out["lc_transistor_mhz"] = lc_transistor / 1e6
+    out["lc_error_pct"] = 100.0 * (lc_model / lc_transistor - 1.0)
+    for sign, label in ((1, "p2"), (-1, "m2")):
+        shifted = dict(p, delay_rise=p["delay_rise"] + sign * 2e-9, delay_fall=p["delay_fall"] + sign * 2e-9)
+        path = os.path.join(directory, f"model_{label}.params")
+        write_parameters(path, shifted)
+        out[f"lc_delay_{label}_pct"] = 100.0 * (lc_frequency(binary, directory, path, name="lc_" + label)
+                                                / lc_model - 1.0)
+    for vin in DC_INPUTS:
+        label = f"{'m' if vin < 0 else 'p'}{abs(vin):g}".replace(".", "p")
+        out[f"lc_vin_{label}_mhz"] = lc_frequency(binary, directory, params, vin, "lc_vin_" + label) / 1e6
+    out["sndr_sine_db"] = sine_bench(binary, directory, params)
+    for record in RECORDS:
+        for dbfs in SWEEP_DBFS:
+            name = f"sweep_{record}_m{-dbfs}"
+            out[name + "_db"] = sndr(binary, directory, params, record, 10 ** (dbfs / 20), name)
+    out["ck_delay_ns"] = 1e9 * p["ck_delay"]
+    out["w1_mrad_s"] = p["w1x"] / 1e6
+    out["w2_mrad_s"] = p["w2x"] / 1e6
+    out["en1_nv"] = p["en1"] * 1e9
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--figures", help="block-run figures as name = value lines, in place of the runs")
+    args = parser.parse_args(argv)
+    directory = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        if args.figures:
+            with open(args.figures) as log:
+                figures = model_params.parse(log.read(), args.figures, MODEL_KEYS + ["t_first_sample", "lc_freq"])
+        else:
+            figures = model_params.run(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        out = measure(directory, figures)
+    except (DataError, model_params.RunError, KeyError, OSError, subprocess.CalledProcessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
