@@ -29,8 +29,8 @@ sign-off run added D1 to D6. No limit was eased.
        with 12 ns of extra delay F = 8 reads 1.39 MHz at ss_cold.
      - high
      - Extra loop delay budgeted at 10 ns at ss_cold and measured per corner.
-     - Rows lc_f8 and lc_f16 at every corner and the crossing runs. The model's delay sweep is not built yet
-       (pending).
+     - Rows lc_f8 and lc_f16 at every corner and the crossing runs. Bench model prints the CK to DAC delay
+       (16.0 to 16.5 ns) and the frequency moved by +-2 ns (+7.8% at tt for 2 ns less, under 2% otherwise).
    * - R3
      - The zero-input orbit depends on the start state (1.65 to 2.00 MHz from twenty starts), so a model
        started at zero and a transistor run started from railed integrators disagree by 10%.
@@ -38,7 +38,9 @@ sign-off run added D1 to D6. No limit was eased.
      - RESET_N shorts each integrating capacitor, clears the DAC flip-flop and stops the strobe; its release
        is synchronised to CLK inside the sampler, and every loop bench releases it on a CLK edge.
      - Every loop bench (lc8, lc16, dc, dcfs, sine) starts in reset and releases it on the falling CLK edge
-       at 270.875 ns. Row model_lc is not built yet (pending).
+       at 270.625 ns. The model starts from the reset state measured at its corner and releases it on the
+       same edge: row model_lc (-3.8 to +0.6%); tests/test_model.py checks that two model runs from reset
+       give the same bitstream and that the loop benches release on a falling edge.
    * - R4
      - At x = +0.5 V and 16 MHz a plain mean over whole cycles in 40 us is off by up to 2.3 mV, and the
        finite-gain term is 1.0 mV at 60 dB; the budget summed to 5.8 to 6.7 mV against 5 mV.
@@ -53,7 +55,7 @@ sign-off run added D1 to D6. No limit was eased.
        10.4 V/us.
      - medium
      - At least 6 V/us (op-amp 1) and 13 V/us (op-amp 2), differential, at every corner.
-     - Row dc_large. No slew bench has been run yet (pending).
+     - Row dc_large, and rows slew_integ1 and slew_integ2 of the plan (benches slew1, slew2).
    * - R6
      - v2 reaches +-0.64 V per side at \|x\| = 0.8 and F = 8, at the edge of the output range at 1.62 V;
        beyond \|x\| = 0.9 op-amp 2 clips.

@@ -18,6 +18,8 @@ BAND_HZ = 62.5e3
 RECORDS = {"f8": (0, 16e6, 65536), "f16": (1, 32e6, 131072)}
 SWEEP_DBFS = [-60, -40, -20, -10, -6, -3, -2]
 DC_INPUTS = [-0.8, -0.5, -0.2, 0.2, 0.5, 0.8]
+SPREAD_SEEDS = [1, 2, 3, 4]
+SINE_SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 # assumed, not measured: ngspice has no clock jitter
 JITTER_S = 10e-12
 CLK_PERIOD_S = 31.25e-9
@@ -104,10 +106,10 @@ def lc_frequency(binary, directory, params, vin=0.0, name="lc"):
     return bitstream.frequency(times, bits)
 
 
-def sine_bench(binary, directory, params):
+def sine_bench(binary, directory, params, seed=1):
     # the sine bench's stimulus and record: 19.53 kHz from the release, 8192 samples after 6.3 us
-    _, bits = run(binary, directory, "sine", params=params, range=1, amp=TONE_V, ftone=19531.25,
-                  start=6300, samples=8192, seed=1)
+    _, bits = run(binary, directory, f"sine_{seed}", params=params, range=1, amp=TONE_V, ftone=19531.25,
+                  start=6300, samples=8192, seed=seed)
     return spectrum.sndr(bitstream.levels(bits, 1.0), 32e6, BAND_HZ)[0]
 
 
@@ -133,7 +135,16 @@ def measure(directory, figures):
     for vin in DC_INPUTS:
         label = f"{'m' if vin < 0 else 'p'}{abs(vin):g}".replace(".", "p")
         out[f"lc_vin_{label}_mhz"] = lc_frequency(binary, directory, params, vin, "lc_vin_" + label) / 1e6
-    out["sndr_sine_db"] = sine_bench(binary, directory, params)
+    # the spread of each estimate over the noise and jitter draws
+    for record, seeds in (("f8", SPREAD_SEEDS), ("f16", SPREAD_SEEDS)):
+        values = [out[f"sndr_{record}_db"]] + [
+            sndr(binary, directory, params, record, TONE_V, f"sndr_{record}_{seed}", seed=seed) for seed in seeds[1:]]
+        out[f"sndr_{record}_min_db"] = min(values)
+        out[f"sndr_{record}_max_db"] = max(values)
+    values = [sine_bench(binary, directory, params, seed) for seed in SINE_SEEDS]
+    out["sndr_sine_db"] = values[0]
+    out["sndr_sine_min_db"] = min(values)
+    out["sndr_sine_max_db"] = max(values)
     for record in RECORDS:
         for dbfs in SWEEP_DBFS:
             name = f"sweep_{record}_m{-dbfs}"

@@ -1,0 +1,184 @@
+PWSDM2 datasheet
+================
+
+PWSDM2 is a second-order pulsewidth sigma-delta modulator with a third-order CIC decimator, in SKY130. It
+converts a differential input of up to ±1 V full scale into a 20-bit word at 500 kS/s, with 60 dB SNDR
+or more over a 62.5 kHz band in its fast range. A comparator with hysteresis, clocked at fs, closes a limit
+cycle near 2 MHz through two active-RC integrators (w1 = 2e6 rad/s, w2 = 4e6 rad/s) and a single-bit NRZ
+resistor DAC. The input sets the duty cycle of the limit cycle, and its frequency falls as 1 - x² with
+the normalised input x. The RANGE pin selects fs = 32 MHz (F = 16) or fs = 16 MHz (F = 8). There is no
+trim.
+
+Block diagram
+-------------
+
+::
+
+    INP/INN -> integ1 -> integ2 -> comp (hysteresis tap by RANGE) -> sampler -> BS, STB -> CIC -> DOUT, DVALID
+                 ^          ^        ^                                   |
+                 +----------+--------+---------- DAC1, DAC2, DAC3 ------+
+    bias -> integ1, integ2, comp          CLK, RANGE, RESET_N -> sampler, CIC
+
+The analog blocks are transistor-level SPICE cells (circuit/). integ1 is drawn (layout/integ1.py). The CIC
+is synthesisable SystemVerilog (rtl/cic.sv) and goes through the stock OpenROAD flow on sky130hd.
+
+Ports
+-----
+
+========== ========= ============== ===============================================================
+Port       Direction Level          Description
+========== ========= ============== ===============================================================
+VDD, VSS   supply    1.62 to 1.98 V
+VREFP      input     1.3 V          DAC high reference
+VREFN      input     0.3 V          DAC low reference
+VCM        input     0.8 V          common mode of the input, integrators and comparator
+INP, INN   input     VCM ± 0.5 V    100 kΩ per side, full scale ±1 V differential, stable to ±0.9 V
+CLK        input     32 MHz         master clock
+RANGE      input     static         1: fs = 32 MHz, F = 16, R = 64; 0: fs = 16 MHz, F = 8, R = 32
+RESET_N    input                    low resets the loop, the sampler logic and the CIC
+BS         output                   bitstream, 1 is +Vs, changes on the falling CLK edge
+STB        output                   high in the CLK cycles that take a sample
+DOUT[19:0] output                   CIC word, two's complement, full scale ±2^18 in both ranges
+DVALID     output                   one CLK cycle per word, 500 kHz
+========== ========= ============== ===============================================================
+
+Operating conditions
+--------------------
+
+============ ================================= ======================================
+Condition    Range                             Corners run
+============ ================================= ======================================
+supply       1.62 to 1.98 V                    tt 1.8 V 27 °C, ss_cold 1.62 V -40 °C,
+temperature  -40 to 125 °C                     ff_hot 1.98 V 125 °C
+reference    VREFP - VREFN = 1 V, 10 Ω source
+clock        32 MHz, 50 Ω source, 0.5 ns edges
+input source 100 Ω per side
+============ ================================= ======================================
+
+Operation
+---------
+
+RESET_N low closes a switch across each integrating capacitor, clears the DAC flip-flop (BS = 0, DAC at
+-Vs) and stops the strobe and the CIC. The integrators then hold a small state set by the DAC current through
+the reset switches (0.17 V and 0.21 V differential at tt). RESET_N passes two flip-flops on CLK. The
+integrators are released on the second rising CLK edge after RESET_N rises, and the first sample is taken two
+edges later. A sampling edge is a rising CLK edge with STB high. The comparator decides on it, and BS and the
+DAC take the decision on the following falling edge, 16.0 to 16.5 ns later at the DAC outputs.
+
+RANGE passes two flip-flops on CLK. It selects the comparator's hysteresis tap (h = 0.32 at F = 16, 0.25 at
+F = 8) and the strobe. The CIC synchronises it again, clears itself on a change and holds DVALID low for three
+words. DVALID also stays low for the first three words after reset. The first valid word comes 4R samples
+(8 µs) after the release or the change.
+
+The CIC integrates the bits (1 as +1, 0 as -1) at fs, decimates by R and differentiates three times at
+500 kS/s. At R = 32 the word is shifted left by three, so a full-scale input reads ±2^18 in both ranges. The
+word is the sinc³ sum of the 3R - 2 bits that end three samples before the block's last bit, and its group
+delay is 3.05 µs (R = 64) and 3.09 µs (R = 32).
+
+Electrical characteristics
+--------------------------
+
+From the whole sign-off run on commit 086c3f5 (`.ci/run` on a clean clone, 2026-12-23). integ1 is simulated
+from its extracted layout wherever a bench holds it. The other blocks are schematics with estimated wire loads.
+Model figures come from the real-number model with parameters from block runs at the same corner.
+
+============================================ ======= ================================== ============== ==================================
+Parameter                                    Limit   tt / ss_cold / ff_hot              Source         Run
+============================================ ======= ================================== ============== ==================================
+SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB 68.4 / 66.8 / 71.0 dB                             model         bench model
+SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB 62.5 / 60.9 / 65.0 dB                             model         bench model
+SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB 70.4 dB (tt only)                  extracted      bench sine
+same record and stimulus, 8 noise draws              61.8 to 74.2 (tt)                  model          bench model
+zero-input limit cycle, F = 8                1.4-2.8 1.80 / 1.72 / 2.26 MHz             e              xtracted     bench lc8
+zero-input limit cycle, F = 16               1.4-2.8 1.91 / 1.70 / 2.26 MHz             ex             tracted     bench lc16
+model limit cycle against transistors, F = 8 ±10 %   -2.5 / -3.8 / +0.6 %               m              odel         bench model
+DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV   0.33 / 0.33 / 3.16 mV (worst)                     extracted     bench dc
+DC error at ±0.8 V, fs = 32 MHz              ±8 mV   0.33 / 0.35 / 4.97 mV (worst)      ex             tracted     bench dcfs
+input offset σ before trim                   ≤ 4 mV  2.23 mV (30 samples, tt)         e xtracted     b ench offset
+phase margin, integ1 / integ2                ≥ 55 °  57.1 / 60.0 worst (ff_hot)                        ext. / sch.   benches loop1, loop2
+bias start-up after the supply ramp          ≤ 20 µs 0.24 / 0.38 / 0.08 µs (worst)                     extracted     bench startup
+power, 32 MHz, zero input, CIC excluded      ≤ 2 mW  0.969 mW (tt)                      extracted      bench lc16
+input-referred noise of integ1, 1-62.5 kHz           92.8 / 83.2 / 104.5 nV/√Hz                        extracted     bench model, .noise
+============================================ ======= ================================== ============== ==================================
+
+The noise figure is an estimate from .noise at the operating point. ngspice's devices are silent in a
+transient, so no transistor run contains noise, and the model adds it as a seeded white sequence. The model
+also adds an assumed 10 ps rms clock jitter. The 8192-sample transistor record holds 7 noise bins in the band,
+so its SNDR is a check that the transistors convert, not a measurement of the converter. Over eight noise
+draws the model gives 61.8 to 74.2 dB on the same record and stimulus, and the transistor figure lies inside that
+spread. The long model records move by about 1.5 dB over four draws (67.8 to 69.2 dB at F = 16, tt). The
+draws come from `signoff sim` of bench model at the three corners on the tree after 086c3f5, which prints
+them; its first draw gives the same figures as the whole run.
+
+CIC and its flow
+----------------
+
+====================================== ========================================= ======================
+Item                                   Result                                    Run
+====================================== ========================================= ======================
+words compared with a direct sinc³ sum 1088, 0 failures                  bench c ic (Icarus)
+unknown output bits after reset        0                                   bench cicreset (Icarus)
+route and antenna violations           0                                     ben ch flow
+worst slack, slow (ss, 1.60 V, -40 °C) 0.506 ns                                  bench flow, 5 % derate
+worst slack, fast (ff, 1.95 V, -40 °C) 0.126 ns                                  bench flow, 5 % derate
+cells, flip-flops                      1190 and 152, 12162 µm² with taps         bench flow
+====================================== ========================================= ======================
+
+Typical curves
+--------------
+
+.. image:: sndr_amplitude.png
+
+SNDR against input amplitude in both ranges, model at the three corners.
+
+.. image:: spectrum_f16.png
+
+Output spectrum at F = 16, -10 dBFS: the model's 131072-sample record and the transistors' 8192-sample record
+(integ1 extracted).
+
+.. image:: lc_dc.png
+
+Limit-cycle frequency against DC input: transistor dc and lc8 runs and the model, against f0 (1 - x²).
+
+.. image:: integ1_layout.png
+
+Layout of integ1, 131.9 x 267.9 µm.
+
+Model
+-----
+
+rtl/pwsdm_model.sv advances the two integrator equations exactly between the sampling edges and the DAC
+edges, with a leak for each op-amp's DC gain, a first-order lag for each integrator's excess phase and one for
+the comparator's preamp, the comparator thresholds of both taps, the DAC levels and edge times, the reset
+state and integ1's input noise. Its parameters come from bench model at each corner:
+
+================================ =========== =========== ===========
+Parameter                        tt          ss_cold     ff_hot
+================================ =========== =========== ===========
+w1, integ1 input / DAC (Mrad/s)  1.890       1.583       2.254
+w2, integ2 (Mrad/s)              4.010       3.341       4.806
+op-amp 1 DC gain (dB)            73.7        78.1        49.9
+op-amp 2 DC gain (dB)            76.3        80.1        51.5
+excess lag, integ1 / integ2 (ns) 5.84 / 5.54 7.14 / 6.65 5.53 / 5.03
+preamp lag (ns)                  2.36        3.03        2.07
+threshold at F = 16 / F = 8 (mV) ±315 / ±250 ±315 / ±250 ±315 / ±250
+DAC levels (V)                   ±0.9985     ±0.9985     ±0.9983
+CK to DAC edge, rise / fall (ns) 16.16/16.20 16.40/16.48 16.02/16.05
+reset state v1 / v2 (V)          0.172/0.212 0.430/0.513 0.139/0.165
+integ1 noise (nV/√Hz)            92.8        83.2        104.5
+limit cycle, transistors (MHz)   1.801       1.716       2.264
+limit cycle, model (MHz)         1.755       1.652       2.278
+model, loop delay +2 / -2 ns (%) +1.3 / +7.8 +1.2 / -1.9 +0.6 / -1.6
+================================ =========== =========== ===========
+
+With ideal parameters the model gives eq. 10 of "Continuous-Time Sigma-Delta Modulator With an Embedded
+Pulsewidth Modulation" within 1.5 dB (63.2 and 69.2 dB at F = 8 and F = 16), and at a 1 GHz sampling rate
+with h = 0.5 it runs at 2 MHz within 2% and follows 1 - x² within 2% up to x = 0.8 (tests/test_model.py).
+
+Limits of use
+-------------
+
+Op-amp 1 has 49.9 dB of DC gain at ff_hot on the extraction, against the 70 dB of the design plan, and
+op-amp 2 has 51.5 dB. The model carries this gain, and the rows still hold there. The kit's standard cells of
+the sampler are simulated without junction areas. Magic-extracted copies delay the DAC edges by 0.12 to
+0.43 ns (`make junctions`, schematic sampler).

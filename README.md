@@ -1,15 +1,52 @@
 # PWSDM2
 
-PWSDM2 is a second-order pulsewidth sigma-delta modulator in SKY130, the converter of an industrial
-sensor-interface chip. Two active-RC integrators (w1 = 2e6 rad/s, w2 = 4e6 rad/s), a clocked comparator with a
-resistor-ratio hysteresis and a single-bit NRZ resistor DAC close a limit cycle near 2 MHz whose duty cycle
-carries the input. The comparator is sampled at 16 MHz (RANGE = 0, F = 8) or 32 MHz (RANGE = 1, F = 16).
-A third-order CIC decimating to 500 kS/s follows, and is not built yet.
+PWSDM2 is a second-order pulsewidth sigma-delta modulator with a third-order CIC decimator in SKY130, the
+converter of an industrial sensor-interface chip. Two active-RC integrators (w1 = 2e6 rad/s, w2 = 4e6 rad/s),
+a clocked comparator with a resistor-ratio hysteresis and a single-bit NRZ resistor DAC close a limit cycle
+near 2 MHz whose duty cycle carries the input. The comparator is sampled at 16 MHz (RANGE = 0, F = 8) or
+32 MHz (RANGE = 1, F = 16), and the CIC decimates by 32 or 64 to 20-bit words at 500 kS/s. The datasheet is
+doc/datasheet.rst.
 
-    INP/INN -> integ1 -> integ2 -> comp (hysteresis taps by RANGE) -> sampler (DAC flip-flop, switches) -> BS
-                 ^          ^        ^                                     |
-                 +----------+--------+------------ DAC1, DAC2, DAC3 -------+
+    INP/INN -> integ1 -> integ2 -> comp (hysteresis taps by RANGE) -> sampler -> BS, STB -> CIC -> DOUT, DVALID
+                 ^          ^        ^                                   |
+                 +----------+--------+---------- DAC1, DAC2, DAC3 ------+
     bias -> integ1, integ2, comp
+
+## Results
+
+From the whole `signoff run` on commit 086c3f5 in a clean clone (`.ci/run`, 2026-12-23), corners tt,
+ss_cold and ff_hot: pwsdm SIGNOFF PASS, integ1 SIGNOFF PASS. integ1 is simulated from its extracted
+layout wherever a bench holds it, and the other blocks are schematics with estimated wire loads. signoff labels
+every row "schematic", also where integ1 ran extracted. Model rows come from the real-number model with
+parameters from block runs at the same corner.
+
+| Row | Limit | Worst | tt / ss_cold / ff_hot | Source |
+|---|---|---|---|---|
+| sndr_f16_tt, sndr_f16 | >= 60 dB tt, >= 57 dB | 66.8 dB | 68.4 / 66.8 / 71.0 dB | model, 131072 samples |
+| sndr_f8_tt, sndr_f8 | >= 54 dB tt, >= 51 dB | 60.9 dB | 62.5 / 60.9 / 65.0 dB | model, 65536 samples |
+| sndr_f16_stretch | 66 dB tt, printed | 68.4 dB | tt only | model |
+| model_lc | +-10 % | -3.8 % | -2.5 / -3.8 / +0.6 % | model against transistors, F = 8 |
+| sndr_transistor | >= 57 dB | 70.4 dB | tt only, 8192 samples | integ1 extracted |
+| lc_f8 | 1.4 to 2.8 MHz | 1.72 MHz | 1.80 / 1.72 / 2.26 MHz | integ1 extracted |
+| lc_f16 | 1.4 to 2.8 MHz | 1.70 MHz | 1.91 / 1.70 / 2.26 MHz | integ1 extracted |
+| dc_error | +-5 mV | 3.16 mV | 0.33 / 0.33 / 3.16 mV worst of -0.5, 0, 0.5 V | integ1 extracted |
+| dc_large | +-8 mV | 4.97 mV | 0.33 / 0.35 / 4.97 mV worst of +-0.8 V | integ1 extracted |
+| offset_sigma | <= 4 mV | 2.23 mV | 30 samples at tt | integ1 extracted |
+| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 57.1 / 61.0 deg | 64.8 / 79.4 / 57.1 and 61.0 / 64.1 / 63.5 deg | integ1 extracted |
+| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 60.0 / 68.6 deg | 64.9 / 76.1 / 60.0 and 68.6 / 71.6 / 71.3 deg | schematic |
+| startup | <= 20 us | 0.38 us | 0.24 / 0.38 / 0.08 us (1 us ramp), 0 at 100 us | integ1 extracted |
+| power | <= 2 mW | 0.969 mW | tt only | integ1 extracted |
+| cic_failures / cic_checked | 0 / >= 100 | 0 / 1088 | no corner | Icarus, model bitstream |
+| cic_reset | 0 | 0 | no corner | Icarus |
+| flow_violations | 0 | 0 | no corner | routed CIC |
+| slack_slow / slack_fast | >= 0 ns | 0.506 / 0.126 ns | hold at both | routed CIC, 5% derate |
+| slew_integ1 (the plan's) | >= 6 V/us | 11.0 V/us | 17.6 / 11.0 / 30.2 V/us | integ1 extracted |
+| slew_integ2 (the plan's) | >= 13 V/us | 13.4 V/us | 22.4 / 13.4 / 37.6 V/us | schematic |
+
+On the sine bench's own stimulus and 8192-sample record, the model reads 64.0 dB for its first noise draw and
+61.8 to 74.2 dB over eight draws at tt, beside the transistors' 70.4 dB (`signoff sim` of bench model at the
+three corners on the tree after 086c3f5, which adds the draws; the row figures are the same).
+
 
 | Block | File | Contents |
 |---|---|---|
@@ -19,6 +56,8 @@ A third-order CIC decimating to 500 kS/s follows, and is not built yet.
 | comp | circuit/comp.spice | hysteresis strings with RANGE taps, preamp, StrongARM latch, SR latch |
 | sampler | circuit/sampler.spice | reset and RANGE synchronisers, strobe, clock gate, DAC flip-flop, single-device DAC switches |
 | top | circuit/pwsdm.spice | wiring only |
+| CIC | rtl/cic.sv | third-order CIC, R = 64 or 32, 20-bit output |
+| model | rtl/pwsdm_model.sv | real-number model of the modulator at its pins |
 
 Both op-amps carry a release chain that pulls the first-stage outputs down when the output common mode falls
 below about 0.3 V, because without it a second DC state with both outputs at VSS holds at ss and -40 C.
@@ -48,33 +87,6 @@ resistors sixteen. C1 and C2 stand side by side, as do the Miller caps. signoff/
 
 ![integ1](doc/integ1_layout.png)
 
-## Results
-
-From the whole `signoff run` of 2026-12-22 in a clean clone (`.ci/run`, 44 minutes), corners tt, ss_cold and
-ff_hot. integ1 is simulated from its extracted layout wherever a bench holds it, and the other blocks are
-schematics. Rows of the model and the CIC are not built yet and stand in signoff/pending, with the figures of
-the plan that are not met yet.
-
-| Row | Limit | Worst | Spread over the corners | Where | Netlists |
-|---|---|---|---|---|---|
-| lc_f8 | 1.4 to 2.8 MHz | 1.72 MHz | 1.72 to 2.26 MHz | ss_cold | integ1 extracted |
-| lc_f16 | 1.4 to 2.8 MHz | 1.70 MHz | 1.70 to 2.26 MHz | ss_cold | integ1 extracted |
-| dc_error | +-5 mV | 3.16 mV | -2.88 to 3.16 mV | ff_hot, vin = -0.5 | integ1 extracted |
-| dc_large | +-8 mV | 4.97 mV | -4.93 to 4.97 mV | ff_hot, vin = -0.8 | integ1 extracted |
-| sndr_transistor | >= 57 dB | 70.4 dB | tt only, 7 noise bins, about 3 dB with the tone's phase | tt | integ1 extracted |
-| offset_sigma | <= 4 mV | 2.23 mV | 30 samples | tt | integ1 extracted |
-| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 57.1 / 61.0 deg | 57.1 to 79.4 / 61.0 to 64.1 deg | ff_hot / tt | integ1 extracted |
-| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 60.0 / 68.6 deg | 60.0 to 76.1 / 68.6 to 71.6 deg | ff_hot / tt | schematic |
-| startup | <= 20 us | 0.38 us | 0 to 0.38 us | ss_cold, 1 us ramp | integ1 extracted |
-| power | <= 2 mW | 0.969 mW | tt only | tt | integ1 extracted |
-| slew_integ1 (the plan's) | >= 6 V/us | 11.0 V/us | 11.0 to 30.2 V/us | ss_cold | integ1 extracted |
-| slew_integ2 (the plan's) | >= 13 V/us | 13.4 V/us | 13.4 to 37.6 V/us | ss_cold | schematic |
-
-The slew rows come from benches slew1 and slew2: each op-amp in its integrator with its real load, current
-steps of 20 to 80 uA into its virtual grounds, and the steepest 2 ns output slope. The same benches step the
-DAC at +-0.8 V input: the integrator ramps at 2.8 to 4.0 V/us (op-amp 1) and 6.0 to 8.6 V/us (op-amp 2), and
-the virtual ground settles to 1 mV within 14 to 20 ns (integ1 extracted, integ2 schematic). Op-amp 2 meets its slew by 3% at ss_cold.
-
 signoff/integ1.toml judges the drawn integ1 alone, in the same run:
 
 | Item | Result |
@@ -86,7 +98,10 @@ signoff/integ1.toml judges the drawn integ1 alone, in the same run:
 | gbw1, op-amp 1 unity-gain frequency, >= 20 MHz | 71.6, 122.8, 50.5 MHz at tt, ss_cold, ff_hot (extracted), DC gain 73.7, 79.3, 49.7 dB |
 | fault integ1_crossed_gate | caught by LVS |
 
-The planted faults bias_startup_off (pwsdm) and integ1_crossed_gate (integ1) are both caught. The kit's
+Four planted faults are caught: bias_startup_off (the start-up injector's gate on VSS, fails startup),
+fault_circuit_model (both integrating capacitors of integ2 drawn ten times too large, fails the model's
+sndr_f16_tt), fault_logic (the third comb's delay never loaded, fails cic_failures) and integ1_crossed_gate
+(integ1.toml, caught by LVS). The kit's
 standard cells of the sampler are simulated without junction areas, because signoff keeps their plain SPICE.
 `make junctions` puts the sampler on Magic-extracted copies of them instead, which delays the DAC edges by 122
 to 427 ps and adds 3.1 to 3.4 uA (doc/kit_junctions.txt, schematic sampler).
@@ -139,10 +154,91 @@ at both, and every row of the specification holds there.
 The op-amp gains at hot_rchigh fall short of the plan (70 dB for op-amp 1, 50 dB for op-amp 2) and stand in
 the pending list.
 
+## Model
+
+rtl/pwsdm_model.sv is a real-number model of the modulator at the pins of the transistor top level. Between
+the sampling edges and the DAC edges it advances the state equations exactly (a matrix exponential of each
+interval, cached by its length):
+
+    du1/dt = w1x (x + 2 vos1 + n) - w1y y1 - l1 u1     dv1/dt = (u1 - v1) / lag1
+    du2/dt = w2x v1 - w2y y2 - l2 u2                   dv2/dt = (u2 - v2) / lag2
+    dq/dt  = (v2 - th(range, y) - q) / lag_comp        d = q > 0 at each sampling edge
+
+with l = (wx + wy) / a for each op-amp's DC gain a, n the input-referred noise of integ1 as a seeded
+sequence, and an assumed 10 ps rms jitter on both edges. Bench model (meas/model.py, one command bench with
+its blocks in `cell`) runs four decks at its corner through the sign-off header and netlist
+(bench/model/, meas/model_params.py): integ1 and integ2 in AC (w, DC gain, excess lag over 1 to 6 MHz, offset,
+.noise), the comparator on slow ramps (thresholds of both taps) and in AC (preamp lag), and the whole loop at
+zero input and 16 MHz from reset (reset state, DAC levels, CK to DAC edge delays and its limit-cycle
+frequency). It then runs the model from the same reset state on the same edges. The lags were added after
+the first cut ran 21% fast (doc/design_notes.rst).
+
+| Figure (bench model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| w1 / w2 | 1.890 / 4.010 Mrad/s | 1.583 / 3.341 Mrad/s | 2.254 / 4.806 Mrad/s |
+| op-amp 1 / 2 DC gain | 73.7 / 76.3 dB | 78.1 / 80.1 dB | 49.9 / 51.5 dB |
+| excess lag integ1 / integ2 / preamp | 5.84 / 5.54 / 2.36 ns | 7.14 / 6.65 / 3.03 ns | 5.53 / 5.03 / 2.07 ns |
+| CK to DAC edge, rise / fall | 16.16 / 16.20 ns | 16.40 / 16.48 ns | 16.02 / 16.05 ns |
+| reset state v1 / v2 | 0.172 / 0.212 V | 0.430 / 0.513 V | 0.139 / 0.165 V |
+| integ1 input noise (.noise, estimate) | 92.8 nV/rtHz | 83.2 nV/rtHz | 104.5 nV/rtHz |
+| limit cycle at 16 MHz, transistors / model | 1.801 / 1.755 MHz | 1.716 / 1.652 MHz | 2.264 / 2.278 MHz |
+| model with loop delay +2 / -2 ns | +1.3 / +7.8 % | +1.2 / -1.9 % | +0.6 / -1.6 % |
+| SNDR F = 8, 4 draws | 62.5 to 64.0 dB | 60.9 to 62.5 dB | 65.0 to 66.3 dB |
+| SNDR F = 16, 4 draws | 67.8 to 69.2 dB | 66.4 to 67.2 dB | 71.0 to 71.8 dB |
+| SNDR on the sine bench's record, 8 draws | 61.8 to 74.2 dB | 64.2 to 73.0 dB | 69.3 to 73.9 dB |
+
+The first draw of each is the row figure (whole run on 086c3f5). The draws come from `signoff sim` of bench
+model at the three corners on the tree after it, which prints them. At tt 2 ns less delay moves the model's
+frequency by 7.8%, a step of the sampled loop's orbit, so ±2 ns of delay is not free of steps there as the plan
+aimed. The limit-cycle rows keep 0.4 MHz of room at every corner.
+
+The model's SNDR moves with the noise and jitter draw and with the sixth digit of a parameter, because the
+sampled loop's orbit does: over four draws the long records move by about 1.5 dB, and the 8192-sample record
+by up to 12 dB. With ideal parameters tests/test_model.py holds the model to eq. 10 of "Continuous-Time
+Sigma-Delta Modulator With an Embedded Pulsewidth Modulation" (63.2 and 69.2 dB within 1.5 dB), to eq. 8
+(2 MHz within 2% at a 1 GHz sampling rate and h = 0.5) and to 1 - x² within 2% up to x = 0.8. Its
+results: 63.4 and 70.2 dB, 1.976 MHz, and ratios within 0.5%.
+
+## Logic
+
+The CIC (rtl/cic.sv) takes BS on rising CLK edges with STB high, maps it to ±1 and integrates three times in
+20-bit registers, which wrap safely. It decimates by 64 at RANGE = 1 (fs = 32 MHz) and by 32 at RANGE = 0
+(fs = 16 MHz), both to 500 kS/s, and shifts the R = 32 word left by three, so full scale reads ±2^18 in
+both ranges. RANGE passes two flip-flops, and a change clears the CIC. DVALID stays low for the first three
+words after reset or a change.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | CLK, 32 MHz |
+| reset_n | input | RESET_N, asynchronous, released by the sampler's synchronised reset |
+| range_in | input | RANGE |
+| stb | input | STB, one bit taken per rising CLK edge with STB high |
+| bs | input | BS, 1 is +1 |
+| dout[19:0] | output | word, two's complement |
+| dvalid | output | one CLK cycle per word |
+
+Bench cic (bench/cic_tb.sv, Icarus) drives the CIC with the model's bitstream (ideal parameters) at -10 dBFS
+and at 0.9 V DC through both ranges, with a RANGE change and a reset in mid-record, and compares every word
+with a direct sinc³ sum of the bits taken. It also checks the three held words, one word every R bits and
+DVALID one CLK wide. Bench cicreset starts every flip-flop unknown and counts unknown DOUT and DVALID bits
+over 2200 cycles through reset, release and a RANGE change. Bench flow (bench/flow.sh) runs the stock
+OpenROAD flow on sky130hd at 32 MHz with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty
+and a 5% derate, then times the routed CIC one corner a session with OpenRCX parasitics. BS is timed from the
+falling edge. The flow's own `make lvs` fails as installed (the platform CDL), so the bench runs no LVS.
+
+| Figure | Result | Run |
+|---|---|---|
+| words compared, failures | 1088, 0 | bench cic |
+| unknown output bits after reset | 0 | bench cicreset |
+| route and antenna violations | 0 | bench flow |
+| worst slack slow / fast | 0.506 / 0.126 ns, both hold; setup 0.941 ns on BS to the first integrator at slow | bench flow |
+| cells, flip-flops, area | 1190 and 152, 12162 um2 with taps, die 166.9 x 166.9 um | bench flow |
+
 ## Use
 
 `signoff` is a tool this project needs: it runs the benches at every corner and holds each figure to the
-specification. Only a last line of SIGNOFF PASS is signed off.
+specification. Only a last line of SIGNOFF PASS is signed off. The logic and the model also need Icarus
+Verilog (12 or 13), and bench flow needs Yosys, OpenROAD and the OpenROAD flow scripts at $FLOW_HOME.
 
     python3 -m pip install numpy==2.4.6 pytest==9.2.0
     make sim BENCH=lc16 CORNER=tt
@@ -151,7 +247,9 @@ The test command, which CI runs: `make ci` (unit tests of the measurements, the 
 run` on every configuration in signoff/: pwsdm.toml and integ1.toml). `make block BENCH=integ_ol
 CORNER=ff_hot` runs one of the block benches (blocks/blocks.toml). Outside CI, `make crossings`, `make
 sine_corners` and `make junctions` write doc/crossings.txt, doc/sine_corners.txt and doc/kit_junctions.txt,
-and `make layout_png` draws doc/integ1_layout.png.
+and `make layout_png` draws doc/integ1_layout.png. `make plots` draws doc/sndr_amplitude.png,
+doc/spectrum_f16.png and doc/lc_dc.png from the last whole run's folder (build/signoff/pwsdm/spec) with
+matplotlib 3.11.2; the committed plots come from the run on 086c3f5 above.
 
 ## CPU time
 
@@ -160,19 +258,23 @@ sine record first). Wall time a run, from the run folder's files.
 
 | Bench | Runs | Simulated | Maximum step | Time a run |
 |---|---|---|---|---|
-| sine | 1 | 263 us | 1 ns | 2589 s |
-| dc | 9 | 46 us | 2 ns | 378 to 482 s |
-| dcfs | 6 | 46 us | 2 ns | 396 to 427 s |
-| lc8 | 3 | 24 us | 2 ns | 190 to 244 s |
-| lc16 | 3 | 24 us | 2 ns | 244 to 245 s |
+| sine | 1 | 263 us | 1 ns | 2848 s |
+| dc | 9 | 46 us | 2 ns | 427 to 557 s |
+| dcfs | 6 | 46 us | 2 ns | 416 to 446 s |
+| lc8 | 3 | 24 us | 2 ns | 226 to 273 s |
+| lc16 | 3 | 24 us | 2 ns | 239 to 247 s |
 | offset | 30 | operating point | | 0.6 to 1.2 s |
 | loop1, loop2 | 3 each | ac | | 1.4 to 3.6 s |
 | startup | 6 | 41 to 140 us | | 8 to 17 s |
-| slew1 | 3 | 4 us | 0.05 ns | 81 to 94 s |
-| slew2 | 3 | 4 us | 0.05 ns | 37 to 43 s |
+| model | 3 | 4 block decks, 24 us loop, model records | 2 ns (loop) | 557 to 645 s |
+| cic, cicreset | 1 each | Icarus | | 7 s, under 1 s |
+| flow | 1 | OpenROAD, two corners timed | | 168 s |
+| slew1 | 3 | 4 us | 0.05 ns | 84 to 96 s |
+| slew2 | 3 | 4 us | 0.05 ns | 38 to 41 s |
 | integ1.toml, DRC, LVS, extraction, gbw1, fault | | | | about 20 s in all |
 
-Every bench but the sine record ends 20 minutes into the run. The sine record, on the extracted integ1, takes
-the rest, so the whole `.ci/run` took 44 and 51 minutes in two runs against the 30 that CI aims at (listed in
-signoff/pending).
+Every bench but the sine record ends about 20 minutes into the run. The sine record, on the extracted integ1,
+takes the rest of the 2852 s of the specification's checks, and the three planted faults then take 703 s (the
+model bench again at tt, the start-up bench, the CIC testbench). The whole `.ci/run` took 61 minutes against
+the 30 that CI aims at (listed in signoff/pending).
 All loop runs use KLU.
