@@ -82,24 +82,24 @@ From the whole sign-off run on commit 086c3f5 (`.ci/run` on a clean clone, 2026-
 from its extracted layout wherever a bench holds it. The other blocks are schematics with estimated wire loads.
 Model figures come from the real-number model with parameters from block runs at the same corner.
 
-============================================ ======= ================================== ============== ==================================
-Parameter                                    Limit   tt / ss_cold / ff_hot              Source         Run
-============================================ ======= ================================== ============== ==================================
-SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB 68.4 / 66.8 / 71.0 dB                             model         bench model
-SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB 62.5 / 60.9 / 65.0 dB                             model         bench model
-SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB 70.4 dB (tt only)                  extracted      bench sine
-same record and stimulus, 8 noise draws              61.8 to 74.2 (tt)                  model          bench model
-zero-input limit cycle, F = 8                1.4-2.8 1.80 / 1.72 / 2.26 MHz             e              xtracted     bench lc8
-zero-input limit cycle, F = 16               1.4-2.8 1.91 / 1.70 / 2.26 MHz             ex             tracted     bench lc16
-model limit cycle against transistors, F = 8 ±10 %   -2.5 / -3.8 / +0.6 %               m              odel         bench model
-DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV   0.33 / 0.33 / 3.16 mV (worst)                     extracted     bench dc
-DC error at ±0.8 V, fs = 32 MHz              ±8 mV   0.33 / 0.35 / 4.97 mV (worst)      ex             tracted     bench dcfs
-input offset σ before trim                   ≤ 4 mV  2.23 mV (30 samples, tt)         e xtracted     b ench offset
-phase margin, integ1 / integ2                ≥ 55 °  57.1 / 60.0 worst (ff_hot)                        ext. / sch.   benches loop1, loop2
-bias start-up after the supply ramp          ≤ 20 µs 0.24 / 0.38 / 0.08 µs (worst)                     extracted     bench startup
-power, 32 MHz, zero input, CIC excluded      ≤ 2 mW  0.969 mW (tt)                      extracted      bench lc16
-input-referred noise of integ1, 1-62.5 kHz           92.8 / 83.2 / 104.5 nV/√Hz                        extracted     bench model, .noise
-============================================ ======= ================================== ============== ==================================
+============================================ =========== ============================= =========== ====================
+Parameter                                    Limit       tt / ss_cold / ff_hot         Source      Run
+============================================ =========== ============================= =========== ====================
+SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     68.4 / 66.8 / 71.0 dB         model       bench model
+SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     62.5 / 60.9 / 65.0 dB         model       bench model
+SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     70.4 dB (tt only)             extracted   bench sine
+same record and stimulus, 8 noise draws                  61.8 to 74.2 dB (tt)          model       bench model
+zero-input limit cycle, F = 8                1.4-2.8 MHz 1.80 / 1.72 / 2.26 MHz        extracted   bench lc8
+zero-input limit cycle, F = 16               1.4-2.8 MHz 1.91 / 1.70 / 2.26 MHz        extracted   bench lc16
+model limit cycle against transistors, F = 8 ±10 %       -2.5 / -3.8 / +0.6 %          model       bench model
+DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.18 / 0.33 / 3.16 mV (worst) extracted   bench dc
+DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.33 / 0.35 / 4.97 mV (worst) extracted   bench dcfs
+input offset σ before trim                   ≤ 4 mV      2.23 mV (30 samples, tt)      extracted   bench offset
+phase margin, integ1 / integ2                ≥ 55 °      57.1 / 60.0 ° worst (ff_hot)  ext. / sch. benches loop1, loop2
+bias start-up after the supply ramp          ≤ 20 µs     0.24 / 0.38 / 0.08 µs (worst) extracted   bench startup
+power, 32 MHz, zero input, CIC excluded      ≤ 2 mW      0.969 mW (tt)                 extracted   bench lc16
+input-referred noise of integ1, 1-62.5 kHz               92.8 / 83.2 / 104.5 nV/√Hz    extracted   bench model, .noise
+============================================ =========== ============================= =========== ====================
 
 The noise figure is an estimate from .noise at the operating point. ngspice's devices are silent in a
 transient, so no transistor run contains noise, and the model adds it as a seeded white sequence. The model
@@ -113,16 +113,16 @@ them; its first draw gives the same figures as the whole run.
 CIC and its flow
 ----------------
 
-====================================== ========================================= ======================
-Item                                   Result                                    Run
-====================================== ========================================= ======================
-words compared with a direct sinc³ sum 1088, 0 failures                  bench c ic (Icarus)
-unknown output bits after reset        0                                   bench cicreset (Icarus)
-route and antenna violations           0                                     ben ch flow
-worst slack, slow (ss, 1.60 V, -40 °C) 0.506 ns                                  bench flow, 5 % derate
-worst slack, fast (ff, 1.95 V, -40 °C) 0.126 ns                                  bench flow, 5 % derate
-cells, flip-flops                      1190 and 152, 12162 µm² with taps         bench flow
-====================================== ========================================= ======================
+====================================== ================================= =======================
+Item                                   Result                            Run
+====================================== ================================= =======================
+words compared with a direct sinc³ sum 1088, 0 failures                  bench cic (Icarus)
+unknown output bits after reset        0                                 bench cicreset (Icarus)
+route and antenna violations           0                                 bench flow
+worst slack, slow (ss, 1.60 V, -40 °C) 0.506 ns                          bench flow, 5 % derate
+worst slack, fast (ff, 1.95 V, -40 °C) 0.126 ns                          bench flow, 5 % derate
+cells, flip-flops                      1190 and 152, 12162 µm² with taps bench flow
+====================================== ================================= =======================
 
 Typical curves
 --------------

@@ -29,7 +29,7 @@ parameters from block runs at the same corner.
 | sndr_transistor | >= 57 dB | 70.4 dB | tt only, 8192 samples | integ1 extracted |
 | lc_f8 | 1.4 to 2.8 MHz | 1.72 MHz | 1.80 / 1.72 / 2.26 MHz | integ1 extracted |
 | lc_f16 | 1.4 to 2.8 MHz | 1.70 MHz | 1.91 / 1.70 / 2.26 MHz | integ1 extracted |
-| dc_error | +-5 mV | 3.16 mV | 0.33 / 0.33 / 3.16 mV worst of -0.5, 0, 0.5 V | integ1 extracted |
+| dc_error | +-5 mV | 3.16 mV | 0.18 / 0.33 / 3.16 mV worst of -0.5, 0, 0.5 V | integ1 extracted |
 | dc_large | +-8 mV | 4.97 mV | 0.33 / 0.35 / 4.97 mV worst of +-0.8 V | integ1 extracted |
 | offset_sigma | <= 4 mV | 2.23 mV | 30 samples at tt | integ1 extracted |
 | pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 57.1 / 61.0 deg | 64.8 / 79.4 / 57.1 and 61.0 / 64.1 / 63.5 deg | integ1 extracted |
@@ -43,10 +43,16 @@ parameters from block runs at the same corner.
 | slew_integ1 (the plan's) | >= 6 V/us | 11.0 V/us | 17.6 / 11.0 / 30.2 V/us | integ1 extracted |
 | slew_integ2 (the plan's) | >= 13 V/us | 13.4 V/us | 22.4 / 13.4 / 37.6 V/us | schematic |
 
+Four planted faults are caught in the same run: bias_startup_off (the start-up injector's gate on VSS, fails
+startup with 40 us), fault_circuit_model (both integrating capacitors of integ2 drawn ten times too large,
+fails the model's sndr_f16_tt with 53.0 dB), fault_logic (the third comb's delay never loaded, fails
+cic_failures with 1088) and integ1_crossed_gate (integ1.toml, caught by LVS).
+
 On the sine bench's own stimulus and 8192-sample record, the model reads 64.0 dB for its first noise draw and
 61.8 to 74.2 dB over eight draws at tt, beside the transistors' 70.4 dB (`signoff sim` of bench model at the
 three corners on the tree after 086c3f5, which adds the draws; the row figures are the same).
 
+## Blocks
 
 | Block | File | Contents |
 |---|---|---|
@@ -83,7 +89,7 @@ slower falling edges and supply charge, so the switches stay single devices.
 layout_png` draws doc/integ1_layout.png. The input pair is a common-centroid array (ABBA over BAAB, 8 fingers
 of W 5 / L 2 a side, with dummies) in a p-tap ring. The loads and the second stage are interdigitated in an
 n-well with an n-tap ring. Each Rin and Rdac is four interleaved 24.9 um strips in series, and the CMFB sense
-resistors sixteen. C1 and C2 stand side by side, as do the Miller caps. signoff/integ1.toml judges it.
+resistors sixteen. C1 and C2 stand side by side, as do the Miller caps.
 
 ![integ1](doc/integ1_layout.png)
 
@@ -98,11 +104,7 @@ signoff/integ1.toml judges the drawn integ1 alone, in the same run:
 | gbw1, op-amp 1 unity-gain frequency, >= 20 MHz | 71.6, 122.8, 50.5 MHz at tt, ss_cold, ff_hot (extracted), DC gain 73.7, 79.3, 49.7 dB |
 | fault integ1_crossed_gate | caught by LVS |
 
-Four planted faults are caught: bias_startup_off (the start-up injector's gate on VSS, fails startup),
-fault_circuit_model (both integrating capacitors of integ2 drawn ten times too large, fails the model's
-sndr_f16_tt), fault_logic (the third comb's delay never loaded, fails cic_failures) and integ1_crossed_gate
-(integ1.toml, caught by LVS). The kit's
-standard cells of the sampler are simulated without junction areas, because signoff keeps their plain SPICE.
+The kit's standard cells of the sampler are simulated without junction areas, because signoff keeps their plain SPICE.
 `make junctions` puts the sampler on Magic-extracted copies of them instead, which delays the DAC edges by 122
 to 427 ps and adds 3.1 to 3.4 uA (doc/kit_junctions.txt, schematic sampler).
 
