@@ -149,6 +149,15 @@ Model limit cycle 21% fast
   lag_comp, and the model lags the comparator's input and its hysteresis step together. The model then runs
   at 1.74 MHz (-3.2%).
 
+Preamp lag read at a dead operating point
+  The comparator deck's AC sources first carried dc 0, so its operating point held both V2 inputs at 0 V with
+  the preamp nearly off: 6.4 ns at tt and 56 ns at ss_cold, which the model refused. With the DC values at the
+  range 1 threshold the preamp lag reads 2.4, 3.0 and 2.1 ns at tt, ss_cold and ff_hot (bench model).
+
+Threshold trips outside their ramps
+  A threshold outside its slow ramp let the next segment's trip pass as a plausible figure. The deck now
+  counts trips past their own ramp (missed_windows), and the model refuses any.
+
 DAC edge asymmetry costs SNDR
   The ideal model with 2 ns between rising and falling DAC edges loses 9 dB at F = 8 and 15 dB at F = 16,
   because the pulse-width error then follows (1 - x^2) and folds into a second harmonic. The transistor

@@ -236,3 +236,10 @@ def test_comp_deck_on_known_lag_and_thresholds(tmp_path):
         assert figures[f"th_{tap}_ym"] == pytest.approx(th, abs=0.11e-3)
         for y in ("yp", "ym"):
             assert 0.03e-3 < figures[f"hy_{tap}_{y}"] < 0.45e-3
+
+
+# the r1_yp threshold moved to -0.342 V, outside its ramp: the deck counts the miss
+def test_comp_threshold_outside_its_ramp_is_counted(tmp_path):
+    text = comp_stub(TAU_COMP).replace("*v(HP,HN)\n", "*v(HP,HN) + 0.02*v(RSEL,VSS)/v(VDD,VSS)*u(v(HP,HN))\n")
+    figures = run_stubs(tmp_path, text, ("comp",))
+    assert figures["missed_windows"] >= 1
