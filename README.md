@@ -277,6 +277,6 @@ sine record first). Wall time a run, from the run folder's files.
 
 Every bench but the sine record ends about 20 minutes into the run. The sine record, on the extracted integ1,
 takes the rest of the 2852 s of the specification's checks, and the three planted faults then take 703 s (the
-model bench again at tt, the start-up bench, the CIC testbench). The whole `.ci/run` took 61 minutes against
+model bench again at tt, the start-up bench, the CIC testbench). The whole `.ci/run` took 61 and 62 minutes (086c3f5, 4d31219) against
 the 30 that CI aims at (listed in signoff/pending).
 All loop runs use KLU.
