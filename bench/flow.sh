@@ -1,5 +1,4 @@
 #!/bin/bash
-# the CIC through the stock OpenROAD flow on sky130hd, then timing one corner a session
 set -euo pipefail
 root=$(pwd)
 work=$(realpath -m "${SIGNOFF_DIR:-build/flow}")

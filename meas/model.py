@@ -31,15 +31,17 @@ MODEL_KEYS = [
     "dac_hi", "dac_lo", "dac2_hi", "dac2_lo", "delay_rise", "delay_fall",
     "v1_reset", "v2_reset",
 ]
+# read from the block runs but not passed to the model
+CHECK_KEYS = ["t_first_sample", "missed_windows"]
 
 
 def model_parameters(figures):
     """Block-run figures to the model's parameters, in its own signs."""
-    missing = [key for key in MODEL_KEYS + ["t_first_sample"] if key not in figures]
+    missing = [key for key in MODEL_KEYS + CHECK_KEYS if key not in figures]
     if missing:
         raise DataError("block runs lack " + ", ".join(missing))
     p = {key: float(figures[key]) for key in MODEL_KEYS}
-    if figures.get("missed_windows", 0) != 0:
+    if figures["missed_windows"] != 0:
         raise DataError("a comparator trip fell outside its ramp: the thresholds are not measured")
     # the model integrates x - y with positive rates; the dac and reset levels keep their sizes
     for key in ("w1x", "w1y", "w2x", "w2y", "dac_hi", "dac2_hi", "v1_reset", "v2_reset"):
@@ -136,9 +138,10 @@ def measure(directory, figures):
         label = f"{'m' if vin < 0 else 'p'}{abs(vin):g}".replace(".", "p")
         out[f"lc_vin_{label}_mhz"] = lc_frequency(binary, directory, params, vin, "lc_vin_" + label) / 1e6
     # the spread of each estimate over the noise and jitter draws
-    for record, seeds in (("f8", SPREAD_SEEDS), ("f16", SPREAD_SEEDS)):
+    for record in RECORDS:
         values = [out[f"sndr_{record}_db"]] + [
-            sndr(binary, directory, params, record, TONE_V, f"sndr_{record}_{seed}", seed=seed) for seed in seeds[1:]]
+            sndr(binary, directory, params, record, TONE_V, f"sndr_{record}_{seed}", seed=seed)
+            for seed in SPREAD_SEEDS[1:]]
         out[f"sndr_{record}_min_db"] = min(values)
         out[f"sndr_{record}_max_db"] = max(values)
     values = [sine_bench(binary, directory, params, seed) for seed in SINE_SEEDS]
@@ -164,7 +167,7 @@ def main(argv=None):
     try:
         if args.figures:
             with open(args.figures) as log:
-                figures = model_params.parse(log.read(), args.figures, MODEL_KEYS + ["t_first_sample", "lc_freq"])
+                figures = model_params.parse(log.read(), args.figures, MODEL_KEYS + CHECK_KEYS + ["lc_freq"])
         else:
             figures = model_params.run(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         for name, value in figures.items():

@@ -94,7 +94,7 @@ module pwsdm_model (
 
     // system matrix of the state equations above
     task automatic build_m();
-        real l1, l2, p1, p2;
+        real l1, l2;
         l1 = a1 > 0 ? (w1x + w1y) / a1 : 0;
         l2 = a2 > 0 ? (w2x + w2y) / a2 : 0;
         for (int i = 0; i < N * N; i++) m[i] = 0;
@@ -102,7 +102,7 @@ module pwsdm_model (
         if (lag1 > 0) begin
             m[1*N+0] = 1 / lag1; m[1*N+1] = -1 / lag1;
         end else begin
-            m[1*N+0] = -l1; m[1*N+5] = 1;
+            for (int k = 0; k < N; k++) m[1*N+k] = m[0*N+k];
         end
         m[2*N+1] = w2x; m[2*N+2] = -l2; m[2*N+6] = 1;
         if (lag2 > 0) begin

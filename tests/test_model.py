@@ -77,7 +77,7 @@ FIGURES = {
     "th_r1_yp": -0.31, "th_r1_ym": 0.33, "th_r0_yp": -0.24, "th_r0_ym": 0.26,
     "dac_hi": -0.98, "dac_lo": 0.99, "dac2_hi": 0.97, "dac2_lo": -0.96,
     "delay_rise": 18e-9, "delay_fall": 17e-9, "v1_reset": -0.18, "v2_reset": 0.21,
-    "t_first_sample": 380.65e-9,
+    "t_first_sample": 380.65e-9, "missed_windows": 0,
 }
 
 
@@ -90,9 +90,10 @@ def test_parameters_take_sizes_and_clock_phase():
     assert p["ck_delay"] == pytest.approx(0.4e-9)
 
 
-def test_parameters_missing_figure_fails():
+@pytest.mark.parametrize("key", ["lag2", "missed_windows"])
+def test_parameters_missing_figure_fails(key):
     figures = dict(FIGURES)
-    del figures["lag2"]
+    del figures[key]
     with pytest.raises(DataError):
         model.model_parameters(figures)
 
