@@ -3,23 +3,38 @@ BENCH ?= lc8
 CORNER ?= tt
 CROSSINGS := hot_rchigh cold_rclow
 
-.PHONY: all sim block test signoff crossings crossings-doc sine_corners plots junctions ci gds layout_png
+.PHONY: all sim block test signoff crossings crossings-doc sine_corners plots junctions ci gds layout_png sim_packages test_packages logic_tools
 
 all: test signoff
 
-sim: gds
+# pinned python packages, installed by the targets that need them
+PIP := python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
+SIM_PACKAGES := numpy==2.4.6
+TEST_PACKAGES := $(SIM_PACKAGES) pytest==9.2.0
+
+sim_packages:
+	$(PIP) $(SIM_PACKAGES)
+
+test_packages:
+	$(PIP) $(TEST_PACKAGES)
+
+# icarus for the cic benches and the model
+logic_tools:
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog >/dev/null; }
+
+sim: gds sim_packages logic_tools
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches of bench/ outside sign-off, for example BENCH=integ_ol
-block: gds
+block: gds sim_packages
 	signoff sim blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
-test:
+test: test_packages
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, each verdict kept for .ci/run
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: gds
+signoff: gds sim_packages logic_tools
 	@mkdir -p build/verdicts
 	@for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config 2>&1 | tee build/verdicts/$$(basename $$config .toml).log; \
@@ -63,7 +78,8 @@ sine_corners:
 	@cat doc/sine_corners.txt
 
 # the datasheet's plots from the last whole run, outside CI: doc/sndr_amplitude.png, doc/spectrum_f16.png, doc/lc_dc.png
-plots:
+plots: sim_packages
+	$(PIP) matplotlib==3.11.2
 	python3 doc/plots.py
 
 ci: test signoff

@@ -14,7 +14,7 @@ vrs RSEL 0 {vdd}
 vrsb RSELB 0 0
 vck cks 0 PULSE(0 {vdd} 9.750n 0.5n 0.5n 15.1n 31.25n)
 rck cks CK 50
-xc VDD 0 IB V2P V2N HP HN RSEL RSELB CK Q QB comp
+xc VDD 0 IB V2P V2N HP HN RSEL RSELB CK 0 Q QB comp
 cq Q 0 7f
 cqb QB 0 7f
 

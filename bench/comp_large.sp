@@ -14,7 +14,7 @@ vrs RSEL 0 PWL(0.000n {vdd} 43.250n {vdd} 44.250n {vdd} 105.750n {vdd} 106.750n 
 vrsb RSELB 0 PWL(0.000n 0 43.250n 0 44.250n 0 105.750n 0 106.750n 0 168.250n 0 169.250n 0 230.750n 0 231.750n {vdd} 293.250n {vdd} 294.250n {vdd} 355.750n {vdd} 356.750n {vdd} 418.250n {vdd} 419.250n {vdd})
 vck cks 0 PULSE(0 {vdd} 9.750n 0.5n 0.5n 15.1n 31.25n)
 rck cks CK 50
-xc VDD 0 IB V2P V2N HP HN RSEL RSELB CK Q QB comp
+xc VDD 0 IB V2P V2N HP HN RSEL RSELB CK 0 Q QB comp
 cq Q 0 7f
 cqb QB 0 7f
 

@@ -14,7 +14,7 @@ vrs RSEL 0 PWL(0.000n {vdd} 3255.250n {vdd} 3256.250n {vdd} 6511.500n {vdd} 6512
 vrsb RSELB 0 PWL(0.000n 0 3255.250n 0 3256.250n 0 6511.500n 0 6512.500n {vdd} 9767.750n {vdd} 9768.750n {vdd} 13024.000n {vdd})
 vck cks 0 PULSE(0 {vdd} 9.750n 0.5n 0.5n 15.1n 31.25n)
 rck cks CK 50
-xc VDD 0 IB V2P V2N HP HN RSEL RSELB CK Q QB comp
+xc VDD 0 IB V2P V2N HP HN RSEL RSELB CK 0 Q QB comp
 cq Q 0 7f
 cqb QB 0 7f
 

@@ -5,7 +5,7 @@ vip inp_s 0 {vcm}
 vin inn_s 0 {vcm}
 
 .control
-save v(clk) v(bs) v(vdd) v(vrp_s) v(vrn_s) v(vcm_s) vdd#branch vrp#branch vrn#branch vcm#branch
+save v(clk) v(bs) v(xdut.ck) v(vdd) v(vrp_s) v(vrn_s) v(vcm_s) vdd#branch vrp#branch vrn#branch vcm#branch
 tran 2n 24u
 let supplied = -(v(vdd) * i(vdd) + v(vrp_s) * i(vrp) + v(vrn_s) * i(vrn) + v(vcm_s) * i(vcm))
 meas tran supplied_w avg supplied from=4u to=24u
@@ -13,6 +13,6 @@ let power_mw = supplied_w * 1e3
 echo "power_mw = $&power_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk) v(bs)
+wrdata loop.txt v(clk) v(bs) v(xdut.ck)
 .endc
 .end

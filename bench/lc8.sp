@@ -5,10 +5,10 @@ vip inp_s 0 {vcm}
 vin inn_s 0 {vcm}
 
 .control
-save v(clk) v(bs)
+save v(clk) v(bs) v(xdut.ck)
 tran 2n 24u
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk) v(bs)
+wrdata loop.txt v(clk) v(bs) v(xdut.ck)
 .endc
 .end

@@ -6,11 +6,11 @@ vip inp_s 0 sin({vcm} {amplitude / 2} {ftone} {trel})
 vin inn_s 0 sin({vcm} {-amplitude / 2} {ftone} {trel})
 
 .control
-save v(clk) v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-* keep the 1 ns step: 2 ns gave 72.6 dB against 75.3 dB at tt
+save v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+* 1 ns: at 2 ns the integrator peaks move by 7 and 13%, beyond their spread over tone phases
 tran 1n 263u
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk) v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+wrdata loop.txt v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .endc
 .end

@@ -38,7 +38,7 @@ rjp jp xi2.sp {rj}
 rjn jn xi2.sn {rj}
 
 * load: the comparator, range 1, latch idle, and the wires
-xc vdd 0 ib3 v2p v2n hp hn vdd 0 0 q qb comp
+xc vdd 0 ib3 v2p v2n hp hn vdd 0 0 0 q qb comp
 cq q 0 7f
 cqb qb 0 7f
 cw2p v2p 0 20f

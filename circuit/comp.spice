@@ -1,4 +1,4 @@
-.subckt comp VDD VSS IB V2P V2N HP HN RSEL RSELB CK Q QB
+.subckt comp VDD VSS IB V2P V2N HP HN RSEL RSELB CK RST Q QB
 
 * hysteresis strings, V2 to H; a tap k units from V2 gives a = k/100, h = k/(100-k)
 * moving a tap one unit moves h by 0.016 (h8) or 0.017 (h16)
@@ -246,13 +246,18 @@ xmin1 sn ln VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 xmip2 rn lp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmip1
 xmin2 rn lp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmin1
 
-* nor sr latch, sn sets Q, rn resets it, holds while both are low
-xmqp1 xq rn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair
-xmqp2 Q QB xq VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, drives 7f
+* nor sr latch, sn sets Q, rn or RST resets it, holds while all are low
+* RST holds Q low from power-up to the first decision, so the dac leaves reset at -vs
+xmqp0 xq0 RST VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series triple, w 3 for the pair's rise time
+xmqp1 xq rn xq0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series triple
+xmqp2 Q QB xq VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series triple, drives 7f
+xmqn0 Q RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset
 xmqn1 Q rn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives 7f
 xmqn2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives 7f
-xmbp1 xqb sn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as Q side
-xmbp2 QB Q xqb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as Q side
+xmbp0 xqb0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ always on, mirrors xmqp0
+xmbp1 xqb sn xqb0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as Q side
+xmbp2 QB Q xqb VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as Q side
+xmbn0 QB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always off, mirrors xmqn0
 xmbn1 QB sn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Q side
 xmbn2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Q side
 .ends comp

@@ -3,7 +3,7 @@
 xbias VDD VSS IB1 IB2 IB3 bias
 xi1 VDD VSS VCM IB1 INP INN D1P D1N RST RSTB V1P V1N V1P V1N integ1
 xi2 VDD VSS VCM IB2 V1P V1N D2P D2N RST RSTB V2P V2N V2P V2N integ2
-xc VDD VSS IB3 V2P V2N D3P D3N RSEL RSELB CK Q QB comp
+xc VDD VSS IB3 V2P V2N D3P D3N RSEL RSELB CK RST Q QB comp
 xs VDD VSS VREFP VREFN CLK RANGE RESET_N Q QB STB CK RSEL RSELB RST RSTB BS D1P D1N D2P D2N D3P D3N sampler
 
 * estimated wire loads

@@ -26,6 +26,18 @@ def clock_samples(t, clk, bs, level, start):
     return edges, sample(t, bs, edges, level)
 
 
+def early_high(t, clk, bs, ck, level):
+    """CLK edges, either way, with BS high before the first sampling edge (rising CK)."""
+    first = crossings(t, ck, level, rising=True)
+    if len(first) == 0:
+        raise DataError("CK never rises: no sampling edge")
+    edges = np.sort(np.r_[crossings(t, clk, level, True), crossings(t, clk, level, False)])
+    edges = edges[edges < first[0]]
+    if len(edges) == 0:
+        raise DataError("no CLK edge before the first sampling edge")
+    return int(np.count_nonzero(sample(t, bs, edges, level)))
+
+
 def whole_cycles(bits):
     bits = np.asarray(bits, dtype=bool)
     starts = np.flatnonzero(~bits[:-1] & bits[1:]) + 1

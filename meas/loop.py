@@ -27,7 +27,7 @@ def peaks(data, start):
 
 def measure(kind, data, start, vdd, vs, vin=None, samples=None, band=62.5e3, rate=None):
     times, bits = bitstream.clock_samples(data["time"], data["clk"], data["bs"], vdd / 2, start)
-    figures = {}
+    figures = {"bs_early": bitstream.early_high(data["time"], data["clk"], data["bs"], data["ck"], vdd / 2)}
     if kind == "lc":
         figures["freq_mhz"] = bitstream.frequency(times, bits) / 1e6
         figures["cycles"] = len(bitstream.whole_cycles(bits)) - 1
@@ -62,7 +62,7 @@ def main(argv=None):
         parser.error("a sine record needs --rate")
     try:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
-        columns = {"time": "time", "clk": "v(clk)", "bs": "v(bs)"}
+        columns = {"time": "time", "clk": "v(clk)", "bs": "v(bs)", "ck": "v(xdut.ck)"}
         if args.kind != "lc":
             columns.update({name: f"v(xdut.{name})" for name in ("v1p", "v1n", "v2p", "v2n")})
         data = read(path, columns)

@@ -79,12 +79,29 @@ def test_falling_and_rising_crossings_differ():
     assert bitstream.crossings(t, v, 0.5, rising=False)[0] == pytest.approx(0.6995, abs=2e-4)
 
 
+def test_bs_high_before_the_first_sampling_edge():
+    period = 1 / FCLK
+    t = np.arange(0, 20 * period, period / 40)
+    clk = np.where((t % period) < period / 2, 1.8, 0.0)
+    ck = np.where(t >= 4 * period - period / 80, clk, 0.0)
+    # high over the rising edges at T and 2T and the falling one at 1.5T
+    bs = np.where((t >= 0.7 * period) & (t < 2.2 * period), 1.8, 0.0)
+    assert bitstream.early_high(t, clk, bs, ck, 0.9) == 3
+    # high from just before the first rising CK edge: the falling edge after it does not count
+    bs = np.where((t >= 3.7 * period) & (t < 4.6 * period), 1.8, 0.0)
+    assert bitstream.early_high(t, clk, bs, ck, 0.9) == 0
+    assert bitstream.early_high(t, clk, 1.8 - bs, ck, 0.9) == 7
+    with pytest.raises(DataError):
+        bitstream.early_high(t, clk, bs, np.zeros_like(t), 0.9)
+
+
 def write_loop_file(path, bits):
     t, clk, bs = clocked_waveforms(bits)
+    ck = np.where(t >= 2 / FCLK, clk, 0.0)
     v = np.full_like(t, 0.8)
     v1 = 0.8 + 0.3 * np.sin(2e6 * t)
-    rows = np.column_stack([t, clk, bs, v1, 1.6 - v1, v, v])
-    header = "time v(clk) v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"
+    rows = np.column_stack([t, clk, bs, ck, v1, 1.6 - v1, v, v])
+    header = "time v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"
     np.savetxt(path, rows, header=header, comments="")
 
 
@@ -104,6 +121,7 @@ def test_post_script_prints_dc_error(tmp_path, monkeypatch, capsys):
     assert abs(float(printed["error_mv"])) < 2.0
     assert float(printed["freq_mhz"]) == pytest.approx(2.0, rel=1e-3)
     assert float(printed["v1_peak_v"]) == pytest.approx(0.6, rel=1e-2)
+    assert printed["bs_early"] == "0"
 
 
 def test_post_script_sign_of_error(tmp_path, monkeypatch, capsys):
