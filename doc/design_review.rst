@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reading it against the specification and by stepping the ideal loop
 equations over each CLK half period. Each fault below was shown by a concrete case, and the plan was fixed before
 the circuits were drawn up. A second reading of the plan added the start-up case S1. A review of the first whole
-sign-off run added D1 to D6. No limit was eased.
+sign-off run added D1 to D6, and a review of the run on 2f6e81c added D7 onwards. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +130,43 @@ sign-off run added D1 to D6. No limit was eased.
        after the ramp as a lower bound (settled = 0), so the row fails on a figure rather than on a missing
        one.
      - The faults check of the whole run; tests/test_settle.py.
+   * - D7
+     - The comparator's output SR latch had no reset and CK is gated off in reset, so Q kept its power-up
+       state. The DAC flip-flop took it on the first falling CLK edge after release, before the first
+       decision: in the run on 2f6e81c BS rose at 333.9 ns at tt and ff_hot against a first decision at
+       380 ns, so the loop fed +Vs for about 62 ns where the model feeds -Vs (about 0.25 V on v1).
+     - high
+     - RST resets the latch (a third input of the NOR that makes Q, mirrored by an always-off input on the
+       QB side). Q and BS stay low from power-up to the first decision. The decision delay at 1 mV grows by
+       about 7% (bench comp_delay, schematic: 0.419 to 0.449 ns at tt, 0.926 to 0.976 ns at ss_cold).
+     - Rows start_lc8, start_lc16, start_dc, start_dcfs and start_sine (CLK edges with BS high before the first
+       sampling edge, max 0), every corner of each bench. Bench lc8 at tt read 3 before the fix and 0 after
+       (first BS rise 396.4 ns, after the decision at 380.5 ns). tests/test_bitstream.py holds the count.
+   * - D12
+     - The README and the datasheet called the offset figure "extracted" without saying what the extraction
+       holds.
+     - low
+     - The extracted integ1 carries device mismatch and wiring capacitance. It has no length-of-diffusion
+       stress or gradient, which the extraction does not carry, and no wire resistance, because the project
+       keeps signoff's default capacitance-only extraction. Both documents say so beside the figure, and the
+       mean of the 30 samples is printed beside their sigma.
+     - Stretch row offset_mean (mean of the same 30 samples).
+   * - D13
+     - The README said that signoff labels every row "schematic", also where integ1 ran extracted, with no
+       pending item.
+     - low
+     - The label is signoff's own, so it stands in the pending list as row_labels with a reason that starts
+       with 'tool:'.
+     - The README's source column and the datasheet's netlist column.
+   * - D14
+     - A comment in bench sine still gave the old band-edge figures (72.6 against 75.3 dB) as the reason for
+       the 1 ns step.
+     - low
+     - The comment now gives the integrator peaks, on which the README decides the step.
+     - bench/sine.sp.
+   * - D15
+     - On a fresh machine the README's two commands needed a pip line first.
+     - low
+     - ``make sim`` and ``make ci`` install the pinned Python packages that they need (numpy, and pytest for
+       the tests), and Icarus where it is missing.
+     - .ci/run, which runs ``make ci`` with an empty HOME.
