@@ -1,6 +1,6 @@
 integ2 open-loop gain, dc loop closed through the dac resistors, comparator load
 xb vdd 0 ib vdd ibc bias
 xdut vdd 0 vcm ib inp inn dp dn rst rstb outp outn outp outn integ2
-xc vdd 0 ibc outp outn vcm vcm 0 vdd 0 q qb comp
+xc vdd 0 ibc outp outn vcm vcm 0 vdd 0 0 q qb comp
 .include bench/opamp_ol.inc
 .end

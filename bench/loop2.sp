@@ -2,8 +2,8 @@ loop gain of op-amp 2 around its integrator, tian probes at AOP/OUTP and AON/OUT
 vdd vdd 0 {vdd}
 vcm vcm0 0 {vcm}
 rcm vcm0 vcm 10
-ib1 vdd ib1 10u
-ib2 vdd ib2 10u
+* ib3 goes unused, its mirror tied off at vdd
+xb vdd 0 ib1 ib2 vdd bias
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
@@ -37,7 +37,7 @@ rhn hn0 hn 200
 vrsel rsel 0 {vdd}
 vrselb rselb 0 0
 vck ck 0 0
-xload vdd 0 ib2 v1p v1n hp hn rsel rselb ck q qb comp
+xload vdd 0 ib2 v1p v1n hp hn rsel rselb ck 0 q qb comp
 
 .control
 set num_threads=1

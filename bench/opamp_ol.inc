@@ -16,6 +16,8 @@ while k < 41
   let k = k + 10
 end
 setplot const
+* gain_db is the worst of the first three, x = 0 and +-0.9 (outputs at VCM +- 0.45)
+set gain_worst = 1e3
 foreach x 0 0.9 -0.9 1.32 -1.32
   alter vip dc = $x/2
   alter vin dc = -$x/2
@@ -37,5 +39,11 @@ foreach x 0 0.9 -0.9 1.32 -1.32
   end
   let fu = frequency[k-1]
   echo "x $x a0 $&a0 funity $&fu"
+  if abs($x) < 1
+    if a0 < $gain_worst
+      set gain_worst = "$&a0"
+    end
+  end
 end
+echo "gain_db = $gain_worst"
 .endc

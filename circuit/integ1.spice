@@ -19,7 +19,7 @@ xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 xmt TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 60u, wide for vds 0.2 at ss_cold
 xmct CT IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20u cmfb tail
 xmpr PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10u pmos reference
-xmpb PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pmos diode, unit 8/3
+xmpb PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ pmos diode, unit 24/3, wide for a low vdsat
 
 * input pair and cascode
 xm1 C1 SP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wl 80 for offset, 30u
@@ -30,24 +30,29 @@ xmc2 X2 VBC C2 VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.
 * cascode bias, VBC = tail replica + 0.25 + vgs of xmc, so xm1 keeps vds about 0.25
 xmra VDD VCM RT VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ replica of xm1 at 10u
 xmrs RT IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20u sink
-xmrp VBC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10u
+xmrp VBC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 10u
 xmrd VBC VBC RK VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ replica of xmc at 10u
 xrrk RK RT VSS sky130_fd_pr__res_high_po w=0.35 l=24  $ 25k, 0.25 v at 10u
 * with the inputs well below VCM these take the tail and pull X down; at ss, -40 C they only match the loads
 xmh1 X1 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ standard vt: off at an input cm of VCM
 xmh2 X2 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xmh1
 
-* loads, 25u fixed and 10u from the cmfb a side
-xm3a X1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 2.5 units, long for ro and offset
-xm4a X2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xm3a
-xm3b X1 CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 to xm10
-xm4b X2 CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xm3b
+* bleeders take 20u of each 30u half-tail at the cascode sources, so the loads carry 15u and keep
+* their saturation at 125 C, where the output pmos leaves them only 0.45 v
+xmbl1 C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 2 units
+xmbl2 C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ as xmbl1
+
+* loads, 5u fixed and 10u from the cmfb a side
+xm3a X1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 0.5 unit, long for ro and offset
+xm4a X2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as xm3a
+xm3b X1 CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 1:1 to xm10
+xm4b X2 CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ as xm3b
 
 * output stage
-xm6a AOP X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 60u, weak inversion, vsd 0.15 at the top
+xm6a AOP X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 120u, vsg 0.45 at 125 C and 1.62 v
 xm6b AON X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ as xm6a
-xm7a AOP IB VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 60u sink, l 2 for ro
-xm7b AON IB VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ as xm7a
+xm7a AOP IB VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58  $ 120u sink, l 2 for ro
+xm7b AON IB VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58  $ as xm7a
 
 * miller compensation
 xcc1 X1 ZA sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2p, gbw gm1/cc
@@ -58,17 +63,17 @@ xrz2 ZB AON VSS sky130_fd_pr__res_high_po w=1 l=3  $ as xrz1
 * cmfb, CMS above VCM raises the loads and lowers the sinks: X up, outputs down
 xrcp OUTP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=398  $ 400k sense, light beside the 100k load
 xrcn OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=398  $ as xrcp
-xccp OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1p, sense zero
-xccn OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ as xccp
+xccp OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2p, sense zero below the cm crossover
+xccn OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ as xccp
 xm8 CMO CMS CT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10u
 xm9a X1 VCM CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5u into X1
 xm9b X2 VCM CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5u into X2
-xm10 CMO CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode
+xm10 CMO CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ diode
 
 * dead-state release: a second dc state holds the outputs at VSS and X at VDD - 0.55 (ss, -40 C);
 * CMS below VCM - vt turns xmd on, REL rises and xmk1/xmk2 pull X down
-xmd RELB VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, trips at CMS 0.24 to 0.39 v
-xmdu RELB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.24u, holds RELB at VDD
+xmd RELB VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, trips at CMS 0.25 to 0.40 v
+xmdu RELB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 80n, holds RELB at VDD
 xmdp REL RELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
 xmdk REL IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 80n, holds REL at VSS
 xmk1 X1 REL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 250u on, 0.1n off at ff_hot

@@ -270,10 +270,10 @@ x, yt = row(0.0, [
 ], gap=2.0)
 y = channel(yt + 0.3)
 x, yt = row(y + 1.5, [
-    lambda x, y: mim(x, y, 7, 7, "OUTP", "CMS"),
+    lambda x, y: mim(x, y, 10, 10, "OUTP", "CMS"),
     lambda x, y: mim(x, y, 31, 31, "X1", "ZA"),
     lambda x, y: mim(x, y, 31, 31, "X2", "ZB"),
-    lambda x, y: mim(x, y, 7, 7, "OUTN", "CMS"),
+    lambda x, y: mim(x, y, 10, 10, "OUTN", "CMS"),
 ], gap=2.0)
 y = channel(yt + 0.3)
 
@@ -318,7 +318,7 @@ y = channel(yt + 0.5 + 0.41 + 0.3)
 r0 = y + 1.2
 x, yt = row(r0, [
     fets(4, 1, *pairs("VSS", [("IB", d) for d in ["TAIL", "CT", "TAIL", "RT", "TAIL", "IB", "PB", "TAIL", "RT", "TAIL", "CT", "TAIL"]])),
-    fets(8, 2, *pairs("VSS", [("IB", d) for d in ["AOP", "AON", "AON", "AOP", "AOP", "AON", "AON", "AOP"]])),
+    fets(16, 2, *pairs("VSS", [("IB", d) for d in ["AOP", "AON", "AON", "AOP", "AOP", "AON", "AON", "AOP"]])),
     fets(8, 1, ["X1", "TAIL", "X2"], ["VCM", "VCM"]),
     fets(0.5, 0.5, ["SP", "OUTN"], ["RST"]),
     fets(0.5, 0.5, ["SN", "OUTP"], ["RST"]),
@@ -327,12 +327,13 @@ x, yt = row(r0, [
 ring(-0.7, r0 - 0.7, x + 0.7, yt + 0.5, "VSS")
 y = channel(yt + 0.5 + 0.41 + 0.3)
 
-# pmos loads and mirrors over the output pmos, one n-well
+# pmos loads, bleeders and mirrors over the output pmos, one n-well
 r0 = y + 1.5
 x1, yt = row(r0, [
-    fets(5, 3, *pairs("VDD", [("PB", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
-    fets(2, 3, *pairs("VDD", [("CMO", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
-    fets(4, 3, *pairs("VDD", [("PB", "PB"), ("PB", "VBC"), ("CMO", "CMO")]), pfet=True, lvt=True),
+    fets(3, 3, *pairs("VDD", [("PB", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
+    fets(6, 3, *pairs("VDD", [("CMO", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
+    fets(12, 3, *pairs("VDD", [("PB", d) for d in ["C1", "C2", "C2", "C1"]]), pfet=True, lvt=True),
+    fets(12, 3, *pairs("VDD", [("PB", "PB"), ("PB", "VBC"), ("CMO", "CMO")]), pfet=True, lvt=True),
     fets(0.5, 8, ["RELB", "VDD"], ["PB"], pfet=True, lvt=True),
     fets(1, 0.5, ["REL", "VDD"], ["RELB"], pfet=True),
 ])
