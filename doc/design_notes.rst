@@ -32,20 +32,64 @@ Single DAC devices, not transmission gates
 Integrators
 -----------
 
-Op-amp 1 gain at ff_hot
-  Bench integ_ol (op-amp 1 closed at DC through its DAC resistors, 100 k and 20 fF a side, running bias) gives
-  73.1 dB at tt and 76.8 dB at ss_cold over outputs of VCM +- 0.45 V, but 48.4 dB at ff_hot against the
-  70 dB of the DC-error budget. At 1.98 V and 125 C the second-stage PMOS needs only 0.40 V of gate drive, so
-  the first-stage PMOS loads sit at 0.40 V against a saturation voltage of 0.49 V, in triode. Three resizings
-  were run. Loads three and four times wider gave 57.9 and 60.2 dB, and four times wider with a longer second
-  stage (W 120 / L 2 over W 192 / L 4) gave 70.4 dB. With the four-times loads the differential phase margin
-  at ff_hot fell to 53.1 degrees and the common-mode loop at ss_cold stopped crossing unity (bench loop1), and
-  the longer second stage brought the margin down to 47.5 degrees. The sizes are unchanged until the
-  compensation is reworked, dc_error is met at ff_hot, and the gain stands in the pending list.
+Op-amp gain at 125 C
+  Bench integ_ol (op-amp 1 closed at DC through its DAC resistors, loaded by 100 k a side, running bias)
+  gave 72.5, 77.0 and 48.5 dB at tt, ss_cold and ff_hot and 47.6 dB at the hot_rchigh crossing, worst of
+  outputs at VCM and VCM +- 0.45 V, against the plan's 70 dB. Op-amp 2 (bench integ2_ol) gave 50.05 dB at
+  ff_hot and 49.7 dB at hot_rchigh against 50 dB. At 125 C the lvt PMOS threshold falls to 0.19 V, so the
+  output PMOS needs only 0.40 V of gate drive at ff_hot and 0.37 V at hot_rchigh, and that is all the
+  first-stage loads get. At 35 uA their saturation voltage was 0.50 and 0.42 V, so they sat in triode and the
+  first stage gave 21 dB. The second stage drives 50 k at DC, so its gain is at most gm6 times 50 k.
 
-Op-amp 2 gain
-  Bench integ2_ol, loaded by the comparator, gives 75.1, 79.1 and 50.1 dB at tt, ss_cold and ff_hot over
-  VCM +- 0.45 V, above the 50 dB that op-amp 2 needs, with little room at ff_hot for the same reason.
+  Three resizings were run first and lost phase margin (loads three and four times wider, a longer second
+  stage: 57.9 to 70.4 dB at ff_hot, margins down to 47.5 degrees). Four more attempts followed, with gain at
+  ff_hot, hot_rchigh and ss_cold (schematic):
+
+  - Output PMOS at four times the current density (W 30 / L 1.2 at 60 uA): 60.1, 57.2 and 73.6 dB. With loads
+    twice as wide and the second stage at 120 uA, 67.9, 63.9 and 75.1 dB. At x = 0 this gives 71.0 and
+    70.3 dB, but the dense output PMOS leaves saturation at the top of the swing at 1.62 V, so +-0.9 V costs
+    3 to 6 dB.
+  - Standard-Vt output PMOS (pfet_01v8, W 120 / L 1.2): 77.9 and 70.5 dB hot, but 69.8 dB at ss_cold and
+    67.7 dB at cold_rclow. Its threshold reaches 1.16 V at ss, -40 C, so X falls to 0.37 to 0.40 V and the
+    NMOS cascode is left 0.04 V.
+  - Loads three times wider (W 24 / L 3 a unit) with the output PMOS at twice the density: 66.1, 64.8 and
+    76.3 dB. The loads saturate, but their output conductance at 35 uA holds the first stage to 39 dB.
+  - Current bleeding, kept: 73.3, 71.7 and 80.7 dB.
+
+  Two lvt PMOS bleeders (W 48 / L 3, 20 uA, gate PB) now feed the cascode sources, so of each 30 uA half-tail
+  only 10 uA passes the cascode and the loads carry 15 uA (5 uA fixed at W 12 / L 3, 10 uA from the CMFB at
+  W 24 / L 3). The lower current lowers both the saturation voltage and the output conductance of the loads,
+  and the input pair keeps its gm. The second stage runs at 120 uA (sink W 128 / L 2), which leaves the
+  loads 0.45 V at hot_rchigh against 0.27 V of saturation voltage. Op-amp 2 has the same sizes.
+
+  The CMO node, three times larger, lowered the common-mode margin of op-amp 1 at ff_hot to 47.8 degrees
+  (loop1, extracted). The CMFB sense caps are now 0.2 pF, which puts the sense zero below the common-mode
+  crossover: 57.7 degrees. Halving the CMFB share of the loads gave 59.8 degrees but moved the output common
+  mode to 0.66 V, and a CMFB pair of L 4 gave under 0.5 dB of gain for 4.9 degrees less margin. Neither was
+  kept.
+
+  ============================== ===== ======= ====== ========== ==========
+  Gain (dB), worst of 0, +-0.9 V tt    ss_cold ff_hot hot_rchigh cold_rclow
+  ============================== ===== ======= ====== ========== ==========
+  op-amp 1 before                72.5  77.0    48.5   47.6       77.9
+  op-amp 1 after                 79.9  80.4    71.1   70.4       80.8
+  op-amp 2 before                75.1  79.1    50.05  49.7       79.1
+  op-amp 2 after                 81.8  82.2    74.3   73.1       82.0
+  ============================== ===== ======= ====== ========== ==========
+
+  Op-amp 1 ran extracted and op-amp 2 as a schematic (``signoff sim``, bench integ_ol and integ2_ol). The
+  second stage doubles the supply current of each op-amp (bias and integ1 from 242 to 367 uA at tt). The input
+  noise at 100 kHz moves from 87.8 to 88.7 nV/rtHz at tt and from 98.3 to 100.8 nV/rtHz at ff_hot (integ_ol
+  .noise, an estimate), the bleeders' share, so the plan's 100 nV/rtHz is missed at ff_hot and at the hot
+  crossing, where it was missed before too. It stands in the pending list.
+
+Release chain with the bleeders
+  The loads at a third of the current density lower PB, so the RELB pull-up now carries about 80 nA against
+  0.24 uA. A start from both outputs at 0 V (copies of the offset deck for each op-amp with a nodeset and .ic,
+  not kept as benches) raises REL to 1.65 V (op-amp 1, extracted) and 1.62 V (op-amp 2, schematic), and the
+  output common mode passes 0.6 V after 7.9 to 8.7 ns at ss_cold and cold_rclow. REL then returns to VSS.
+  The operating points of integ_ol, integ2_ol, loop1 and loop2 find the normal state at the three corners and
+  both crossings (output common mode 0.72 to 0.78 V).
 
 Second DC state of op-amps 1 and 2
   At ss, 1.62 V, -40 C the input pair goes off with both outputs at VSS. The squeezed tail (36 uA) through the
@@ -89,6 +133,16 @@ Tap switches at ss_cold
   Standard-Vt transmission gates were nearly off for taps near mid-rail at 1.62 V and -40 C, and vc reached
   only 25 to 40% of a step in 10 ns (bench comp_kick). The tap gates are now lvt (nfet 1/0.15, pfet 2/0.35),
   and vc is within 1% at 10 ns.
+
+Output latch without a reset
+  The NOR SR latch kept its power-up state through reset, because CK is gated off there, and the DAC
+  flip-flop took it on the first falling CLK edge after release. BS rose at 333.9 ns at tt, 46 ns before the
+  first decision (bench lc8: 3 CLK edges with BS high before the first sampling edge). RST is now a third
+  input of the NOR that makes Q, and the QB side carries an always-on PMOS and an always-off NMOS in the same
+  places, so both outputs keep equal drive and load. The series PMOS are W 3 for the same pull-up as before.
+  BS now first rises at 396.4 ns (lc8, tt), and the decision delay at 1 mV grows from 0.419 to 0.449 ns at tt
+  and from 0.926 to 0.976 ns at ss_cold (bench comp_delay, schematic). The limit cycle at tt reads
+  1.8006 MHz before and after (lc8, integ1 extracted with the old op-amp).
 
 Time step of the comparator benches
   With a 0.1 ns maximum step, ss_cold resolved the wrong way with 23 mV at the latch input, and a 20 ps step

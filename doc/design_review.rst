@@ -142,6 +142,14 @@ sign-off run added D1 to D6, and a review of the run on 2f6e81c added D7 onwards
      - Rows start_lc8, start_lc16, start_dc, start_dcfs and start_sine (CLK edges with BS high before the first
        sampling edge, max 0), every corner of each bench. Bench lc8 at tt read 3 before the fix and 0 after
        (first BS rise 396.4 ns, after the decision at 380.5 ns). tests/test_bitstream.py holds the count.
+   * - D8
+     - Benches loop1 and loop2 fed the op-amps from ideal 10 uA sources, but the bias block gives 9.94, 6.98
+       and 14.95 uA at tt, ss_cold and ff_hot (bench bias_op). On the bias block pm_integ1 read 72.4 and
+       61.2 degrees at ss_cold and ff_hot (79.4 and 57.1 printed), pm_integ2 70.3 and 63.0 (76.1 and 60.0).
+     - medium
+     - Both benches now take their currents from the bias block, as offset and slew1 do. Row gbw1 judges
+       integ1 alone and keeps its 10 uA source.
+     - Rows pm_integ1, pm_cm_integ1, pm_integ2 and pm_cm_integ2 at every corner.
    * - D12
      - The README and the datasheet called the offset figure "extracted" without saying what the extraction
        holds.
@@ -170,3 +178,64 @@ sign-off run added D1 to D6, and a review of the run on 2f6e81c added D7 onwards
      - ``make sim`` and ``make ci`` install the pinned Python packages that they need (numpy, and pytest for
        the tests), and Icarus where it is missing.
      - .ci/run, which runs ``make ci`` with an empty HOME.
+
+Op-amp first stage with bleeders
+--------------------------------
+
+Both op-amps now feed 20 of each 30 uA half-tail into the cascode sources from PMOS bleeders, so the loads
+carry 15 uA and stay saturated at 125 C (design notes, op-amp gain at 125 C). The plan's rows were worked
+through the new first stage, and none is left open. Figures are from ``signoff sim`` with op-amp 1
+extracted and op-amp 2 as a schematic, at tt, ss_cold and ff_hot unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - The bleed (a PMOS mirror) exceeds the half-tail (an NMOS mirror) at a corner, the cascode turns off
+       and the gain is lost.
+     - high
+     - 20 of 30 uA leaves 10 uA in the cascode, against mirror errors of a few percent.
+     - Rows opamp1_gain and opamp2_gain; integ_ol and integ2_ol at both crossings (70.4 dB or more).
+   * - A large step steers the tail, one cascode turns off and its bleeder pulls the source up.
+     - medium
+     - The slew current at X falls from 30 to 20 uA, and the second stage doubles.
+     - Rows slew_integ1 and slew_integ2 (15.3 and 15.0 V/us at ss_cold against 6 and 13).
+   * - The bleeders add thermal and 1/f noise at the input.
+     - low
+     - Their gm is about a fifth of the pair's.
+     - integ_ol .noise at 100 kHz, an estimate: 88.7 nV/rtHz at tt and 100.8 at ff_hot (87.8 and 98.3
+       before). The plan's 100 nV/rtHz is missed at ff_hot and stands in the pending list.
+   * - Bleeder mismatch adds offset.
+     - low
+     - 20 uA in W 48 / L 3 a side.
+     - Rows offset_sigma and offset_mean (2.20 mV sigma, -0.05 mV mean at tt, 30 samples).
+   * - The CMO node, three times larger, cuts the common-mode margin.
+     - medium
+     - CMFB sense caps of 0.2 pF.
+     - Rows pm_cm_integ1 and pm_cm_integ2 (57.7 and 59.3 degrees at ff_hot).
+   * - The output common mode moves with the bleed error.
+     - low
+     - The CMFB absorbs it.
+     - Output common mode 0.72 to 0.78 V in loop1, loop2 and integ_ol at every corner and crossing.
+   * - The weaker RELB pull-up or the lower X lets the second DC state hold at ss and -40 C.
+     - high
+     - The pull-up still holds RELB at VDD and REL at VSS in normal operation.
+     - A start from both outputs at 0 V at ss_cold and cold_rclow, both op-amps, recovers in 7.9 to
+       8.7 ns (copies of the offset deck, not kept).
+   * - The second stage at 120 uA costs power.
+     - medium
+     - 0.22 mW more an op-amp at 1.8 V, inside the 2 mW limit.
+     - Row power (lc16 at tt).
+   * - The denser output stage leaves less room at the top of the swing at 1.62 V.
+     - low
+     - W 120 / L 1.2 at 120 uA keeps its saturation voltage near 0.2 V.
+     - integ_ol at x = +-1.32: 44.9 dB at hot_rchigh (32.6 before), 63.6 dB at cold_rclow.
+   * - The higher unity-gain frequency moves the loop crossover.
+     - low
+     - The Miller caps are unchanged.
+     - Rows gbw1 and pm_integ1 to pm_cm_integ2.
+
