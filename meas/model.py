@@ -25,30 +25,35 @@ JITTER_S = 10e-12
 CLK_PERIOD_S = 31.25e-9
 CLK_MID_RISE_S = 5.25e-9
 
+RANGE_KEYS = {
+    "r1": ["th_r1_yp", "th_r1_ym"],
+    "r0": ["th_r0_yp", "th_r0_ym"],
+}
 MODEL_KEYS = [
     "w1x", "w1y", "w2x", "w2y", "a1", "a2", "lag1", "lag2", "lag_comp", "vos1", "en1",
-    "th_r1_yp", "th_r1_ym", "th_r0_yp", "th_r0_ym",
     "dac_hi", "dac_lo", "dac2_hi", "dac2_lo", "delay_rise", "delay_fall",
     "v1_reset", "v2_reset",
 ]
 # read from the block runs but not passed to the model
-CHECK_KEYS = ["t_first_sample", "missed_windows"]
+CHECK_KEYS = ["t_first_sample"]
 
 
-def model_parameters(figures):
-    """Block-run figures to the model's parameters, in its own signs."""
-    missing = [key for key in MODEL_KEYS + CHECK_KEYS if key not in figures]
+def model_parameters(figures, taps=("r1", "r0")):
+    """Block-run figures to the model's parameters, in its own signs; a tap left out keeps the model's default."""
+    wanted = MODEL_KEYS + CHECK_KEYS + [key for tap in taps for key in RANGE_KEYS[tap] + [f"missed_{tap}"]]
+    missing = [key for key in wanted if key not in figures]
     if missing:
         raise DataError("block runs lack " + ", ".join(missing))
-    p = {key: float(figures[key]) for key in MODEL_KEYS}
-    if figures["missed_windows"] != 0:
-        raise DataError("a comparator trip fell outside its ramp: the thresholds are not measured")
+    p = {key: float(figures[key]) for key in MODEL_KEYS + [key for tap in taps for key in RANGE_KEYS[tap]]}
+    for tap in taps:
+        if figures[f"missed_{tap}"] != 0:
+            raise DataError(f"a comparator trip fell outside its ramp at {tap}: the thresholds are not measured")
     # the model integrates x - y with positive rates; the dac and reset levels keep their sizes
     for key in ("w1x", "w1y", "w2x", "w2y", "dac_hi", "dac2_hi", "v1_reset", "v2_reset"):
         p[key] = abs(p[key])
     for key in ("dac_lo", "dac2_lo"):
         p[key] = -abs(p[key])
-    for tap in ("r1", "r0"):
+    for tap in taps:
         if not p[f"th_{tap}_yp"] < p[f"th_{tap}_ym"]:
             raise DataError(f"threshold at +Vs not below the one at -Vs for {tap}: no hysteresis")
     for key in ("a1", "a2", "delay_rise", "delay_fall"):
@@ -102,10 +107,31 @@ def sndr(binary, directory, params, record, amplitude, name=None, tone=TONE_HZ, 
     return spectrum.sndr(bitstream.levels(bits, 1.0), rate, BAND_HZ)[0]
 
 
-def lc_frequency(binary, directory, params, vin=0.0, name="lc"):
-    # the lc bench's window: reset released at 270.625 ns, counted from 4 us to 24 us at 16 MHz
-    times, bits = run(binary, directory, name, params=params, range=0, vin=vin, start=4000, stop=24000, seed=1)
+def lc_frequency(binary, directory, params, vin=0.0, name="model_lc", range_sel=0):
+    # the lc benches' window: reset released at 270.625 ns, counted from 4 us to 24 us
+    times, bits = run(binary, directory, name, params=params, range=range_sel, vin=vin, start=4000, stop=24000,
+                      seed=1)
     return bitstream.frequency(times, bits)
+
+
+# model against the transistor loops from the same reset and window: 16 MHz (F = 8) and 32 MHz (F = 16)
+LC_RUNS = {"lc": ("lc_freq", 0), "lc16": ("lc32_freq", 1)}
+
+
+def lc_comparison(binary, directory, params, figures):
+    out = {}
+    for label, (figure, range_sel) in LC_RUNS.items():
+        if figure not in figures:
+            raise DataError(f"block runs lack {figure}")
+        transistor = float(figures[figure])
+        if not transistor > 0:
+            raise DataError(f"{figure} = {transistor:g} is not a frequency")
+        # model_lc.txt beside the loop decks' own lc.txt and lc32.txt, which it must not overwrite
+        model_hz = lc_frequency(binary, directory, params, name=f"model_{label}", range_sel=range_sel)
+        out[f"{label}_model_mhz"] = model_hz / 1e6
+        out[f"{label}_transistor_mhz"] = transistor / 1e6
+        out[f"{label}_error_pct"] = 100.0 * (model_hz / transistor - 1.0)
+    return out
 
 
 def sine_bench(binary, directory, params, seed=1):
@@ -123,11 +149,8 @@ def measure(directory, figures):
     out = {}
     out["sndr_f8_db"] = sndr(binary, directory, params, "f8", TONE_V)
     out["sndr_f16_db"] = sndr(binary, directory, params, "f16", TONE_V)
-    lc_model = lc_frequency(binary, directory, params)
-    lc_transistor = float(figures["lc_freq"])
-    out["lc_model_mhz"] = lc_model / 1e6
-    out["lc_transistor_mhz"] = lc_transistor / 1e6
-    out["lc_error_pct"] = 100.0 * (lc_model / lc_transistor - 1.0)
+    out.update(lc_comparison(binary, directory, params, figures))
+    lc_model = out["lc_model_mhz"] * 1e6
     for sign, label in ((1, "p2"), (-1, "m2")):
         shifted = dict(p, delay_rise=p["delay_rise"] + sign * 2e-9, delay_fall=p["delay_fall"] + sign * 2e-9)
         path = os.path.join(directory, f"model_{label}.params")
@@ -159,20 +182,38 @@ def measure(directory, figures):
     return out
 
 
+def measure_short(directory, figures):
+    p = model_parameters(figures, taps=("r1",))
+    params = os.path.join(directory, "model.params")
+    write_parameters(params, p)
+    binary = compile_model(directory)
+    return {"sndr_f16_db": sndr(binary, directory, params, "f16", TONE_V)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--figures", help="block-run figures as name = value lines, in place of the runs")
+    parser.add_argument("--short", action="store_true",
+                        help="F = 16 alone, from a short loop and the range 1 comparator deck")
     args = parser.parse_args(argv)
     directory = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    if args.short:
+        decks, settings, cycles = ("loop", "comp_r1", "integ1", "integ2"), {"loop": model_params.SHORT_LOOP}, False
+    else:
+        decks, settings, cycles = tuple(model_params.DECKS), None, True
     try:
         if args.figures:
+            wanted = [name for deck in decks for name in model_params.DECKS[deck]]
+            if cycles:
+                wanted += [model_params.LIMIT_CYCLES[deck][1] for deck in decks if deck in model_params.LIMIT_CYCLES]
             with open(args.figures) as log:
-                figures = model_params.parse(log.read(), args.figures, MODEL_KEYS + CHECK_KEYS + ["lc_freq"])
+                figures = model_params.parse(log.read(), args.figures, wanted)
         else:
-            figures = model_params.run(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+            figures = model_params.run(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                       decks, settings, limit_cycles=cycles)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        out = measure(directory, figures)
+        out = measure_short(directory, figures) if args.short else measure(directory, figures)
     except (DataError, model_params.RunError, KeyError, OSError, subprocess.CalledProcessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

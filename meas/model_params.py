@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 from meas import bitstream
 from meas.wrdata import DataError, read
@@ -12,21 +13,24 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "model")
 
 DECKS = {
-    "integ1": ("w1x", "w1y", "a1", "gbw1", "lag1", "vos1", "en1", "en1_10k"),
-    "integ2": ("w2x", "w2y", "a2", "gbw2", "lag2"),
-    "comp": (
-        "th_r1_yp", "th_r1_ym", "th_r0_yp", "th_r0_ym", "lag_comp", "missed_windows",
-        "hy_r1_yp", "hy_r1_ym", "hy_r0_yp", "hy_r0_ym",
-    ),
     "loop": (
         "v1_reset", "v2_reset", "t_release", "t_first_sample",
         "dac_hi", "dac_lo", "dac2_hi", "dac2_lo", "dac3_hi", "dac3_lo",
         "delay_rise", "delay_fall",
     ),
+    "loop32": (),
+    "integ1": ("w1x", "w1y", "a1", "gbw1", "lag1", "vos1", "en1", "en1_10k"),
+    "integ2": ("w2x", "w2y", "a2", "gbw2", "lag2"),
+    "comp_r1": ("th_r1_yp", "th_r1_ym", "lag_comp", "missed_r1", "hy_r1_yp", "hy_r1_ym"),
+    "comp_r0": ("th_r0_yp", "th_r0_ym", "missed_r0", "hy_r0_yp", "hy_r0_ym"),
 }
 
-# lc.txt of the loop deck: settling skipped before the count
+# limit cycles that the loop decks write, counted after settling
+LIMIT_CYCLES = {"loop": ("lc.txt", "lc_freq"), "loop32": ("lc32.txt", "lc32_freq")}
 LC_START = 4e-6
+
+# the short bench's loop: reset state, release, dac levels and edge delays only
+SHORT_LOOP = {"loop_stop": "6u", "edges_from": "2u"}
 
 # as signoff's own runs; sourcepath finds the decks' project includes
 SPICEINIT = """set num_threads=1
@@ -68,46 +72,76 @@ def parse(text, deck, wanted):
     return {name: found[name] for name in wanted}
 
 
-def write_deck(deck, directory, header, netlist):
+def write_deck(deck, directory, header, netlist, settings=None):
     with open(os.path.join(BENCH, f"{deck}.sp")) as handle:
         title, _, body = handle.read().partition("\n")
+    for name, value in (settings or {}).items():
+        body, count = re.subn(rf"^set {name} = .*$", f"set {name} = {value}", body, flags=re.MULTILINE)
+        if count != 1:
+            raise RunError(f"{deck}: no setting {name}")
     path = os.path.join(directory, f"{deck}.sp")
     with open(path, "w") as handle:
         handle.write(f"{title}\n.include {os.path.abspath(header)}\n.include {os.path.abspath(netlist)}\n{body}")
     return path
 
 
-def simulate(deck, directory, header, netlist):
-    path = write_deck(deck, directory, header, netlist)
+def start(deck, directory, header, netlist, settings=None):
+    path = write_deck(deck, directory, header, netlist, settings)
+    log = open(os.path.join(directory, f"{deck}.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", path], cwd=directory, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(deck, directory, code):
     log = os.path.join(directory, f"{deck}.log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
     with open(log, errors="replace") as handle:
         text = handle.read()
-    if done.returncode != 0:
-        raise RunError(f"{deck}: ngspice exit {done.returncode}, see {log}")
+    if code != 0:
+        raise RunError(f"{deck}: ngspice exit {code}, see {log}")
     return parse(text, deck, DECKS[deck])
 
 
-def limit_cycle(path, start=LC_START):
+def limit_cycle(path, deck="loop", start=LC_START):
     try:
         data = read(path, {"time": "time", "clk": "v(clk)", "bs": "v(bs)"})
         level = (data["clk"].max() + data["clk"].min()) / 2
         times, bits = bitstream.clock_samples(data["time"], data["clk"], data["bs"], level, start)
         return bitstream.frequency(times, bits)
     except DataError as error:
-        raise RunError(f"loop: {error}") from error
+        raise RunError(f"{deck}: {error}") from error
 
 
-def run(directory, header, netlist, decks=tuple(DECKS)):
+def run(directory, header, netlist, decks=tuple(DECKS), settings=None, jobs=2, limit_cycles=True):
+    """Run the decks, at most jobs at once in the order given, and gather their figures."""
     os.makedirs(directory, exist_ok=True)
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT.format(root=ROOT))
+    settings = settings or {}
+    waiting = list(decks)
+    running = {}
+    done = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < jobs:
+                deck = waiting.pop(0)
+                running[deck] = start(deck, directory, header, netlist, settings.get(deck))
+            finished = [deck for deck, (process, _) in running.items() if process.poll() is not None]
+            if not finished:
+                time.sleep(0.2)
+            for deck in finished:
+                process, log = running.pop(deck)
+                log.close()
+                done[deck] = finish(deck, directory, process.returncode)
+    finally:
+        for process, log in running.values():
+            process.kill()
+            process.wait()
+            log.close()
     figures = {}
     for deck in decks:
-        figures.update(simulate(deck, directory, header, netlist))
-        if deck == "loop":
-            figures["lc_freq"] = limit_cycle(os.path.join(directory, "lc.txt"))
+        figures.update(done[deck])
+        if limit_cycles and deck in LIMIT_CYCLES:
+            name, figure = LIMIT_CYCLES[deck]
+            figures[figure] = limit_cycle(os.path.join(directory, name), deck)
     return figures
 
 

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 // real-number model of the modulator, at the pins of the transistor top level
 // state s = [u1 v1 u2 v2 q c1 c2 c3], c1 to c3 the inputs held over an interval:
-//   du1/dt = c1 - l1 u1            c1 = w1x (x + 2 vos1 + noise) - w1y y1
+//   du1/dt = c1 - l1 u1            c1 = w1x (x - 2 vos1 + noise) - w1y y1
 //   dv1/dt = (u1 - v1) / lag1      integrator 1 excess lag
 //   du2/dt = w2x v1 + c2 - l2 u2   c2 = -w2y y2
 //   dv2/dt = (u2 - v2) / lag2      integrator 2 excess lag
@@ -189,7 +189,8 @@ module pwsdm_model (
         int base;
         dt = t_to - t_last;
         if (dt > 0) begin
-            x = input_at(t_last + dt / 2) + 2 * vos1;
+            // vos1 is the deck's vsd - vod/a1, and the bitstream mean moves by -2 vos1
+            x = input_at(t_last + dt / 2) - 2 * vos1;
             if (en1 > 0) x += en1 / $sqrt(2 * dt) * gauss();
             s[5] = w1x * x - w1y * y1;
             s[6] = -w2y * y2;
@@ -204,15 +205,20 @@ module pwsdm_model (
         end
     endtask
 
-    // a dac edge late by dj holds the old level for dj longer
+    // a dac edge late by dj holds the old inputs for dj longer: every state moves by m (c_old - c_new) dj.
+    // the threshold switches with the dac, and a state with a lag of 0 copies its row of m, so it moves too.
     task automatic dac_edge();
-        real dj;
+        real dj, kick [0:N-1];
         advance(t_edge);
         dj = jitter * gauss();
-        s[0] -= w1y * (y1 - y1_next) * dj;
-        s[2] -= w2y * (y2 - y2_next) * dj;
+        kick[5] = -w1y * (y1 - y1_next);
+        kick[6] = -w2y * (y2 - y2_next);
+        kick[7] = -threshold();
         y1 = y1_next;
         y2 = y2_next;
+        kick[7] += threshold();
+        for (int i = 0; i < 5; i++)
+            for (int k = 5; k < N; k++) s[i] += m[i*N+k] * kick[k] * dj;
         edge_due = 0;
     endtask
 

@@ -56,6 +56,50 @@ def test_mean_follows_dc_input(binary):
     assert abs(bitstream.triangle_mean(bits, 1.0) + 0.5) < 0.01
 
 
+def dc_mean(binary, params, vin):
+    directory, vvp = binary
+    _, bits = model.run(vvp, directory, "dc", params=params, range=1, period=1, trel=5.5, start=2000, stop=30000,
+                        vin=vin)
+    return bitstream.triangle_mean(bits, 1.0)
+
+
+# vos1 is the integ1 deck's vsd - vod/a1: the loop nulls vsd, so the mean moves by -2 vos1, as bench offset reads
+@pytest.mark.parametrize("vin", [-0.5, 0.0, 0.5])
+def test_offset_moves_mean_by_minus_twice_vos1(binary, tmp_path, vin):
+    planted = tmp_path / "vos1.params"
+    planted.write_text(open(FAST).read() + "vos1 0.005\n")
+    shift = dc_mean(binary, str(planted), vin) - dc_mean(binary, FAST, vin)
+    assert shift == pytest.approx(-0.010, abs=0.5e-3)
+
+
+def record_bits(binary, name, text):
+    directory, vvp = binary
+    params = os.path.join(directory, name + ".params")
+    with open(params, "w") as out:
+        out.write(text)
+    _, bits = model.run(vvp, directory, name, params=params, range=0, amp=model.TONE_V, ftone=model.TONE_HZ,
+                        every=0, samples=65536, start=20000)
+    return bits
+
+
+# dac edge jitter sigma is white charge 2 Vs sigma an edge, unshaped in band: one-sided density
+# 2 r (2 Vs sigma)^2 for r edges a second, over the 244 noise bins of 244 Hz that sndr counts at F = 8.
+# 3 ns gives 34.7 dB against 63.4 dB without it. the lag 0 path must carry it as the lagged one does.
+@pytest.mark.parametrize("lags", ["", "lag1 5e-9\n", "lag1 5e-9\nlag2 5e-9\n"])
+def test_dac_jitter_noise_known_answer(binary, lags):
+    sigma, rate = 3e-9, 16e6
+    clean = record_bits(binary, "clean", lags)
+    jittered = record_bits(binary, "jittered", lags + f"jitter {sigma:g}\n")
+    assert not np.array_equal(clean, jittered)
+    edges = np.count_nonzero(np.diff(jittered.astype(int))) / (len(jittered) / rate)
+    noise_bins = int(model.BAND_HZ * len(jittered) / rate) - spectrum.DC_BINS + 1 - (2 * spectrum.SIGNAL_BINS + 1)
+    jitter_noise = 2 * edges * (2 * 1.0 * sigma) ** 2 * noise_bins * rate / len(jittered)
+    tone = model.TONE_V ** 2 / 2
+    clean_noise = tone / 10 ** (spectrum.sndr(bitstream.levels(clean, 1.0), rate, model.BAND_HZ)[0] / 10)
+    total = tone / 10 ** (spectrum.sndr(bitstream.levels(jittered, 1.0), rate, model.BAND_HZ)[0] / 10)
+    assert 10 * np.log10((total - clean_noise) / jitter_noise) == pytest.approx(0.0, abs=1.0)
+
+
 def test_reset_start_repeats(binary):
     directory, vvp = binary
     first = model.run(vvp, directory, "a", range=0, start=4000, stop=24000)
@@ -77,7 +121,7 @@ FIGURES = {
     "th_r1_yp": -0.31, "th_r1_ym": 0.33, "th_r0_yp": -0.24, "th_r0_ym": 0.26,
     "dac_hi": -0.98, "dac_lo": 0.99, "dac2_hi": 0.97, "dac2_lo": -0.96,
     "delay_rise": 18e-9, "delay_fall": 17e-9, "v1_reset": -0.18, "v2_reset": 0.21,
-    "t_first_sample": 380.65e-9, "missed_windows": 0,
+    "t_first_sample": 380.65e-9, "missed_r1": 0, "missed_r0": 0,
 }
 
 
@@ -90,7 +134,7 @@ def test_parameters_take_sizes_and_clock_phase():
     assert p["ck_delay"] == pytest.approx(0.4e-9)
 
 
-@pytest.mark.parametrize("key", ["lag2", "missed_windows"])
+@pytest.mark.parametrize("key", ["lag2", "missed_r1", "missed_r0", "th_r0_ym"])
 def test_parameters_missing_figure_fails(key):
     figures = dict(FIGURES)
     del figures[key]
@@ -123,6 +167,39 @@ def test_parameters_lag_off_branch_fails(lag):
         model.model_parameters(figures)
 
 
-def test_parameters_missed_ramp_fails():
+@pytest.mark.parametrize("tap", ["r1", "r0"])
+def test_parameters_missed_ramp_fails(tap):
     with pytest.raises(DataError):
-        model.model_parameters(dict(FIGURES, missed_windows=1))
+        model.model_parameters(dict(FIGURES, **{f"missed_{tap}": 1}))
+
+
+# the short bench reads the range 1 tap alone; the model keeps its own range 0 thresholds
+def test_parameters_of_one_tap():
+    figures = {key: value for key, value in FIGURES.items() if "r0" not in key}
+    p = model.model_parameters(figures, taps=("r1",))
+    assert p["th_r1_ym"] == 0.33 and "th_r0_yp" not in p
+    with pytest.raises(DataError):
+        model.model_parameters(dict(figures, missed_r1=2), taps=("r1",))
+
+
+# the transistor figures planted 5% and -4% off the model's own: the comparison reads exactly that, range by range
+def test_lc_comparison_of_planted_frequencies(binary, tmp_path):
+    directory, vvp = binary
+    ideal = tmp_path / "ideal.params"
+    ideal.write_text("")
+    f8 = model.lc_frequency(vvp, directory, str(ideal), range_sel=0)
+    f16 = model.lc_frequency(vvp, directory, str(ideal), range_sel=1)
+    assert abs(f16 / f8 - 1) > 0.01
+    out = model.lc_comparison(vvp, directory, str(ideal), {"lc_freq": f8 / 1.05, "lc32_freq": f16 / 0.96})
+    assert out["lc_error_pct"] == pytest.approx(5.0, abs=1e-9)
+    assert out["lc16_error_pct"] == pytest.approx(-4.0, abs=1e-9)
+    assert out["lc16_transistor_mhz"] == pytest.approx(f16 / 0.96 / 1e6)
+
+
+@pytest.mark.parametrize("figures", [{"lc_freq": 1.8e6}, {"lc_freq": 1.8e6, "lc32_freq": 0.0}])
+def test_lc_comparison_without_transistor_figure_fails(binary, tmp_path, figures):
+    directory, vvp = binary
+    ideal = tmp_path / "ideal.params"
+    ideal.write_text("")
+    with pytest.raises(DataError):
+        model.lc_comparison(vvp, directory, str(ideal), figures)

@@ -82,7 +82,7 @@ def stubs():
         "bias": "VDD VSS IB1 IB2 IB3",
         "integ1": "VDD VSS VCM IB INP INN DP DN RST RSTB AOP AON OUTP OUTN",
         "integ2": "VDD VSS VCM IB INP INN DP DN RST RSTB AOP AON OUTP OUTN",
-        "comp": "VDD VSS IB V2P V2N HP HN RSEL RSELB CK Q QB",
+        "comp": "VDD VSS IB V2P V2N HP HN RSEL RSELB CK RST Q QB",
         "sampler": "VDD VSS VREFP VREFN CLK RANGE RESET_N Q QB STB CK RSEL RSELB RST RSTB BS D1P D1N D2P D2N D3P D3N",
     }
     driven = {
@@ -108,7 +108,7 @@ def test_loop_deck_on_known_edges(tmp_path):
     header.write_text(".param vdd=1.8\n.param vrefp=1.3\n.param vcm=0.8\n.param vrefn=0.3\n")
     netlist = tmp_path / "stubs.spice"
     netlist.write_text(stubs())
-    figures = model_params.run(str(tmp_path / "run"), str(header), str(netlist), decks=("loop",))
+    figures = model_params.run(str(tmp_path / "run"), str(header), str(netlist), decks=("loop", "loop32"))
     assert figures["t_release"] == pytest.approx(400.5e-9, abs=1e-12)
     assert figures["t_first_sample"] == pytest.approx(CK0, abs=1e-12)
     assert figures["v1_reset"] == pytest.approx(0.4005, abs=1e-6)
@@ -120,6 +120,48 @@ def test_loop_deck_on_known_edges(tmp_path):
         assert figures[f"{prefix}_hi"] == pytest.approx(hi, abs=1e-9)
         assert figures[f"{prefix}_lo"] == pytest.approx(lo, abs=1e-9)
     assert figures["lc_freq"] == pytest.approx(2e6, rel=1e-9)
+    assert figures["lc32_freq"] == pytest.approx(2e6, rel=1e-9)
+
+
+def loop_stub_run(tmp_path, settings, decks=("loop",)):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param vrefp=1.3\n.param vcm=0.8\n.param vrefn=0.3\n")
+    netlist = tmp_path / "stubs.spice"
+    netlist.write_text(stubs())
+    return model_params.run(str(tmp_path / "run"), str(header), str(netlist), decks=decks,
+                            settings={"loop": settings}, limit_cycles=False)
+
+
+# rises at 0.51 and 1.01 us, a fall at 0.76 us: one whole phase at each level, as a loop slowed tenfold gives
+def test_short_loop_reads_single_phases(tmp_path):
+    text = open(model_params.BENCH + "/loop.sp").read()
+    assert "set loop_stop = 24u" in text and "set edges_from = 4u" in text
+    figures = loop_stub_run(tmp_path, {"loop_stop": "1.1u", "edges_from": "0.4u"})
+    assert figures["delay_rise"] == pytest.approx(DELAY_RISE, abs=1e-12)
+    assert figures["delay_fall"] == pytest.approx(DELAY_FALL, abs=1e-12)
+    for name, (hi, lo) in LEVELS.items():
+        prefix = "dac" if name == "d1" else f"dac{name[1]}"
+        assert figures[f"{prefix}_hi"] == pytest.approx(hi, abs=1e-9)
+        assert figures[f"{prefix}_lo"] == pytest.approx(lo, abs=1e-9)
+    log = open(tmp_path / "run" / "loop.log").read()
+    assert "dac_phases_high = 1" in log and "dac_phases_low = 1" in log
+
+
+def test_short_loop_of_the_bench_reads_as_the_long_one(tmp_path):
+    figures = loop_stub_run(tmp_path, model_params.SHORT_LOOP)
+    assert figures["delay_rise"] == pytest.approx(DELAY_RISE, abs=1e-12)
+    assert figures["dac2_lo"] == pytest.approx(LEVELS["d2"][1], abs=1e-9)
+
+
+def test_unknown_setting_fails(tmp_path):
+    with pytest.raises(RunError, match="loop: no setting loop_end"):
+        loop_stub_run(tmp_path, {"loop_end": "6u"})
+
+
+# a deck that fails beside a running one stops the run
+def test_failed_deck_among_two_fails(tmp_path):
+    with pytest.raises(RunError, match="integ1: ngspice"):
+        loop_stub_run(tmp_path, None, decks=("loop32", "integ1"))
 
 
 # stand-ins for the integrator, comparator and bias decks: ideal sources with a known lag, gain and threshold
@@ -150,7 +192,7 @@ def comp_stub(tau):
     # pap - pan = 5 vc / (1 + s tau), vc = (1 - k) v2 + k h; the latch takes its sign at CK rising, Q 0.14 ns later
     k = "(0.2+0.04*v(RSEL,VSS)/v(VDD,VSS))"
     return (
-        ".subckt comp VDD VSS IB V2P V2N HP HN RSEL RSELB CK Q QB\n"
+        ".subckt comp VDD VSS IB V2P V2N HP HN RSEL RSELB CK RST Q QB\n"
         f"bx x VSS v = (1-{k})*v(V2P,V2N) + {k}*v(HP,HN)\n"
         f"rl x l 1k\ncl l VSS {tau / 1e3:.12g}\n"
         "vpc pc VSS 1.45\nepap pap pc l VSS 2.5\nepan pan pc l VSS -2.5\n"
@@ -223,7 +265,7 @@ def test_integ_deck_without_opamp_input_fails(tmp_path):
 
 
 def test_comp_deck_on_known_lag_and_thresholds(tmp_path):
-    figures = run_stubs(tmp_path, comp_stub(TAU_COMP), ("comp",))
+    figures = run_stubs(tmp_path, comp_stub(TAU_COMP), ("comp_r1", "comp_r0"))
     # phase taken from that at 100 kHz
     f0 = 1e5
     expected = deck_mean(lambda f: (np.arctan(2 * np.pi * f * TAU_COMP) - np.arctan(2 * np.pi * f0 * TAU_COMP))
@@ -241,5 +283,6 @@ def test_comp_deck_on_known_lag_and_thresholds(tmp_path):
 # the r1_yp threshold moved to -0.342 V, outside its ramp: the deck counts the miss
 def test_comp_threshold_outside_its_ramp_is_counted(tmp_path):
     text = comp_stub(TAU_COMP).replace("*v(HP,HN)\n", "*v(HP,HN) + 0.02*v(RSEL,VSS)/v(VDD,VSS)*u(v(HP,HN))\n")
-    figures = run_stubs(tmp_path, text, ("comp",))
-    assert figures["missed_windows"] >= 1
+    figures = run_stubs(tmp_path, text, ("comp_r1", "comp_r0"))
+    assert figures["missed_r1"] >= 1
+    assert figures["missed_r0"] == 0

@@ -2,7 +2,7 @@ integ2 model parameters: integrator gains, op-amp 2 gain and gbw, comparator loa
 * ib1 goes unused, its mirror tied off at vdd
 xb vdd 0 vdd ib ibc bias
 xdut vdd 0 vcm ib inp inn dp dn rst rstb outp outn outp outn integ2
-xc vdd 0 ibc outp outn vcm vcm 0 vdd 0 q qb comp
+xc vdd 0 ibc outp outn vcm vcm 0 vdd 0 0 q qb comp
 .include bench/opamp_dc_loop.inc
 vip ip0 vcm dc 0 ac 0.5
 vin in0 vcm dc 0 ac -0.5

@@ -6,9 +6,12 @@ vin inn_s 0 {vcm}
 
 .control
 set num_threads=1
+* run length and the start of the edge measures; a short run sets its own
+set loop_stop = 24u
+set edges_from = 4u
 save v(clk) v(bs) v(vdd) v(xdut.rst) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n) v(xdut.d3p) v(xdut.d3n)
-tran 2n 24u
+tran 2n $loop_stop
 let vh = v(vdd)[0]/2
 let v1d = v(xdut.v1p)-v(xdut.v1n)
 let v2d = v(xdut.v2p)-v(xdut.v2n)
@@ -22,10 +25,10 @@ meas tran v1_reset find v1d at=$&t_release
 meas tran v2_reset find v2d at=$&t_release
 meas tran t_first_sample when v(xdut.ck)=$&vh rise=1 td=$&t_release
 
-* dac edges after 4 us
+* dac edges after edges_from
 let nt = length(d1)
 let tm = time
-let late = tm[1,nt-1] gt 4u
+let late = tm[1,nt-1] gt $edges_from
 let up = (d1[1,nt-1] gt 0) and (d1[0,nt-2] le 0) and late
 let dn = (d1[1,nt-1] lt 0) and (d1[0,nt-2] ge 0) and late
 let nr = floor(mean(up)*length(up)+0.5)
@@ -38,7 +41,7 @@ let bad = 0
 let sr = 0
 let k = 1
 while k <= nr
-  meas tran xr$&k when d1=0 rise=$&k td=4u
+  meas tran xr$&k when d1=0 rise=$&k td=$edges_from
   let tb = xr$&k - 45n
   meas tran cr$&k when v(xdut.ck)=$&vh rise=1 td=$&tb
   let dl = xr$&k - cr$&k
@@ -49,7 +52,7 @@ end
 let sf = 0
 let k = 1
 while k <= nf
-  meas tran xf$&k when d1=0 fall=$&k td=4u
+  meas tran xf$&k when d1=0 fall=$&k td=$edges_from
   let tb = xf$&k - 45n
   meas tran cf$&k when v(xdut.ck)=$&vh rise=1 td=$&tb
   let dl = xf$&k - cf$&k
@@ -60,49 +63,59 @@ end
 let delay_rise = sr/nr
 let delay_fall = sf/nf
 
-* settled levels, middle half of each whole phase
+* settled levels, middle half of each whole phase: an edge with the opposite one after it
 let s1 = 0
 let s2 = 0
 let s3 = 0
+let nh = 0
 let k = 1
-while k < nr
+while k <= nr
   let ta = xr$&k
-  meas tran yr$&k when d1=0 fall=1 td=$&ta
-  let tq = (yr$&k - ta)/4
-  let t0 = ta + tq
-  let t1 = yr$&k - tq
-  meas tran h1r$&k avg d1 from=$&t0 to=$&t1
-  meas tran h2r$&k avg d2 from=$&t0 to=$&t1
-  meas tran h3r$&k avg d3 from=$&t0 to=$&t1
-  let s1 = s1 + h1r$&k
-  let s2 = s2 + h2r$&k
-  let s3 = s3 + h3r$&k
+  if ta lt xf$&nf
+    meas tran yr$&k when d1=0 fall=1 td=$&ta
+    let tq = (yr$&k - ta)/4
+    let t0 = ta + tq
+    let t1 = yr$&k - tq
+    meas tran h1r$&k avg d1 from=$&t0 to=$&t1
+    meas tran h2r$&k avg d2 from=$&t0 to=$&t1
+    meas tran h3r$&k avg d3 from=$&t0 to=$&t1
+    let s1 = s1 + h1r$&k
+    let s2 = s2 + h2r$&k
+    let s3 = s3 + h3r$&k
+    let nh = nh + 1
+  end
   let k = k + 1
 end
-let dac_hi = s1/(nr-1)
-let dac2_hi = s2/(nr-1)
-let dac3_hi = s3/(nr-1)
+let dac_hi = s1/nh
+let dac2_hi = s2/nh
+let dac3_hi = s3/nh
 let s1 = 0
 let s2 = 0
 let s3 = 0
+let nl = 0
 let k = 1
-while k < nf
+while k <= nf
   let ta = xf$&k
-  meas tran yf$&k when d1=0 rise=1 td=$&ta
-  let tq = (yf$&k - ta)/4
-  let t0 = ta + tq
-  let t1 = yf$&k - tq
-  meas tran l1f$&k avg d1 from=$&t0 to=$&t1
-  meas tran l2f$&k avg d2 from=$&t0 to=$&t1
-  meas tran l3f$&k avg d3 from=$&t0 to=$&t1
-  let s1 = s1 + l1f$&k
-  let s2 = s2 + l2f$&k
-  let s3 = s3 + l3f$&k
+  if ta lt xr$&nr
+    meas tran yf$&k when d1=0 rise=1 td=$&ta
+    let tq = (yf$&k - ta)/4
+    let t0 = ta + tq
+    let t1 = yf$&k - tq
+    meas tran l1f$&k avg d1 from=$&t0 to=$&t1
+    meas tran l2f$&k avg d2 from=$&t0 to=$&t1
+    meas tran l3f$&k avg d3 from=$&t0 to=$&t1
+    let s1 = s1 + l1f$&k
+    let s2 = s2 + l2f$&k
+    let s3 = s3 + l3f$&k
+    let nl = nl + 1
+  end
   let k = k + 1
 end
-let dac_lo = s1/(nf-1)
-let dac2_lo = s2/(nf-1)
-let dac3_lo = s3/(nf-1)
+let dac_lo = s1/nl
+let dac2_lo = s2/nl
+let dac3_lo = s3/nl
+echo "dac_phases_high = $&nh"
+echo "dac_phases_low = $&nl"
 
 if bad > 0
   echo "delay_rise = a dac edge without its ck edge"
