@@ -210,12 +210,38 @@ Preamp lag read at a dead operating point
 
 Threshold trips outside their ramps
   A threshold outside its slow ramp let the next segment's trip pass as a plausible figure. The deck now
-  counts trips past their own ramp (missed_windows), and the model refuses any.
+  counts trips past their own ramp (missed_r1 and missed_r0, one a tap), and the model refuses any.
 
 DAC edge asymmetry costs SNDR
   The ideal model with 2 ns between rising and falling DAC edges loses 9 dB at F = 8 and 15 dB at F = 16,
   because the pulse-width error then follows (1 - x^2) and folds into a second harmonic. The transistor
   DAC edges differ by 0.04 ns at tt (bench model, loop deck), so the driver sizing is kept.
+
+Offset sign of the model
+  The model added 2 vos1 to its input, where vos1 is the integ1 deck's vsd - vod/a1. The loop nulls vsd, so
+  the bitstream mean is x - 2 vos1: with xm1 of integ1 widened to W 44 the deck reads vos1 = -5.95 mV and
+  bench offset reads +11.88 mV. The model now integrates x - 2 vos1. On the matched schematic vos1 is below
+  1e-12 V at every corner, so no row moved with it.
+
+DAC jitter lost with an ideal integrator 1
+  With lag1 = 0 the row of v1 copies that of u1, and the DAC-edge error was added to u1 alone, so v1, which
+  drives integ2, never saw it. A late edge now holds the old inputs (both DAC levels and the threshold) for
+  the edge error longer, and every state moves by its row of the system matrix times that change. The
+  threshold's step now also reaches the comparator state.
+
+DAC levels of a short loop
+  The loop deck averaged the high level over every rise but the last and the low level over every fall but
+  the last. A loop with one fall after the start of the measures (integ2's C2 ten times too large, 6 us run)
+  then divided by zero. The deck now takes every phase that an opposite edge closes and prints the counts
+  (dac_phases_high, dac_phases_low). In the 24 us loop at tt this moved dac2_lo by 1e-6, which moved the
+  model's SNDR by -2.0 dB at F = 8 and +1.4 dB at F = 16, inside the spread of the four draws.
+
+Short model bench for the circuit fault
+  The fault fault_circuit_model reran the whole bench model at tt (570 s alone). Bench model_tt runs the
+  integrator decks, the range 1 comparator deck and a 6 us loop from reset (edges measured from 2 us), then the
+  model at F = 16 alone. Against the 24 us loop at tt the 6 us loop reads the DAC edge delays within 6 ps and
+  the levels within 1e-6, and a 4 us loop read the falling delay 10 ps short. Bench model_tt takes 95 to
+  108 s at tt, and 100 s with the fault, which reads 52.7 dB against 60.
 
 Logic
 -----

@@ -150,6 +150,32 @@ sign-off run added D1 to D6, and a review of the run on 2f6e81c added D7 onwards
      - Both benches now take their currents from the bias block, as offset and slew1 do. Row gbw1 judges
        integ1 alone and keeps its 10 uA source.
      - Rows pm_integ1, pm_cm_integ1, pm_integ2 and pm_cm_integ2 at every corner.
+   * - D9
+     - The model added +2 vos1 to its input while the circuit's bitstream mean is x - 2 vos1 (integ1 with xm1
+       at W 44: vos1 = -5.95 mV from the model deck, offset_mv = +11.88 mV from bench offset), so a real
+       offset moved the model's mean the wrong way.
+     - medium
+     - The model integrates x - 2 vos1, and vos1 keeps the deck's meaning (vsd - vod/a1).
+     - tests/test_model.py, test_offset_moves_mean_by_minus_twice_vos1: 5 mV planted, a shift of -10 mV
+       within 0.5 mV at -0.5, 0 and +0.5 V (the old model read +10 mV).
+   * - D10
+     - With lag1 = 0 the DAC-edge error reached u1 only, and v1, which copies du1/dt, never carried it: with
+       3 ns of jitter and ideal parameters the 65536-sample F = 8 bitstream was unchanged.
+     - medium
+     - A late DAC edge moves every state by its row of the system matrix times the change of the held inputs
+       (DAC1, DAC2 and the threshold) over the edge error. On the same parameters the rows do not move (65.14
+       and 68.40 dB at tt against 65.14 and 68.41 dB before).
+     - tests/test_model.py, test_dac_jitter_noise_known_answer: the bitstream changes, and the added noise is
+       within 1 dB of 2 r (2 Vs sigma)^2 over the noise bins (34.7 dB by hand, 34.4 dB read) at lag 0 and at
+       5 ns lags. The old model fails at lag 0.
+   * - D11
+     - The model was compared with the transistors at F = 8 only, so nothing held its F = 16 loop, whose delay
+       and hysteresis tap differ.
+     - medium
+     - Bench model runs the transistor loop at 32 MHz (RANGE = 1, bench/model/loop32.sp) from the same reset
+       beside the 16 MHz loop, as two ngspice processes at once, and prints lc16_error_pct from the model at
+       F = 16 over the same window.
+     - Row model_lc16 (+-10%) at every corner; tests/test_model.py, test_lc_comparison_of_planted_frequencies.
    * - D12
      - The README and the datasheet called the offset figure "extracted" without saying what the extraction
        holds.
@@ -178,6 +204,14 @@ sign-off run added D1 to D6, and a review of the run on 2f6e81c added D7 onwards
      - ``make sim`` and ``make ci`` install the pinned Python packages that they need (numpy, and pytest for
        the tests), and Icarus where it is missing.
      - .ci/run, which runs ``make ci`` with an empty HOME.
+   * - D16
+     - The circuit fault reran the whole bench model at tt, about 600 s of the CI run after the rows.
+     - low
+     - Bench model_tt runs the integrator decks, the range 1 comparator deck, a 6 us loop and the model at
+       F = 16 alone, and row sndr_f16_short (60 dB at tt) takes the fault. The 6 us loop reads the DAC edge
+       delays within 6 ps of the 24 us loop and the levels within 1e-6.
+     - The faults check of the whole run: fault_circuit_model reads 52.7 dB in 100 s (``signoff sim`` of
+       model_tt on a patched copy).
 
 Op-amp first stage with bleeders
 --------------------------------
@@ -238,4 +272,3 @@ extracted and op-amp 2 as a schematic, at tt, ss_cold and ff_hot unless named.
      - low
      - The Miller caps are unchanged.
      - Rows gbw1 and pm_integ1 to pm_cm_integ2.
-
