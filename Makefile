@@ -3,7 +3,7 @@ BENCH ?= lc8
 CORNER ?= tt
 CROSSINGS := hot_rchigh cold_rclow
 
-.PHONY: all sim block test signoff crossings crossings-doc sine_corners plots junctions ci gds layout_png sim_packages test_packages logic_tools
+.PHONY: all sim block test signoff crossings crossings-doc sine_corners plots junctions ci gds extracted layout_png sim_packages test_packages logic_tools
 
 all: test signoff
 
@@ -22,11 +22,11 @@ test_packages:
 logic_tools:
 	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog >/dev/null; }
 
-sim: gds sim_packages logic_tools
+sim: extracted sim_packages logic_tools
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches of bench/ outside sign-off, for example BENCH=integ_ol
-block: gds sim_packages
+block: extracted sim_packages
 	signoff sim blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 test: test_packages
@@ -34,7 +34,7 @@ test: test_packages
 
 # every configuration in signoff/, each verdict kept for .ci/run
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: gds sim_packages logic_tools
+signoff: extracted sim_packages logic_tools
 	@mkdir -p build/verdicts
 	@for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config 2>&1 | tee build/verdicts/$$(basename $$config .toml).log; \
@@ -42,7 +42,7 @@ signoff: gds sim_packages logic_tools
 
 # results land in doc/crossings.txt, failures too; one stream a crossing, one run folder a bench and crossing
 CROSSING_BENCHES := bias_op startup integ_ol integ2_ol loop1 loop2 comp_thresh comp_delay sampler_ron lc8 lc16 dc
-crossings:
+crossings: extracted
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
@@ -89,6 +89,12 @@ LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 gds:
 	$(PYTHON_EXE) layout/integ1.py
+
+# Magic's extraction with the fingers of each device as one instance, which the simulations take
+extracted: gds
+	signoff extract signoff/integ1.toml integ1 -D netlist= --to build/extracted/magic
+	python3 layout/fingers.py build/extracted/magic/integ1.spice build/extracted/integ1_merged.spice
+	signoff extract signoff/integ1.toml integ1
 
 layout_png: gds
 	$(PYTHON_EXE) layout/png.py build/gds/integ1.gds $(LYP) doc/integ1_layout.png

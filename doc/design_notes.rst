@@ -192,6 +192,37 @@ Row on integ1 alone
   With the bias block in bench integ1_gbw the row failed, because the bias has no layout. The bench feeds IB
   from a 10 uA source. Before the release chain the bench needed a nodeset on X1 and X2 at ss_cold.
 
+Loop runs slowed by the extracted fingers
+  Magic extracts every finger as a device, 134 MOSFETs in integ1 against the schematic's 37 (142 after the
+  bleeders), and a loop run pays for them in device evaluation alone: time points and Newton iterations (4.52
+  a point in lc8) are the same on the schematic and on the extraction. ``make extracted`` runs
+  layout/fingers.py on Magic's netlist and signs off build/extracted/integ1_merged.spice through signoff's
+  ``extracted`` key. Fingers on the same four nets with the same model, w and l become one kit instance with
+  m and mult equal to their number and each finger's mean junction areas and perimeters. Wiring capacitors
+  and resistors are copied, and LVS and pex pass on it.
+
+  The kit's nf form was tried first and dropped. ngspice bins an nf device by its total width, 2 to 40% off in
+  current, unless wnflag is set, and the kit's corner threshold shift is scaled by a width factor that nf
+  reads at the total width: at ss, -40 C and ff, 125 C the nf devices differ from their fingers by up to 5.7%
+  in current (a device deck of 23 finger groups at six bias points, not kept). With m the width stays a
+  finger's: id and gm agree with the separate fingers within 0.33 ppm at tt, ss and ff, and mult divides the
+  kit's mismatch sigma by the square root of the finger count, as independent fingers do. The m is on the
+  kit's own devices, never on a subcircuit of the project's, and the agreement shows that ngspice applies it.
+
+  At tt every loop figure on the merged netlist equals Magic's to the printed digits: lc8 1.8006 MHz, lc16
+  1.9097 MHz, dc -0.0544, 0.1470 and 0.1814 mV, dcfs -0.2698 and 0.3329 mV, with the lc8 BS edges within
+  0.001 ps over 24 us (old op-amp, ``signoff sim`` with ``-D netlist=`` for Magic's netlist). loop1, slew1,
+  startup and gbw1 agree at the three corners. The spread of each figure on one record, with the window's
+  start moved over 4 to 6 us, is 0.003 MHz for lc8, 0.013 MHz for lc16 and 0.05 to 0.29 mV for dc and dcfs.
+  The offset samples draw anew (300 samples: sigma 2.098 against 2.071 mV, mean 0.102 against 0.134 mV,
+  inside a standard error of 0.085 and 0.12 mV). The sine record splits after 178 us and reads 71.26 against
+  70.42 dB, inside its 3 dB phase spread. Side by side, lc8 took 134 s merged, 168 s on Magic's netlist and
+  123 s on the schematic, and the sine record 1990 against 2470 s. The merged netlist is adopted.
+
+  lc8 at ff_hot has no single figure: its cycles run 12 to 20 clock samples, and a maximum step of 2, 1.99,
+  2.01 and 1.98 ns gives 2.264, 2.214, 2.189 and 2.046 MHz on Magic's netlist and 2.051, 2.242, 2.189 and
+  2.046 MHz merged. Its recorded figure moves whenever the numerics do.
+
 Model
 -----
 
