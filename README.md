@@ -136,25 +136,27 @@ phase 0): 70.1 dB at ss_cold and 73.7 dB at ff_hot.
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the two crossings of the passives against the
-transistors (doc/crossings.txt, integ1 extracted and the other blocks schematic, outside CI). Every block works
-at both, and every row of the specification holds there.
+transistors (doc/crossings.txt, integ1 extracted by Magic and the other blocks schematic, run on the tree of
+c44e44f with the bleeding op-amps and the latch reset, outside CI). Every block works at both, and every row
+of the specification and of the project holds there.
 
 | Bench | hot_rchigh: ff, 1.62 V, 125 C, res and cap high | cold_rclow: ss, 1.62 V, -40 C, res and cap low |
 |---|---|---|
 | bias_op, total current | 35.7 uA | 36.9 uA |
-| startup, 1 us / 100 us ramp | 0.26 / 0 us | 0.34 / 0 us |
-| integ_ol, gain at x = 0 / +-0.9 V | 50.3 / 47.6 dB | 79.1 / 77.9 dB |
-| integ2_ol, gain at x = 0 / +-0.9 V | 52.9 / 49.7 dB | 80.3 / 79.1 dB |
-| loop1, margin differential / common mode | 68.3 / 68.9 deg | 64.7 / 56.6 deg |
-| loop2, margin differential / common mode | 68.3 / 75.3 deg | 64.5 / 65.7 deg |
-| comp_delay, decision at +1 / -1 mV | 0.38 / 0.29 ns | 0.59 / 0.43 ns |
+| startup, 1 us / 100 us ramp | 0.26 / 0 us | 0.35 / 0 us |
+| integ_ol, gain at x = 0 / +-0.9 V | 74.2 / 70.4 dB | 82.4 / 80.8 dB |
+| integ2_ol, gain at x = 0 / +-0.9 V | 77.3 / 73.1 dB | 83.7 / 82.0 dB |
+| loop1, margin differential / common mode | 74.3 / 69.8 deg | 70.9 / 61.4 deg |
+| loop2, margin differential / common mode | 77.3 / 70.4 deg | 74.4 / 64.6 deg |
+| comp_delay, decision at +0.1 / -0.1 mV | 0.48 / 0.36 ns | 0.92 / 0.82 ns |
 | sampler_ron, NMOS / PMOS | 161.6 / 161.3 ohm | 128.9 / 163.2 ohm |
-| lc8 / lc16 | 1.543 / 1.526 MHz | 2.013 / 2.599 MHz |
-| dc error at -0.5 / 0 / +0.5 V | 2.52 / 0.09 / -2.36 mV | -0.06 / 0.16 / 0.34 mV |
-| power | 0.882 mW | 0.896 mW |
+| lc8 / lc16 | 1.585 / 1.543 MHz | 2.308 / 2.308 MHz |
+| dc error at -0.5 / 0 / +0.5 V | -0.07 / 0.13 / 0.08 mV | -0.15 / 0.20 / 0.35 mV |
+| CLK edges with BS high before the first sample, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
+| power (lc16) | 1.274 mW | 1.315 mW |
 
-The op-amp gains at hot_rchigh fall short of the plan (70 dB for op-amp 1, 50 dB for op-amp 2) and stand in
-the pending list.
+The input noise of integ1 at 100 kHz reads 114.5 nV/rtHz at hot_rchigh (integ_ol .noise, an estimate),
+above the plan's 100 nV/rtHz, and stands in the pending list.
 
 ## Model
 
