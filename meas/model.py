@@ -35,7 +35,7 @@ MODEL_KEYS = [
     "v1_reset", "v2_reset",
 ]
 # read from the block runs but not passed to the model
-CHECK_KEYS = ["t_first_sample"]
+CHECK_KEYS = ["t_first_sample", "t_release"]
 
 
 def model_parameters(figures, taps=("r1", "r0")):
@@ -63,8 +63,9 @@ def model_parameters(figures, taps=("r1", "r0")):
     for key in ("lag1", "lag2", "lag_comp"):
         if not 0 < p[key] < 20e-9:
             raise DataError(f"{key} = {p[key]:g} s is outside 0 to 20 ns")
-    phase = (float(figures["t_first_sample"]) - CLK_MID_RISE_S) % CLK_PERIOD_S
-    p["ck_delay"] = phase
+    # sampling and release as phases of the clk edge, so the model's first interval is the transistors'
+    p["ck_delay"] = (float(figures["t_first_sample"]) - CLK_MID_RISE_S) % CLK_PERIOD_S
+    p["rst_delay"] = (float(figures["t_release"]) - CLK_MID_RISE_S) % CLK_PERIOD_S
     p["jitter"] = JITTER_S
     return p
 

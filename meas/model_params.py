@@ -14,7 +14,8 @@ BENCH = os.path.join(ROOT, "bench", "model")
 
 DECKS = {
     "loop": (
-        "v1_reset", "v2_reset", "t_release", "t_first_sample",
+        "v1_reset", "v2_reset", "v1_out_reset", "v2_out_reset", "t_release", "t_first_sample",
+        "v1_first", "v2_first",
         "dac_hi", "dac_lo", "dac2_hi", "dac2_lo", "dac3_hi", "dac3_lo",
         "delay_rise", "delay_fall",
     ),
@@ -29,8 +30,9 @@ DECKS = {
 LIMIT_CYCLES = {"loop": ("lc.txt", "lc_freq"), "loop32": ("lc32.txt", "lc32_freq")}
 LC_START = 4e-6
 
-# the short bench's loop: reset state, release, dac levels and edge delays only
-SHORT_LOOP = {"loop_stop": "6u", "edges_from": "2u"}
+# the short bench's loop: reset state, release, dac levels and edge delays only, which need no exact
+# decisions, so it keeps the 2 ns step
+SHORT_LOOP = {"loop_stop": "6u", "edges_from": "2u", "loop_step": "2n"}
 
 # as signoff's own runs; sourcepath finds the decks' project includes
 SPICEINIT = """set num_threads=1

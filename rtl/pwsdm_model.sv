@@ -9,6 +9,8 @@
 // l = (wx + wy) / a is the leak of finite gain; a or a lag of 0 is ideal.
 // decision at a sampling edge, ck_delay after clk: d = q > 0, th(range, y) the threshold at the dac level y;
 // the dac takes d delay_rise or delay_fall after the sampling edge.
+// reset holds u1 = v1 = v1_reset, u2 = v2 = v2_reset (the capacitor voltages) and y = dac_lo; the integrators
+// start rst_delay after the clk edge that releases the synchroniser.
 module pwsdm_model (
     input  logic clk,
     input  logic reset_n,
@@ -25,11 +27,14 @@ module pwsdm_model (
     real vos1 = 0, en1 = 0, jitter = 0;
     real th_r1_yp = -0.32, th_r1_ym = 0.32, th_r0_yp = -0.25, th_r0_ym = 0.25;
     real dac_hi = 1, dac_lo = -1, dac2_hi = 1, dac2_lo = -1;
-    real delay_rise = 15.625e-9, delay_fall = 15.625e-9, ck_delay = 0;
+    real delay_rise = 15.625e-9, delay_fall = 15.625e-9, ck_delay = 0, rst_delay = 0;
     real v1_reset = 0, v2_reset = 0;
     // input
     real amp = 0, ftone = 0, vin = 0;
     longint unsigned rng = 64'h9e3779b97f4a7c15;
+    // debug: +trace=FILE writes "time_ns event u1 v1 u2 v2 q y1 y2" at every event up to +trace_stop (ns)
+    int trace_fd = 0;
+    real trace_stop = 3000;
 
     real s [0:N-1];
     real m [0:N*N-1];
@@ -84,7 +89,7 @@ module pwsdm_model (
                 "dac_hi": dac_hi = value;    "dac_lo": dac_lo = value;
                 "dac2_hi": dac2_hi = value;  "dac2_lo": dac2_lo = value;
                 "delay_rise": delay_rise = value; "delay_fall": delay_fall = value;
-                "ck_delay": ck_delay = value;
+                "ck_delay": ck_delay = value; "rst_delay": rst_delay = value;
                 "v1_reset": v1_reset = value; "v2_reset": v2_reset = value;
                 default: $fatal(1, "model: unknown parameter %s", name);
             endcase
@@ -178,6 +183,12 @@ module pwsdm_model (
         end
     endtask
 
+    task automatic trace(string kind);
+        if (trace_fd != 0 && $realtime <= trace_stop)
+            $fdisplay(trace_fd, "%.4f %s %.6g %.6g %.6g %.6g %.6g %.6g %.6g", t_last * 1e9, kind,
+                      s[0], s[1], s[2], s[3], s[4], y1, y2);
+    endtask
+
     function automatic real threshold();
         if (rsel) return y1 > 0 ? th_r1_yp : th_r1_ym;
         return y1 > 0 ? th_r0_yp : th_r0_ym;
@@ -220,6 +231,7 @@ module pwsdm_model (
         for (int i = 0; i < 5; i++)
             for (int k = 5; k < N; k++) s[i] += m[i*N+k] * kick[k] * dj;
         edge_due = 0;
+        trace("dac");
     endtask
 
     task automatic hold_reset();
@@ -229,15 +241,18 @@ module pwsdm_model (
         y2 = dac2_lo;
         s[4] = v2_reset - threshold();
         edge_due = 0;
-        t_last = $realtime * 1e-9;
+        t_last = $realtime * 1e-9 + rst_delay;
     endtask
 
     initial begin
+        string path;
         read_params();
         void'($value$plusargs("amp=%f", amp));
         void'($value$plusargs("ftone=%f", ftone));
         void'($value$plusargs("vin=%f", vin));
         if ($value$plusargs("seed=%d", rng)) rng = rng * 64'h2545f4914f6cdd1d + 1;
+        if ($value$plusargs("trace=%s", path)) trace_fd = $fopen(path, "w");
+        void'($value$plusargs("trace_stop=%f", trace_stop));
         build_m();
         started = 0;
         hold_reset();
@@ -265,6 +280,7 @@ module pwsdm_model (
         if (!rstn_s) begin
             hold_reset();
             d = 1'b0;
+            trace("rst");
         end else if (stb) begin
             if (edge_due) dac_edge();
             advance(now);
@@ -274,6 +290,7 @@ module pwsdm_model (
             end else
                 vc = s[3] - threshold();
             d = vc > 0;
+            trace(d ? "s1" : "s0");
             y1_next = d ? dac_hi : dac_lo;
             y2_next = d ? dac2_hi : dac2_lo;
             if (y1_next != y1) begin

@@ -107,6 +107,22 @@ def test_reset_start_repeats(binary):
     assert np.array_equal(first[1], second[1])
 
 
+# reset holds both integrators at their reset states, which start rst_delay after the releasing clk edge:
+# ideal integrators reach v1 = 0.1 + w1 Vs t and v2 = 0.2 + w2 ((0.1 + Vs) t + w1 Vs t^2 / 2) at the first
+# sampling edge, t = 2 Ts + ck_delay - rst_delay = 62.2 ns after the release
+def test_release_to_first_sample(binary, tmp_path):
+    directory, vvp = binary
+    params = tmp_path / "start.params"
+    params.write_text("v1_reset 0.1\nv2_reset 0.2\nck_delay 0.4e-9\nrst_delay 0.7e-9\n")
+    trace = tmp_path / "trace.txt"
+    model.run(vvp, directory, "start", params=params, range=0, start=4000, stop=4100, trace=trace)
+    first = [line.split() for line in open(trace) if line.split()[1] in ("s0", "s1")][0]
+    t = 62.2e-9
+    assert float(first[0]) == pytest.approx(380.4, abs=1e-3)
+    assert float(first[3]) == pytest.approx(0.1 + 2e6 * t, abs=1e-6)
+    assert float(first[5]) == pytest.approx(0.2 + 4e6 * (1.1 * t + 2e6 * t ** 2 / 2), abs=1e-6)
+
+
 # the lc benches release reset on a falling clk edge: 20.625 ns + k 31.25 ns
 @pytest.mark.parametrize("deck", ["lc8", "lc16", "sine"])
 def test_benches_release_on_falling_edge(deck):
@@ -121,7 +137,7 @@ FIGURES = {
     "th_r1_yp": -0.31, "th_r1_ym": 0.33, "th_r0_yp": -0.24, "th_r0_ym": 0.26,
     "dac_hi": -0.98, "dac_lo": 0.99, "dac2_hi": 0.97, "dac2_lo": -0.96,
     "delay_rise": 18e-9, "delay_fall": 17e-9, "v1_reset": -0.18, "v2_reset": 0.21,
-    "t_first_sample": 380.65e-9, "missed_r1": 0, "missed_r0": 0,
+    "t_first_sample": 380.65e-9, "t_release": 318.43e-9, "missed_r1": 0, "missed_r0": 0,
 }
 
 
@@ -132,6 +148,7 @@ def test_parameters_take_sizes_and_clock_phase():
     assert p["v1_reset"] == 0.18 and p["v2_reset"] == 0.21
     assert p["th_r1_yp"] == -0.31 and p["delay_rise"] == 18e-9 and p["delay_fall"] == 17e-9
     assert p["ck_delay"] == pytest.approx(0.4e-9)
+    assert p["rst_delay"] == pytest.approx(0.68e-9)
 
 
 @pytest.mark.parametrize("key", ["lag2", "missed_r1", "missed_r0", "th_r0_ym"])

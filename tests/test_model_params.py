@@ -86,8 +86,9 @@ def stubs():
         "sampler": "VDD VSS VREFP VREFN CLK RANGE RESET_N Q QB STB CK RSEL RSELB RST RSTB BS D1P D1N D2P D2N D3P D3N",
     }
     driven = {
-        "integ1": "vo OUTP OUTN pwl(0 0 1u 1)\nvc OUTN VSS 0.8\n",
-        "integ2": "vo OUTP OUTN pwl(0 0 1u 2)\nvc OUTN VSS 0.8\n",
+        # op-amp inputs off balance, as a saturated op-amp's: the charge state is the output plus sp - sn
+        "integ1": "vo OUTP OUTN pwl(0 0 1u 1)\nvc OUTN VSS 0.8\nvsp SP VSS 0.805\nvsn SN VSS 0.8\n",
+        "integ2": "vo OUTP OUTN pwl(0 0 1u 2)\nvc OUTN VSS 0.8\nvsp SP VSS 0.797\nvsn SN VSS 0.8\n",
         "comp": "",
         "bias": "",
         "sampler": sampler
@@ -111,8 +112,12 @@ def test_loop_deck_on_known_edges(tmp_path):
     figures = model_params.run(str(tmp_path / "run"), str(header), str(netlist), decks=("loop", "loop32"))
     assert figures["t_release"] == pytest.approx(400.5e-9, abs=1e-12)
     assert figures["t_first_sample"] == pytest.approx(CK0, abs=1e-12)
-    assert figures["v1_reset"] == pytest.approx(0.4005, abs=1e-6)
-    assert figures["v2_reset"] == pytest.approx(0.801, abs=1e-6)
+    assert figures["v1_reset"] == pytest.approx(0.4055, abs=1e-6)
+    assert figures["v2_reset"] == pytest.approx(0.798, abs=1e-6)
+    assert figures["v1_out_reset"] == pytest.approx(0.4005, abs=1e-6)
+    assert figures["v2_out_reset"] == pytest.approx(0.801, abs=1e-6)
+    assert figures["v1_first"] == pytest.approx(0.43525, abs=1e-6)
+    assert figures["v2_first"] == pytest.approx(0.8575, abs=1e-6)
     assert figures["delay_rise"] == pytest.approx(DELAY_RISE, abs=1e-12)
     assert figures["delay_fall"] == pytest.approx(DELAY_FALL, abs=1e-12)
     for name, (hi, lo) in LEVELS.items():
@@ -151,6 +156,16 @@ def test_short_loop_of_the_bench_reads_as_the_long_one(tmp_path):
     figures = loop_stub_run(tmp_path, model_params.SHORT_LOOP)
     assert figures["delay_rise"] == pytest.approx(DELAY_RISE, abs=1e-12)
     assert figures["dac2_lo"] == pytest.approx(LEVELS["d2"][1], abs=1e-9)
+
+
+# the transistor loops against which the model's orbit is judged take at most 0.25 ns steps
+@pytest.mark.parametrize("deck", ["loop", "loop32"])
+def test_loop_decks_limit_the_step(deck):
+    text = open(model_params.BENCH + f"/{deck}.sp").read()
+    step = re.search(r"^tran 2n \S+ 0 (\S+)$", text, re.MULTILINE).group(1)
+    if step == "$loop_step":
+        step = re.search(r"^set loop_step = (\S+)$", text, re.MULTILINE).group(1)
+    assert step.endswith("n") and float(step[:-1]) <= 0.25
 
 
 def test_unknown_setting_fails(tmp_path):

@@ -6,24 +6,36 @@ vin inn_s 0 {vcm}
 
 .control
 set num_threads=1
-* run length and the start of the edge measures; a short run sets its own
+* run length, the start of the edge measures and the largest time step; a short run sets its own
+* a larger step lets the latch resolve against its input (ff_hot: 150 mV at 16 MHz with 2 ns, 16 mV at
+* 32 MHz with 1 and 0.5 ns), and the transistor orbit then moves with the step
 set loop_stop = 24u
 set edges_from = 4u
+set loop_step = 0.25n
 save v(clk) v(bs) v(vdd) v(xdut.rst) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n) v(xdut.d3p) v(xdut.d3n)
-tran 2n $loop_stop
+save v(xdut.xi1.sp) v(xdut.xi1.sn) v(xdut.xi2.sp) v(xdut.xi2.sn)
+tran 2n $loop_stop 0 $loop_step
 let vh = v(vdd)[0]/2
 let v1d = v(xdut.v1p)-v(xdut.v1n)
 let v2d = v(xdut.v2p)-v(xdut.v2n)
 let d1 = v(xdut.d1p)-v(xdut.d1n)
 let d2 = v(xdut.d2p)-v(xdut.d2n)
 let d3 = v(xdut.d3p)-v(xdut.d3n)
+* capacitor voltages, the integrators' charge: the output plus the op-amp input, which is not near zero
+* where an op-amp is driven out of its linear range (ss_cold in reset: 10.6 and 24 mV)
+let v1c = v1d+v(xdut.xi1.sp)-v(xdut.xi1.sn)
+let v2c = v2d+v(xdut.xi2.sp)-v(xdut.xi2.sn)
 
-* reset state where the reset switches open
+* reset state where the reset switches open: charge, and the outputs beside it
 meas tran t_release when v(xdut.rst)=$&vh fall=1
-meas tran v1_reset find v1d at=$&t_release
-meas tran v2_reset find v2d at=$&t_release
+meas tran v1_reset find v1c at=$&t_release
+meas tran v2_reset find v2c at=$&t_release
+meas tran v1_out_reset find v1d at=$&t_release
+meas tran v2_out_reset find v2d at=$&t_release
 meas tran t_first_sample when v(xdut.ck)=$&vh rise=1 td=$&t_release
+meas tran v1_first find v1c at=$&t_first_sample
+meas tran v2_first find v2c at=$&t_first_sample
 
 * dac edges after edges_from
 let nt = length(d1)

@@ -7,7 +7,8 @@ vin inn_s 0 {vcm}
 .control
 set num_threads=1
 save v(clk) v(bs)
-tran 2n 24u
+* largest step as loop.sp's
+tran 2n 24u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata lc32.txt v(clk) v(bs)
