@@ -274,6 +274,37 @@ Short model bench for the circuit fault
   the levels within 1e-6, and a 4 us loop read the falling delay 10 ps short. Bench model_tt takes 95 to
   108 s at tt, and 100 s with the fault, which reads 52.7 dB against 60.
 
+Model started from the op-amp outputs instead of the integrators' charge
+  At ss_cold the reset switches hold the op-amp inputs at 0.68 V common mode, where xmh1 and xmh2 take the
+  tail, so op-amp 1 sits saturated in reset with 10.6 mV between its inputs (op-amp 2: 24 mV). The
+  capacitor voltage, the state that the integrator keeps, was then 10.6 and 24 mV above the outputs that
+  the loop deck read as v1_reset and v2_reset. After release the outputs rejoin the capacitor voltage: by
+  0.5 us the transistors' v1 stood 12.8 mV above the model's, and the orbits parted at 2.09 us (a probe deck
+  of the model loop at ss_cold, 16 MHz, not kept). With the bleeding op-amps the reset state moved, and
+  model_lc read +11.20% at ss_cold. The loop deck now reads v1_reset and v2_reset as the capacitor voltages
+  (output plus op-amp input: 0.4041 and 0.5638 V at ss_cold against outputs of 0.3935 and 0.5396 V) and
+  prints the outputs beside them. The model also starts its integrators at the RST crossing (rst_delay,
+  0.36 to 0.68 ns after the CLK edge) instead of at the CLK edge.
+
+Transistor loop decided against its input at a 2 ns step
+  With a 2 ns largest step the comparator latch resolved against 150 to 220 mV of input four times in 3 us
+  at ff_hot, 16 MHz (probe deck: preamp output -0.58 V, latch to Q = 0), and against 16 mV at 32 MHz with
+  1 and 0.5 ns steps. The transistor limit-cycle frequency was therefore a figure of the time step, as the
+  four lc8 runs at ff_hot of 2.046 to 2.264 MHz showed. At 0.25 ns no decision went against more than
+  25 mV at tt and ss_cold. Both loop decks of bench model now take at most 0.25 ns, and the transistor
+  figures moved from 1.789 to 1.761 MHz (tt), 1.671 to 1.682 MHz (ss_cold) and 2.058 to 2.123 MHz (ff_hot)
+  at 16 MHz. Bench model then reads model_lc -3.87, +5.39 and -3.38% and model_lc16 +3.04, +5.23 and -6.09%
+  (``signoff sim`` at the three corners). The model follows the transistor bits for 3 us or more at five
+  of the six corner and range pairs. The 24 us loops take 9.5 minutes at each corner, two at once. Benches
+  lc8, lc16, dc and dcfs keep 2 ns and sine 1 ns, so their figures carry the same false decisions; this
+  stands in the pending list, because a 0.25 ns sine record would not fit in CI.
+
+  Two causes remain. The deck times the DAC edges at the zero crossing of d1, but the integrators take the
+  edge's charge: the step of equal area sits 14.8 ps after the rising crossing and 61.7 ps before the
+  falling one at tt, which drifts v1 by about 0.5 mV/us against the transistors (shifted by hand, the
+  model follows the whole 24 us at 32 MHz, tt). And at ff_hot, 32 MHz the transistors decide 7 mV above the
+  static threshold on the loop's fast ramp, a dynamic threshold that no bench measures.
+
 Logic
 -----
 
