@@ -57,13 +57,22 @@ three corners on the tree after 086c3f5, which adds the draws; the row figures a
 | Block | File | Contents |
 |---|---|---|
 | bias | circuit/bias.spice | constant-gm reference with start-up, three 10 uA outputs |
-| integ1 | circuit/integ1.spice, layout/integ1.py | op-amp 1, 100 k input and DAC resistors, 5 pF, reset switches, drawn |
-| integ2 | circuit/integ2.spice | op-amp 2, 100 k, 2.5 pF, reset switches |
-| comp | circuit/comp.spice | hysteresis strings with RANGE taps, preamp, StrongARM latch, SR latch |
+| integ1 | circuit/integ1.spice, layout/integ1.py | op-amp 1 (bled cascode first stage), 100 k input and DAC resistors, 5 pF, reset switches, drawn |
+| integ2 | circuit/integ2.spice | op-amp 2 (as op-amp 1), 100 k, 2.5 pF, reset switches |
+| comp | circuit/comp.spice | hysteresis strings with RANGE taps, preamp, StrongARM latch, SR latch reset by RST |
 | sampler | circuit/sampler.spice | reset and RANGE synchronisers, strobe, clock gate, DAC flip-flop, single-device DAC switches |
 | top | circuit/pwsdm.spice | wiring only |
 | CIC | rtl/cic.sv | third-order CIC, R = 64 or 32, 20-bit output |
 | model | rtl/pwsdm_model.sv | real-number model of the modulator at its pins |
+
+Both op-amps are two-stage Miller amplifiers with a cascoded lvt NMOS input pair. PMOS bleeders take 20 of
+each 30 uA half-tail at the cascode sources, so the PMOS loads carry 15 uA and stay saturated at 125 C, where
+the output PMOS leaves them only 0.45 V. This gives op-amp 1 at least 70.4 dB and op-amp 2 at least 73.1 dB
+over outputs of VCM +- 0.45 V at every corner and crossing (rows opamp1_gain and opamp2_gain, doc/crossings.txt).
+
+The comparator's output latch is reset by RST, so Q, BS and every DAC node stay at -Vs from power-up through
+reset to the first decision. Every loop bench counts the CLK edges with BS high before the first sampling edge
+(rows start_lc8, start_lc16, start_dc, start_dcfs and start_sine, max 0).
 
 Both op-amps carry a release chain that pulls the first-stage outputs down when the output common mode falls
 below about 0.3 V, because without it a second DC state with both outputs at VSS holds at ss and -40 C.
@@ -88,8 +97,18 @@ slower falling edges and supply charge, so the switches stay single devices.
 `make gds` writes build/gds/integ1.gds from layout/integ1.py (klayout.db on the kit's layers), and `make
 layout_png` draws doc/integ1_layout.png. The input pair is a common-centroid array (ABBA over BAAB, 8 fingers
 of W 5 / L 2 a side, with dummies) in a p-tap ring. The loads and the second stage are interdigitated in an
-n-well with an n-tap ring. Each Rin and Rdac is four interleaved 24.9 um strips in series, and the CMFB sense
+n-well with an n-tap ring, with the bleeders and both load pairs interleaved X1 X2 X2 X1 and the second-stage
+sinks interleaved by side. Each Rin and Rdac is four interleaved 24.9 um strips in series, and the CMFB sense
 resistors sixteen. C1 and C2 stand side by side, as do the Miller caps.
+
+The benches simulate integ1 from the project's own extraction. `make extracted` has Magic extract the GDS
+(signoff extract) and layout/fingers.py turn the fingers of each device (same four nets, model, w and l) into
+one kit instance with m and mult equal to their number, with each finger's junction areas and every wiring
+capacitor (142 MOSFETs to 40). signoff signs it off through integ1's `extracted` key, which requires it to
+match the schematic and to hold Magic's capacitance. The loop figures at tt equal those on Magic's netlist to
+the printed digits, and a loop run takes about 20% less time (doc/design_notes.rst). The extraction carries
+device mismatch and wiring capacitance. It has no length-of-diffusion stress or gradient, which Magic does not
+extract, and no wire resistance, because the project keeps signoff's default capacitance-only extraction.
 
 ![integ1](doc/integ1_layout.png)
 
@@ -164,18 +183,23 @@ rtl/pwsdm_model.sv is a real-number model of the modulator at the pins of the tr
 the sampling edges and the DAC edges it advances the state equations exactly (a matrix exponential of each
 interval, cached by its length):
 
-    du1/dt = w1x (x + 2 vos1 + n) - w1y y1 - l1 u1     dv1/dt = (u1 - v1) / lag1
+    du1/dt = w1x (x - 2 vos1 + n) - w1y y1 - l1 u1     dv1/dt = (u1 - v1) / lag1
     du2/dt = w2x v1 - w2y y2 - l2 u2                   dv2/dt = (u2 - v2) / lag2
     dq/dt  = (v2 - th(range, y) - q) / lag_comp        d = q > 0 at each sampling edge
 
 with l = (wx + wy) / a for each op-amp's DC gain a, n the input-referred noise of integ1 as a seeded
-sequence, and an assumed 10 ps rms jitter on both edges. Bench model (meas/model.py, one command bench with
-its blocks in `cell`) runs four decks at its corner through the sign-off header and netlist
-(bench/model/, meas/model_params.py): integ1 and integ2 in AC (w, DC gain, excess lag over 1 to 6 MHz, offset,
-.noise), the comparator on slow ramps (thresholds of both taps) and in AC (preamp lag), and the whole loop at
-zero input and 16 MHz from reset (reset state, DAC levels, CK to DAC edge delays and its limit-cycle
-frequency). It then runs the model from the same reset state on the same edges. The lags were added after
-the first cut ran 21% fast (doc/design_notes.rst).
+sequence, and an assumed 10 ps rms jitter on both edges. A late DAC edge holds the old DAC levels and
+threshold for its delay, and every state moves by its row of the system matrix times that change. vos1 is
+the integ1 deck's vsd - vod/a1, and the loop nulls vsd, so the bitstream mean is x - 2 vos1. Bench model
+(meas/model.py, one command bench with its blocks in `cell`) runs six decks at its corner, two at a time,
+through the sign-off header and netlist (bench/model/, meas/model_params.py): integ1 and integ2 in AC (w, DC
+gain, excess lag over 1 to 6 MHz, offset, .noise), the comparator on slow ramps and in AC, one deck a tap
+(thresholds, preamp lag), and the whole loop at zero input from reset at 16 MHz and at 32 MHz, at a largest
+step of 0.25 ns (reset state as the integrating capacitors' voltages, release, DAC levels, CK to DAC edge
+delays and the limit-cycle frequencies). It then runs the model from the same reset state, released where
+RST falls, on the same edges. The lags were added after the first cut ran 21% fast, and the start state and
+step after the loop decided against its input at 2 ns (doc/design_notes.rst). Bench model_tt runs the same
+decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the circuit fault.
 
 | Figure (bench model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -244,11 +268,14 @@ falling edge. The flow's own `make lvs` fails as installed (the platform CDL), s
 specification. Only a last line of SIGNOFF PASS is signed off. The logic and the model also need Icarus
 Verilog (12 or 13), and bench flow needs Yosys, OpenROAD and the OpenROAD flow scripts at $FLOW_HOME.
 
-    python3 -m pip install numpy==2.4.6 pytest==9.2.0
-    make sim BENCH=lc16 CORNER=tt
+    make sim
+    make ci
 
-The test command, which CI runs: `make ci` (unit tests of the measurements, the GDS of integ1, then `signoff
-run` on every configuration in signoff/: pwsdm.toml and integ1.toml). `make block BENCH=integ_ol
+`make sim` runs one bench at one corner (BENCH=lc8 and CORNER=tt unless given). `make ci` is the test
+command, which CI runs: the unit tests of the measurements, the GDS of integ1 and its merged extraction, then
+`signoff run` on every configuration in signoff/ (pwsdm.toml and integ1.toml). Each target installs the
+pinned Python packages that it needs (numpy 2.4.6, and pytest 9.2.0 for the tests) and Icarus where it is
+missing. `make block BENCH=integ_ol
 CORNER=ff_hot` runs one of the block benches (blocks/blocks.toml). Outside CI, `make crossings`, `make
 sine_corners` and `make junctions` write doc/crossings.txt, doc/sine_corners.txt and doc/kit_junctions.txt,
 and `make layout_png` draws doc/integ1_layout.png. `make plots` draws doc/sndr_amplitude.png,
