@@ -104,6 +104,15 @@ def stubs():
     return text
 
 
+def assert_dac_edges(figures):
+    assert figures["delay_rise"] == pytest.approx(DELAY_RISE, abs=1e-12)
+    assert figures["delay_fall"] == pytest.approx(DELAY_FALL, abs=1e-12)
+    for name, (hi, lo) in LEVELS.items():
+        prefix = "dac" if name == "d1" else f"dac{name[1]}"
+        assert figures[f"{prefix}_hi"] == pytest.approx(hi, abs=1e-9)
+        assert figures[f"{prefix}_lo"] == pytest.approx(lo, abs=1e-9)
+
+
 def test_loop_deck_on_known_edges(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n.param vrefp=1.3\n.param vcm=0.8\n.param vrefn=0.3\n")
@@ -118,12 +127,7 @@ def test_loop_deck_on_known_edges(tmp_path):
     assert figures["v2_out_reset"] == pytest.approx(0.801, abs=1e-6)
     assert figures["v1_first"] == pytest.approx(0.43525, abs=1e-6)
     assert figures["v2_first"] == pytest.approx(0.8575, abs=1e-6)
-    assert figures["delay_rise"] == pytest.approx(DELAY_RISE, abs=1e-12)
-    assert figures["delay_fall"] == pytest.approx(DELAY_FALL, abs=1e-12)
-    for name, (hi, lo) in LEVELS.items():
-        prefix = "dac" if name == "d1" else f"dac{name[1]}"
-        assert figures[f"{prefix}_hi"] == pytest.approx(hi, abs=1e-9)
-        assert figures[f"{prefix}_lo"] == pytest.approx(lo, abs=1e-9)
+    assert_dac_edges(figures)
     assert figures["lc_freq"] == pytest.approx(2e6, rel=1e-9)
     assert figures["lc32_freq"] == pytest.approx(2e6, rel=1e-9)
 
@@ -142,12 +146,7 @@ def test_short_loop_reads_single_phases(tmp_path):
     text = open(model_params.BENCH + "/loop.sp").read()
     assert "set loop_stop = 24u" in text and "set edges_from = 4u" in text
     figures = loop_stub_run(tmp_path, {"loop_stop": "1.1u", "edges_from": "0.4u"})
-    assert figures["delay_rise"] == pytest.approx(DELAY_RISE, abs=1e-12)
-    assert figures["delay_fall"] == pytest.approx(DELAY_FALL, abs=1e-12)
-    for name, (hi, lo) in LEVELS.items():
-        prefix = "dac" if name == "d1" else f"dac{name[1]}"
-        assert figures[f"{prefix}_hi"] == pytest.approx(hi, abs=1e-9)
-        assert figures[f"{prefix}_lo"] == pytest.approx(lo, abs=1e-9)
+    assert_dac_edges(figures)
     log = open(tmp_path / "run" / "loop.log").read()
     assert "dac_phases_high = 1" in log and "dac_phases_low = 1" in log
 
