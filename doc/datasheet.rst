@@ -58,8 +58,8 @@ input source 100 Ω per side
 Operation
 ---------
 
-RESET_N low closes a switch across each integrating capacitor, clears the DAC flip-flop (BS = 0, DAC at
--Vs) and stops the strobe and the CIC. The integrators then hold a small state set by the DAC current through
+RESET_N low closes a switch across each integrating capacitor, clears the DAC flip-flop and the
+comparator's output latch (BS = 0, DAC at -Vs until the first decision) and stops the strobe and the CIC. The integrators then hold a small state set by the DAC current through
 the reset switches (0.17 V and 0.21 V differential at tt). RESET_N passes two flip-flops on CLK. The
 integrators are released on the second rising CLK edge after RESET_N rises, and the first sample is taken two
 edges later. A sampling edge is a rising CLK edge with STB high. The comparator decides on it, and BS and the
@@ -178,7 +178,9 @@ with h = 0.5 it runs at 2 MHz within 2% and follows 1 - x² within 2% up to x = 
 Limits of use
 -------------
 
-Op-amp 1 has 49.9 dB of DC gain at ff_hot on the extraction, against the 70 dB of the design plan, and
-op-amp 2 has 51.5 dB. The model carries this gain, and the rows still hold there. The kit's standard cells of
-the sampler are simulated without junction areas. Magic-extracted copies delay the DAC edges by 0.12 to
-0.43 ns (`make junctions`, schematic sampler).
+The transistor loop benches run at a largest step of 2 ns (limit cycle, DC error) and 1 ns (sine record). At
+those steps the comparator latch can resolve against its input (150 to 220 mV at ff_hot, 16 MHz, 2 ns), so
+their figures carry some false decisions; only bench model's loops run at 0.25 ns. The input noise of integ1
+is 100.8 nV/√Hz at 100 kHz at ff_hot against the design plan's 100 nV/√Hz (an estimate from .noise). The
+kit's standard cells of the sampler are simulated without junction areas. Magic-extracted copies delay the
+DAC edges by 0.12 to 0.43 ns (`make junctions`, schematic sampler).
