@@ -78,37 +78,44 @@ delay is 3.05 µs (R = 64) and 3.09 µs (R = 32).
 Electrical characteristics
 --------------------------
 
-From the whole sign-off run on commit 086c3f5 (`.ci/run` on a clean clone, 2026-12-23). integ1 is simulated
-from its extracted layout wherever a bench holds it. The other blocks are schematics with estimated wire loads.
-Model figures come from the real-number model with parameters from block runs at the same corner.
+From the whole sign-off run on commit 3c0b67f (`.ci/run` on a clean clone, 2026-12-23). integ1 is simulated
+from its extracted layout (Magic's extraction with the fingers of each device merged, ``make extracted``)
+wherever a bench holds it. The extraction carries device mismatch and wiring capacitance, but no
+length-of-diffusion stress, gradient or wire resistance. The other blocks are schematics with estimated wire
+loads. Model figures come from the real-number model with parameters from block runs at the same corner.
 
 ============================================ =========== ============================= =========== ====================
 Parameter                                    Limit       tt / ss_cold / ff_hot         Source      Run
 ============================================ =========== ============================= =========== ====================
-SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     68.4 / 66.8 / 71.0 dB         model       bench model
-SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     62.5 / 60.9 / 65.0 dB         model       bench model
-SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     70.4 dB (tt only)             extracted   bench sine
-same record and stimulus, 8 noise draws                  61.8 to 74.2 dB (tt)          model       bench model
-zero-input limit cycle, F = 8                1.4-2.8 MHz 1.80 / 1.72 / 2.26 MHz        extracted   bench lc8
-zero-input limit cycle, F = 16               1.4-2.8 MHz 1.91 / 1.70 / 2.26 MHz        extracted   bench lc16
-model limit cycle against transistors, F = 8 ±10 %       -2.5 / -3.8 / +0.6 %          model       bench model
-DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.18 / 0.33 / 3.16 mV (worst) extracted   bench dc
-DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.33 / 0.35 / 4.97 mV (worst) extracted   bench dcfs
-input offset σ before trim                   ≤ 4 mV      2.23 mV (30 samples, tt)      extracted   bench offset
-phase margin, integ1 / integ2                ≥ 55 °      57.1 / 60.0 ° worst (ff_hot)  ext. / sch. benches loop1, loop2
-bias start-up after the supply ramp          ≤ 20 µs     0.24 / 0.38 / 0.08 µs (worst) extracted   bench startup
-power, 32 MHz, zero input, CIC excluded      ≤ 2 mW      0.969 mW (tt)                 extracted   bench lc16
-input-referred noise of integ1, 1-62.5 kHz               92.8 / 83.2 / 104.5 nV/√Hz    extracted   bench model, .noise
+SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     67.7 / 66.7 / 71.2 dB         model       bench model
+SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     62.6 / 62.0 / 65.6 dB         model       bench model
+SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     73.7 dB (tt only)             extracted   bench sine
+same record and stimulus, 8 noise draws                  66.8 to 74.2 dB (tt)          model       bench model
+zero-input limit cycle, F = 8                1.4-2.8 MHz 1.79 / 1.67 / 2.06 MHz        extracted   bench lc8
+zero-input limit cycle, F = 16               1.4-2.8 MHz 2.02 / 1.66 / 2.27 MHz        extracted   bench lc16
+model limit cycle against transistors, F = 8 ±10 %       -3.9 / +5.4 / -3.4 %          model       bench model
+same, F = 16                                 ±10 %       +3.0 / +5.2 / -7.6 %          model       bench model
+DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.29 / 0.33 / 0.29 mV (worst) extracted   bench dc
+DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.40 / 0.44 / 0.22 mV (worst) extracted   bench dcfs
+input offset σ before trim                   ≤ 4 mV      2.27 mV (30 samples, tt)      extracted   bench offset
+mean of the same 30 samples                              -0.11 mV                      extracted   bench offset
+phase margin, integ1 / integ2                ≥ 55 °      63.8 / 70.3 ° worst (ff_hot)  ext. / sch. benches loop1, loop2
+op-amp 1 / op-amp 2 DC gain, VCM ± 0.45 V                71.1 / 74.3 dB worst (ff_hot) ext. / sch. integ_ol, integ2_ol
+bias start-up after the supply ramp          ≤ 20 µs     0.23 / 0.39 / 0.08 µs (worst) extracted   bench startup
+power, 32 MHz, zero input, CIC excluded      ≤ 2 mW      1.41 / 0.92 / 2.25 mW         extracted   bench lc16
+input-referred noise of integ1, 1-62.5 kHz               94.8 / 84.4 / 112.0 nV/√Hz    extracted   bench model, .noise
 ============================================ =========== ============================= =========== ====================
+
+The power limit holds at the typical corner, where the specification sets it. At ff_hot the op-amps' bias
+currents rise with the bias block's 14.95 uA and the supply is 1.98 V.
 
 The noise figure is an estimate from .noise at the operating point. ngspice's devices are silent in a
 transient, so no transistor run contains noise, and the model adds it as a seeded white sequence. The model
 also adds an assumed 10 ps rms clock jitter. The 8192-sample transistor record holds 7 noise bins in the band,
 so its SNDR is a check that the transistors convert, not a measurement of the converter. Over eight noise
-draws the model gives 61.8 to 74.2 dB on the same record and stimulus, and the transistor figure lies inside that
-spread. The long model records move by about 1.5 dB over four draws (67.8 to 69.2 dB at F = 16, tt). The
-draws come from `signoff sim` of bench model at the three corners on the tree after 086c3f5, which prints
-them; its first draw gives the same figures as the whole run.
+draws the model gives 66.8 to 74.2 dB on the same record and stimulus at tt, and the transistor figure lies
+inside that spread. The long model records move by about 2 dB over four draws (67.7 to 69.7 dB at F = 16,
+tt).
 
 CIC and its flow
 ----------------
@@ -142,7 +149,7 @@ Limit-cycle frequency against DC input: transistor dc and lc8 runs and the model
 
 .. image:: integ1_layout.png
 
-Layout of integ1, 131.9 x 267.9 µm.
+Layout of integ1, 148.9 x 284.7 µm.
 
 Model
 -----
@@ -155,21 +162,24 @@ state and integ1's input noise. Its parameters come from bench model at each cor
 ================================ =========== =========== ===========
 Parameter                        tt          ss_cold     ff_hot
 ================================ =========== =========== ===========
-w1, integ1 input / DAC (Mrad/s)  1.890       1.583       2.254
-w2, integ2 (Mrad/s)              4.010       3.341       4.806
-op-amp 1 DC gain (dB)            73.7        78.1        49.9
-op-amp 2 DC gain (dB)            76.3        80.1        51.5
-excess lag, integ1 / integ2 (ns) 5.84 / 5.54 7.14 / 6.65 5.53 / 5.03
+w1, integ1 input / DAC (Mrad/s)  1.890       1.582       2.267
+w2, integ2 (Mrad/s)              4.008       3.339       4.836
+op-amp 1 DC gain (dB)            81.2        81.6        75.0
+op-amp 2 DC gain (dB)            83.1        83.5        77.5
+excess lag, integ1 / integ2 (ns) 5.92 / 5.57 7.24 / 6.66 4.99 / 4.74
 preamp lag (ns)                  2.36        3.03        2.07
-threshold at F = 16 / F = 8 (mV) ±315 / ±250 ±315 / ±250 ±315 / ±250
-DAC levels (V)                   ±0.9985     ±0.9985     ±0.9983
-CK to DAC edge, rise / fall (ns) 16.16/16.20 16.40/16.48 16.02/16.05
-reset state v1 / v2 (V)          0.172/0.212 0.430/0.513 0.139/0.165
-integ1 noise (nV/√Hz)            92.8        83.2        104.5
-limit cycle, transistors (MHz)   1.801       1.716       2.264
-limit cycle, model (MHz)         1.755       1.652       2.278
-model, loop delay +2 / -2 ns (%) +1.3 / +7.8 +1.2 / -1.9 +0.6 / -1.6
+CK to DAC edge, rise / fall (ns) 16.15/16.20 16.39/16.47 16.04/16.07
+reset state v1 / v2 (V)          0.152/0.194 0.404/0.564 0.113/0.135
+integ1 noise (nV/√Hz)            94.8        84.4        112.0
+limit cycle F = 8, trans. (MHz)  1.761       1.682       2.123
+limit cycle F = 8, model (MHz)   1.692       1.772       2.051
+limit cycle F = 16, trans. (MHz) 1.935       1.662       2.221
+limit cycle F = 16, model (MHz)  1.993       1.749       2.051
+model, loop delay +2 / -2 ns (%) -3.6 / +23  -1.6 / +1.3 +1.8 / -2.5
 ================================ =========== =========== ===========
+
+The transistor loops of bench model run at a 0.25 ns step and start the model from the integrating
+capacitors' voltages where RST falls.
 
 With ideal parameters the model gives eq. 10 of "Continuous-Time Sigma-Delta Modulator With an Embedded
 Pulsewidth Modulation" within 1.5 dB (63.2 and 69.2 dB at F = 8 and F = 16), and at a 1 GHz sampling rate

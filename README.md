@@ -14,43 +14,58 @@ doc/datasheet.rst.
 
 ## Results
 
-From the whole `signoff run` on commit 086c3f5 in a clean clone (`.ci/run`, 2026-12-23), corners tt,
-ss_cold and ff_hot: pwsdm SIGNOFF PASS, integ1 SIGNOFF PASS. integ1 is simulated from its extracted
-layout wherever a bench holds it, and the other blocks are schematics with estimated wire loads. signoff labels
-every row "schematic", also where integ1 ran extracted. Model rows come from the real-number model with
-parameters from block runs at the same corner.
+From the whole `signoff run` on commit 3c0b67f in a clean clone (`.ci/run` with HOME unset, 2026-12-23, 38
+minutes on 8 cores), corners tt, ss_cold and ff_hot: pwsdm SIGNOFF PASS (34 of 34 rows, 3 of 3 faults),
+integ1 SIGNOFF PASS. integ1 is simulated from its extracted layout (the merged netlist of `make extracted`)
+wherever a bench holds it, and the other blocks are schematics with estimated wire loads. signoff labels every
+row "schematic", also where integ1 ran extracted (listed as row_labels, a tool item, in signoff/pending), so
+the source column below says which ran extracted. Model rows come from the real-number model with parameters
+from block runs at the same corner. "Before" is the whole run on 086c3f5.
 
-| Row | Limit | Worst | tt / ss_cold / ff_hot | Source |
-|---|---|---|---|---|
-| sndr_f16_tt, sndr_f16 | >= 60 dB tt, >= 57 dB | 66.8 dB | 68.4 / 66.8 / 71.0 dB | model, 131072 samples |
-| sndr_f8_tt, sndr_f8 | >= 54 dB tt, >= 51 dB | 60.9 dB | 62.5 / 60.9 / 65.0 dB | model, 65536 samples |
-| sndr_f16_stretch | 66 dB tt, printed | 68.4 dB | tt only | model |
-| model_lc | +-10 % | -3.8 % | -2.5 / -3.8 / +0.6 % | model against transistors, F = 8 |
-| sndr_transistor | >= 57 dB | 70.4 dB | tt only, 8192 samples | integ1 extracted |
-| lc_f8 | 1.4 to 2.8 MHz | 1.72 MHz | 1.80 / 1.72 / 2.26 MHz | integ1 extracted |
-| lc_f16 | 1.4 to 2.8 MHz | 1.70 MHz | 1.91 / 1.70 / 2.26 MHz | integ1 extracted |
-| dc_error | +-5 mV | 3.16 mV | 0.18 / 0.33 / 3.16 mV worst of -0.5, 0, 0.5 V | integ1 extracted |
-| dc_large | +-8 mV | 4.97 mV | 0.33 / 0.35 / 4.97 mV worst of +-0.8 V | integ1 extracted |
-| offset_sigma | <= 4 mV | 2.23 mV | 30 samples at tt | integ1 extracted |
-| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 57.1 / 61.0 deg | 64.8 / 79.4 / 57.1 and 61.0 / 64.1 / 63.5 deg | integ1 extracted |
-| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 60.0 / 68.6 deg | 64.9 / 76.1 / 60.0 and 68.6 / 71.6 / 71.3 deg | schematic |
-| startup | <= 20 us | 0.38 us | 0.24 / 0.38 / 0.08 us (1 us ramp), 0 at 100 us | integ1 extracted |
-| power | <= 2 mW | 0.969 mW | tt only | integ1 extracted |
-| cic_failures / cic_checked | 0 / >= 100 | 0 / 1088 | no corner | Icarus, model bitstream |
-| cic_reset | 0 | 0 | no corner | Icarus |
-| flow_violations | 0 | 0 | no corner | routed CIC |
-| slack_slow / slack_fast | >= 0 ns | 0.506 / 0.126 ns | hold at both | routed CIC, 5% derate |
-| slew_integ1 (the plan's) | >= 6 V/us | 11.0 V/us | 17.6 / 11.0 / 30.2 V/us | integ1 extracted |
-| slew_integ2 (the plan's) | >= 13 V/us | 13.4 V/us | 22.4 / 13.4 / 37.6 V/us | schematic |
+| Row | Limit | Worst | tt / ss_cold / ff_hot | Before, worst | Source |
+|---|---|---|---|---|---|
+| sndr_f16_tt, sndr_f16 | >= 60 dB tt, >= 57 dB | 66.7 dB | 67.7 / 66.7 / 71.2 dB | 66.8 dB | model, 131072 samples |
+| sndr_f8_tt, sndr_f8 | >= 54 dB tt, >= 51 dB | 62.0 dB | 62.6 / 62.0 / 65.6 dB | 60.9 dB | model, 65536 samples |
+| sndr_f16_stretch | 66 dB tt, printed | 67.7 dB | tt only | 68.4 dB | model |
+| model_lc | +-10 % | +5.4 % | -3.9 / +5.4 / -3.4 % | -3.8 % | model against transistors, F = 8 |
+| model_lc16 (the project's) | +-10 % | -7.6 % | +3.0 / +5.2 / -7.6 % | not run | model against transistors, F = 16 |
+| sndr_f16_short (the project's) | >= 60 dB tt | 69.1 dB | tt only | not run | model, 6 us loop |
+| sndr_transistor | >= 57 dB | 73.7 dB | tt only, 8192 samples | 70.4 dB | integ1 extracted |
+| lc_f8 | 1.4 to 2.8 MHz | 1.67 MHz | 1.79 / 1.67 / 2.06 MHz | 1.72 MHz | integ1 extracted |
+| lc_f16 | 1.4 to 2.8 MHz | 1.66 MHz | 2.02 / 1.66 / 2.27 MHz | 1.70 MHz | integ1 extracted |
+| dc_error | +-5 mV | 0.33 mV | 0.29 / 0.33 / 0.29 mV worst of -0.5, 0, 0.5 V | 3.16 mV | integ1 extracted |
+| dc_large | +-8 mV | 0.44 mV | 0.40 / 0.44 / 0.22 mV worst of +-0.8 V | 4.97 mV | integ1 extracted |
+| offset_sigma | <= 4 mV | 2.27 mV | 30 samples at tt | 2.23 mV | integ1 extracted (see below) |
+| offset_mean (the project's, printed) | +-1 mV | -0.11 mV | 30 samples at tt | not printed | integ1 extracted |
+| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 63.8 / 57.7 deg | 71.9 / 79.4 / 63.8 and 66.0 / 71.4 / 57.7 deg | 57.1 / 61.0 deg | integ1 extracted, bias block |
+| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 70.3 / 59.3 deg | 75.6 / 80.9 / 70.3 and 67.5 / 73.6 / 59.3 deg | 60.0 / 68.6 deg | schematic, bias block |
+| startup | <= 20 us | 0.39 us | 0.23 / 0.39 / 0.08 us (1 us ramp), 0 at 100 us | 0.38 us | integ1 extracted |
+| power | <= 2 mW | 1.41 mW | tt only (0.92 at ss_cold, 2.25 at ff_hot, not a row) | 0.969 mW | integ1 extracted |
+| opamp1_gain (the plan's) | >= 70 dB | 71.1 dB | 79.9 / 80.4 / 71.1 dB | 49.9 dB | integ1 extracted |
+| opamp2_gain (the plan's) | >= 50 dB | 74.3 dB | 81.8 / 82.2 / 74.3 dB | 51.5 dB | schematic |
+| slew_integ1 (the plan's) | >= 6 V/us | 15.3 V/us | 20.9 / 15.3 / 30.2 V/us | 11.0 V/us | integ1 extracted |
+| slew_integ2 (the plan's) | >= 13 V/us | 15.0 V/us | 22.6 / 15.0 / 35.9 V/us | 13.4 V/us | schematic |
+| start_lc8, start_lc16, start_dc, start_dcfs, start_sine (the project's) | 0 | 0 | every run of each bench | 3 (lc8, tt) | integ1 extracted |
+| cic_failures / cic_checked | 0 / >= 100 | 0 / 1088 | no corner | 0 / 1088 | Icarus, model bitstream |
+| cic_reset | 0 | 0 | no corner | 0 | Icarus |
+| flow_violations | 0 | 0 | no corner | 0 | routed CIC |
+| slack_slow / slack_fast | >= 0 ns | 0.506 / 0.126 ns | hold at both | same | routed CIC, 5% derate |
 
-Four planted faults are caught in the same run: bias_startup_off (the start-up injector's gate on VSS, fails
+The start_* rows count the CLK edges with BS high before the first sampling edge after reset. Their "before"
+is bench lc8 at tt on 2f6e81c with the new measure. The op-amp gains are the worst of outputs at VCM and VCM
++- 0.45 V a side. The extracted integ1 carries device mismatch and wiring capacitance. It has no
+length-of-diffusion stress or gradient, which the extraction does not carry, and no wire resistance, because
+the project keeps signoff's default capacitance-only extraction; the offset figures hold no more than that.
+Bench slew1 reached its operating point at ss_cold only by ngspice's transient fallback (a note of the run).
+
+Three planted faults are caught in the same run: bias_startup_off (the start-up injector's gate on VSS, fails
 startup with 40 us), fault_circuit_model (both integrating capacitors of integ2 drawn ten times too large,
-fails the model's sndr_f16_tt with 53.0 dB), fault_logic (the third comb's delay never loaded, fails
-cic_failures with 1088) and integ1_crossed_gate (integ1.toml, caught by LVS).
+fails the project's sndr_f16_short with 53.6 dB on bench model_tt), and fault_logic (the third comb's delay
+never loaded, fails cic_failures with 1088); the faults took 90 s after the rows, against 703 s before. A
+fourth, integ1_crossed_gate, is caught by LVS in integ1.toml.
 
-On the sine bench's own stimulus and 8192-sample record, the model reads 64.0 dB for its first noise draw and
-61.8 to 74.2 dB over eight draws at tt, beside the transistors' 70.4 dB (`signoff sim` of bench model at the
-three corners on the tree after 086c3f5, which adds the draws; the row figures are the same).
+On the sine bench's own stimulus and 8192-sample record, the model reads 67.6 dB for its first noise draw and
+66.8 to 74.2 dB over eight draws at tt, beside the transistors' 73.7 dB (bench model in the same run).
 
 ## Blocks
 
@@ -116,11 +131,11 @@ signoff/integ1.toml judges the drawn integ1 alone, in the same run:
 
 | Item | Result |
 |---|---|
-| size | 131.9 x 267.9 um, 35332 um2 |
+| size | 148.9 x 284.7 um, 42373 um2 (35332 um2 before the bleeders) |
 | DRC, KLayout deck and Magic | no violation |
-| LVS | 52 devices and 14 ports match |
-| wiring capacitance | 2219 fF |
-| gbw1, op-amp 1 unity-gain frequency, >= 20 MHz | 71.6, 122.8, 50.5 MHz at tt, ss_cold, ff_hot (extracted), DC gain 73.7, 79.3, 49.7 dB |
+| LVS | 68 devices and 14 ports match |
+| wiring capacitance | 2613 fF (2219 fF before) |
+| gbw1, op-amp 1 unity-gain frequency, >= 20 MHz | 88.0, 139.3, 52.6 MHz at tt, ss_cold, ff_hot (extracted), DC gain 81.2, 82.5, 74.0 dB at x = 0 |
 | fault integ1_crossed_gate | caught by LVS |
 
 The kit's standard cells of the sampler are simulated without junction areas, because signoff keeps their plain SPICE.
@@ -203,22 +218,25 @@ decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the cir
 
 | Figure (bench model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| w1 / w2 | 1.890 / 4.010 Mrad/s | 1.583 / 3.341 Mrad/s | 2.254 / 4.806 Mrad/s |
-| op-amp 1 / 2 DC gain | 73.7 / 76.3 dB | 78.1 / 80.1 dB | 49.9 / 51.5 dB |
-| excess lag integ1 / integ2 / preamp | 5.84 / 5.54 / 2.36 ns | 7.14 / 6.65 / 3.03 ns | 5.53 / 5.03 / 2.07 ns |
-| CK to DAC edge, rise / fall | 16.16 / 16.20 ns | 16.40 / 16.48 ns | 16.02 / 16.05 ns |
-| reset state v1 / v2 | 0.172 / 0.212 V | 0.430 / 0.513 V | 0.139 / 0.165 V |
-| integ1 input noise (.noise, estimate) | 92.8 nV/rtHz | 83.2 nV/rtHz | 104.5 nV/rtHz |
-| limit cycle at 16 MHz, transistors / model | 1.801 / 1.755 MHz | 1.716 / 1.652 MHz | 2.264 / 2.278 MHz |
-| model with loop delay +2 / -2 ns | +1.3 / +7.8 % | +1.2 / -1.9 % | +0.6 / -1.6 % |
-| SNDR F = 8, 4 draws | 62.5 to 64.0 dB | 60.9 to 62.5 dB | 65.0 to 66.3 dB |
-| SNDR F = 16, 4 draws | 67.8 to 69.2 dB | 66.4 to 67.2 dB | 71.0 to 71.8 dB |
-| SNDR on the sine bench's record, 8 draws | 61.8 to 74.2 dB | 64.2 to 73.0 dB | 69.3 to 73.9 dB |
+| w1 / w2 | 1.890 / 4.008 Mrad/s | 1.582 / 3.339 Mrad/s | 2.267 / 4.836 Mrad/s |
+| op-amp 1 / 2 DC gain | 81.2 / 83.1 dB | 81.6 / 83.5 dB | 75.0 / 77.5 dB |
+| excess lag integ1 / integ2 / preamp | 5.92 / 5.57 / 2.36 ns | 7.24 / 6.66 / 3.03 ns | 4.99 / 4.74 / 2.07 ns |
+| CK to DAC edge, rise / fall | 16.15 / 16.20 ns | 16.39 / 16.47 ns | 16.04 / 16.07 ns |
+| reset state v1 / v2 (capacitor voltages) | 0.152 / 0.194 V | 0.404 / 0.564 V | 0.113 / 0.135 V |
+| integ1 input noise (.noise, estimate) | 94.8 nV/rtHz | 84.4 nV/rtHz | 112.0 nV/rtHz |
+| limit cycle at 16 MHz, transistors / model | 1.761 / 1.692 MHz | 1.682 / 1.772 MHz | 2.123 / 2.051 MHz |
+| limit cycle at 32 MHz, transistors / model | 1.935 / 1.993 MHz | 1.662 / 1.749 MHz | 2.221 / 2.051 MHz |
+| model with loop delay +2 / -2 ns | -3.6 / +23.1 % | -1.6 / +1.3 % | +1.8 / -2.5 % |
+| SNDR F = 8, 4 draws | 62.6 to 64.9 dB | 61.4 to 62.4 dB | 64.8 to 66.4 dB |
+| SNDR F = 16, 4 draws | 67.7 to 69.7 dB | 66.7 to 67.6 dB | 70.7 to 71.5 dB |
+| SNDR on the sine bench's record, 8 draws | 66.8 to 74.2 dB | 61.1 to 72.0 dB | 66.2 to 76.2 dB |
 
-The first draw of each is the row figure (whole run on 086c3f5). The draws come from `signoff sim` of bench
-model at the three corners on the tree after it, which prints them. At tt 2 ns less delay moves the model's
-frequency by 7.8%, a step of the sampled loop's orbit, so ±2 ns of delay is not free of steps there as the plan
-aimed. The limit-cycle rows keep 0.4 MHz of room at every corner.
+All from the whole run on 3c0b67f, and the first draw of each is the row figure. At tt 2 ns less delay moves
+the model's frequency by 23%, a step of the sampled loop's orbit, so ±2 ns of delay is not free of steps there
+as the plan aimed. The limit-cycle rows keep 0.26 MHz of room at every corner. The model follows the
+transistor bits for 3 us or more after release at five of the six corner and range pairs, and then parts from
+them on a different orbit of the nearly lossless loop (doc/design_notes.rst), so model_lc and model_lc16
+compare two orbits over most of their window.
 
 The model's SNDR moves with the noise and jitter draw and with the sixth digit of a parameter, because the
 sampled loop's orbit does: over four draws the long records move by about 1.5 dB, and the 8192-sample record
@@ -280,32 +298,36 @@ CORNER=ff_hot` runs one of the block benches (blocks/blocks.toml). Outside CI, `
 sine_corners` and `make junctions` write doc/crossings.txt, doc/sine_corners.txt and doc/kit_junctions.txt,
 and `make layout_png` draws doc/integ1_layout.png. `make plots` draws doc/sndr_amplitude.png,
 doc/spectrum_f16.png and doc/lc_dc.png from the last whole run's folder (build/signoff/pwsdm/spec) with
-matplotlib 3.11.2; the committed plots come from the run on 086c3f5 above.
+matplotlib 3.11.2; the committed plots come from the run on 3c0b67f above.
 
 ## CPU time
 
-One thread a run, from the whole run above on 8 cores, which starts the jobs in the order of the rows (the
-sine record first). Wall time a run, from the run folder's files.
+One thread a run, from the whole run on 3c0b67f on 8 cores, which starts the jobs in the order of the rows
+(the sine record first). Wall time a run, from the run folder's files. integ1 runs as the merged extraction.
 
 | Bench | Runs | Simulated | Maximum step | Time a run |
 |---|---|---|---|---|
-| sine | 1 | 263 us | 1 ns | 2848 s |
-| dc | 9 | 46 us | 2 ns | 427 to 557 s |
-| dcfs | 6 | 46 us | 2 ns | 416 to 446 s |
-| lc8 | 3 | 24 us | 2 ns | 226 to 273 s |
-| lc16 | 3 | 24 us | 2 ns | 239 to 247 s |
-| offset | 30 | operating point | | 0.6 to 1.2 s |
-| loop1, loop2 | 3 each | ac | | 1.4 to 3.6 s |
-| startup | 6 | 41 to 140 us | | 8 to 17 s |
-| model | 3 | 4 block decks, 24 us loop, model records | 2 ns (loop) | 557 to 645 s |
-| cic, cicreset | 1 each | Icarus | | 7 s, under 1 s |
-| flow | 1 | OpenROAD, two corners timed | | 168 s |
-| slew1 | 3 | 4 us | 0.05 ns | 84 to 96 s |
-| slew2 | 3 | 4 us | 0.05 ns | 38 to 41 s |
+| sine | 1 | 263 us | 1 ns | 2086 s (2848 s before the merge) |
+| dc | 9 | 46 us | 2 ns | 268 to 314 s |
+| dcfs | 6 | 46 us | 2 ns | 292 to 436 s |
+| lc8 | 3 | 24 us | 2 ns | 221 to 253 s |
+| lc16 | 3 | 24 us | 2 ns | 195 to 239 s |
+| offset | 30 | operating point | | under 1 s |
+| loop1, loop2, integ_ol, integ2_ol | 3 each | op and ac | | 2 to 6 s |
+| startup | 6 | 41 to 140 us | | 6 to 9 s |
+| model | 3 | 4 block decks, two 24 us loops at once, model records | 0.25 ns (loops) | 842 to 889 s |
+| model_tt | 1 | 4 block decks, 6 us loop, one model record | 2 ns (loop) | 94 s |
+| cic, cicreset | 1 each | Icarus | | 9 s, under 1 s |
+| flow | 1 | OpenROAD, two corners timed | | 221 s |
+| slew1 | 3 | 4 us | 0.05 ns | 54 to 55 s |
+| slew2 | 3 | 4 us | 0.05 ns | 42 to 43 s |
 | integ1.toml, DRC, LVS, extraction, gbw1, fault | | | | about 20 s in all |
 
-Every bench but the sine record ends about 20 minutes into the run. The sine record, on the extracted integ1,
-takes the rest of the 2852 s of the specification's checks, and the three planted faults then take 703 s (the
-model bench again at tt, the start-up bench, the CIC testbench). The whole `.ci/run` took 61 and 62 minutes (086c3f5, 4d31219) against
-the 30 that CI aims at (listed in signoff/pending).
-All loop runs use KLU.
+Every bench but the sine record ends about 25 minutes into the run. The sine record takes the rest of the
+2086 s of the specification's checks, and the three planted faults then take 90 s (bench model_tt, the
+start-up bench, the CIC testbench), against 703 s when the fault reran bench model. The whole `.ci/run` took
+38 minutes against 61 and 62 before (086c3f5, 4d31219) and the 30 that CI aims at (listed in
+signoff/pending). The merged extraction took about a fifth off each loop run: lc8 at tt ran 134 s merged
+against 168 s on Magic's netlist and 123 s on the schematic, side by side. Time points and Newton iterations
+(4.5 a point) are the same on all three netlists, so they come from the loop itself, and no remedy for the
+iterations was tried. All loop runs use KLU.
