@@ -142,11 +142,15 @@ def sine_bench(binary, directory, params, seed=1):
     return spectrum.sndr(bitstream.levels(bits, 1.0), 32e6, BAND_HZ)[0]
 
 
-def measure(directory, figures):
-    p = model_parameters(figures)
+def prepare(directory, figures, taps=("r1", "r0")):
+    p = model_parameters(figures, taps)
     params = os.path.join(directory, "model.params")
     write_parameters(params, p)
-    binary = compile_model(directory)
+    return p, params, compile_model(directory)
+
+
+def measure(directory, figures):
+    p, params, binary = prepare(directory, figures)
     out = {}
     out["sndr_f8_db"] = sndr(binary, directory, params, "f8", TONE_V)
     out["sndr_f16_db"] = sndr(binary, directory, params, "f16", TONE_V)
@@ -184,10 +188,7 @@ def measure(directory, figures):
 
 
 def measure_short(directory, figures):
-    p = model_parameters(figures, taps=("r1",))
-    params = os.path.join(directory, "model.params")
-    write_parameters(params, p)
-    binary = compile_model(directory)
+    _, params, binary = prepare(directory, figures, taps=("r1",))
     return {"sndr_f16_db": sndr(binary, directory, params, "f16", TONE_V)}
 
 

@@ -1,4 +1,4 @@
-comp model parameters: raw thresholds and hysteresis in v2, slow v2 ramps, both range taps, both dac levels
+comp model parameters at the range 1 tap: raw thresholds and hysteresis in v2, slow v2 ramps, both dac levels, preamp lag
 vdd VDD 0 {vdd}
 * ib1 and ib2 go unused, their mirrors tied off at vdd
 xb VDD 0 VDD VDD IB bias
