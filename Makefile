@@ -2,8 +2,9 @@ CONFIG := signoff/pwsdm.toml
 BENCH ?= lc8
 CORNER ?= tt
 CROSSINGS := hot_rchigh cold_rclow
+DRAWN := integ1 integ2 bias
 
-.PHONY: all sim block test signoff crossings crossings-doc sine_corners plots junctions ci gds extracted layout_png sim_packages test_packages logic_tools
+.PHONY: all sim block test signoff crossings crossings-doc sine_corners plots junctions ci gds $(DRAWN:%=gds_%) extracted layout_png sim_packages test_packages logic_tools
 
 all: test signoff
 
@@ -87,14 +88,22 @@ ci: test signoff
 PYTHON_EXE ?= python3
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-gds:
-	$(PYTHON_EXE) layout/integ1.py
+# drawn blocks: build/gds/CELL.gds, and the merged extraction that the simulations take
+gds: $(DRAWN:%=gds_%)
+gds_integ1:
+	$(PYTHON_EXE) layout/integ.py integ1 49
+gds_integ2:
+	$(PYTHON_EXE) layout/integ.py integ2 34.5
+gds_bias:
+	$(PYTHON_EXE) layout/bias.py
 
 # Magic's extraction with the fingers of each device as one instance, which the simulations take
 extracted: gds
-	signoff extract signoff/integ1.toml integ1 -D netlist= --to build/extracted/magic
-	python3 layout/fingers.py build/extracted/magic/integ1.spice build/extracted/integ1_merged.spice
-	signoff extract signoff/integ1.toml integ1
+	@for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell -D netlist= --to build/extracted/magic \
+		&& python3 layout/fingers.py build/extracted/magic/$$cell.spice build/extracted/$${cell}_merged.spice \
+		&& signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
 
 layout_png: gds
 	$(PYTHON_EXE) layout/png.py build/gds/integ1.gds $(LYP) doc/integ1_layout.png
