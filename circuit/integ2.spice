@@ -24,6 +24,7 @@ xmpb PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58
 * input pair and cascode
 xm1 C1 SP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wl 80 for offset, 30u
 xm2 C2 SN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as xm1
+xmdum TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=22.32 ps=22.32  $ the pair's end dummies, four fingers of 5 on its diffusion, off
 xmc1 X1 VBC C1 VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ cascode for first-stage gain
 xmc2 X2 VBC C2 VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ as xmc1
 
@@ -32,7 +33,8 @@ xmra VDD VCM RT VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=2 ad=3.77 as=3.77 pd=26.5
 xmrs RT IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20u sink
 xmrp VBC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 10u
 xmrd VBC VBC RK VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ replica of xmc at 10u
-xrrk RK RT VSS sky130_fd_pr__res_high_po w=0.35 l=24  $ 25k, 0.25 v at 10u
+xrrk1 RK RT VSS sky130_fd_pr__res_high_po w=0.35 l=48  $ 50k, with xrrk2 25k: 0.25 v at 10u
+xrrk2 RK RT VSS sky130_fd_pr__res_high_po w=0.35 l=48  $ as xrrk1, one a side of the axis
 * with the inputs well below VCM these take the tail and pull X down; at ss, -40 C they only match the loads
 xmh1 X1 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ standard vt: off at an input cm of VCM
 xmh2 X2 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xmh1

@@ -6,89 +6,96 @@ name, cap = sys.argv[1], float(sys.argv[2])
 start(name, "VDD VSS VCM IB INP INN DP DN RST RSTB AOP AON OUTP OUTN".split(), ["SP", "SN", "X1", "X2"],
       # high-impedance and loop nets take the spines nearest the devices
       "X1 X2 AOP AON ZA ZB OUTP OUTN SP SN C1 C2".split())
+# the left half drives AOP, the right half AON; the right half is the left one mirrored
+pair(("SP", "SN"), ("C1", "C2"), ("X1", "X2"), ("AOP", "AON"), ("ZA", "ZB"), ("OUTN", "OUTP"),
+     ("INP", "INN"), ("DN", "DP"), ("rin1", "rin2"), ("rdac1", "rdac2"), ("rcn", "rcp"))
 
-# integrating caps side by side, the Miller pair above them between the cmfb caps
-x, yt = row(0.0, [
-    lambda x, y: mim(x, y, cap, cap, "SP", "OUTN"),
-    lambda x, y: mim(x, y, cap, cap, "SN", "OUTP"),
-], gap=2.0)
-y = channel(yt + 0.3)
-x, yt = row(y + 1.5, [
-    lambda x, y: mim(x, y, 10, 10, "OUTP", "CMS"),
-    lambda x, y: mim(x, y, 31, 31, "X1", "ZA"),
-    lambda x, y: mim(x, y, 31, 31, "X2", "ZB"),
-    lambda x, y: mim(x, y, 10, 10, "OUTN", "CMS"),
-], gap=2.0)
-y = channel(yt + 0.3)
 
-# resistors, bodies from y + 3
-ends = {"rin1": ("INP", "SP"), "rdac1": ("DN", "SP"), "rin2": ("INN", "SN"), "rdac2": ("DP", "SN"),
-        "rcp": ("OUTP", "CMS"), "rcn": ("OUTN", "CMS"), "rrk": ("RK", "RT"),
-        "rz1": ("ZA", "AOP"), "rz2": ("ZB", "AON"), "dl": ("VSS", "VSS"), "dr": ("VSS", "VSS")}
-yb = y + 3.0
-x, yt = row(yb, [
-    lambda x, y: res_group(x, y, 99.5 / 4, 0.35, ["dl", "rin1", "rdac1", "rin2", "rdac2", "rdac2", "rin2", "rdac1", "rin1", "dr"], ends),
-    lambda x, y: res_group(x, y, 398 / 16, 0.35, ["dl"] + ["rcp", "rcn", "rcn", "rcp"] * 4 + ["dr"], ends),
-    lambda x, y: res_group(x, y, 24 / 2, 0.35, ["rrk"], ends),
+def half(units):
+    # units left of the axis, then their mirror images with the nets swapped
+    return units + [(swap(gn), swap(dn)) for gn, dn in reversed(units)]
+
+
+def ties():
+    # ring ties in the gaps of the row below and at both corners
+    return [x for g in gaps for x in (g, -g)]
+
+
+# integrating caps, then the Miller and cmfb caps
+x, yt = mrow(0.0, None, [lambda x, y: mim(x, y, cap, cap, "SP", "OUTN")], gap=2.4)
+y = mchannel(yt + 0.3)
+x, yt = mrow(y + 1.5, None, [lambda x, y: mim(x, y, 31, 31, "X1", "ZA"),
+                             lambda x, y: mim(x, y, 10, 10, "OUTN", "CMS")], gap=2.4)
+y = mchannel(yt + 0.3)
+
+# resistors: rin and rdac share a centroid a side; rrk in two parallel halves
+ends = {"rin1": ("INP", "SP"), "rdac1": ("DN", "SP"), "rcn": ("OUTN", "CMS"), "rrk": ("RK", "RT"),
+        "rz1": ("ZA", "AOP"), "dl": ("VSS", "VSS"), "dr": ("VSS", "VSS")}
+x, yt = mrow(y + 3.0, None, [
+    lambda x, y: res_group(x, y, 24, 0.35, ["rrk"], ends),
+    lambda x, y: res_group(x, y, 99.5 / 4, 0.35, ["dr", "rin1", "rdac1", "rdac1", "rin1"] + ["rcn"] * 8 + ["dl"], ends),
     lambda x, y: res_group(x, y, 3 / 2, 1.0, ["rz1"], ends),
-    lambda x, y: res_group(x, y, 3 / 2, 1.0, ["rz2"], ends),
 ], gap=2.0)
-y = channel(yt + 0.3)
+y = mchannel(yt + 0.3)
 
-# input pair, abba over baab with dummies, cascodes and replicas beside it, in a p-tap ring
+# lvt nmos: input pair abab over baba with end dummies, cascodes, cmfb pair and replicas
 A, B = ("SP", "C1"), ("SN", "C2")
-casc1 = fets(4.5, 0.5, ["C1", "X1", "C1"], ["VBC"] * 2, lvt=True)
-casc2 = fets(4.5, 0.5, ["C2", "X2", "C2"], ["VBC"] * 2, lvt=True)
+casc = fets(4.5, 0.5, ["C1", "X1", "C1"], ["VBC"] * 2, lvt=True)
 r0 = y + 1.2
-x1, yt = row(r0, [dummy(5, 2, "VSS", lvt=True),
-                  fets(5, 2, *pairs("TAIL", [A, B, B, A]), lvt=True),
-                  dummy(5, 2, "VSS", lvt=True),
-                  casc1, casc2,
-                  fets(6.5, 2, ["RT", "VDD", "RT"], ["VCM", "VCM"], lvt=True)])
-y = channel(yt + 0.3)
-x2, yt = row(y + 0.4, [dummy(5, 2, "VSS", lvt=True),
-                       fets(5, 2, *pairs("TAIL", [B, A, A, B]), lvt=True),
-                       dummy(5, 2, "VSS", lvt=True),
-                       casc2, casc1,
-                       fets(3, 0.5, ["RK", "VBC", "RK"], ["VBC", "VBC"], lvt=True),
-                       fets(2, 2, ["CT", "CMO", "CT"], ["CMS", "CMS"], lvt=True),
-                       fets(2, 2, ["X1", "CT", "X2"], ["VCM", "VCM"], lvt=True),
-                       fets(2, 1, ["RELB", "CMS"], ["VCM"], lvt=True),
-                       fets(1, 0.5, ["X1", "VSS", "X2"], ["REL", "REL"], lvt=True)])
-ring(-0.7, r0 - 0.7, max(x1, x2) + 0.7, yt + 0.5, "VSS")
-y = channel(yt + 0.5 + 0.41 + 0.3)
+x1, yt = mrow(r0, fets(5, 2, *pairs("TAIL", [A, B, A, B]), lvt=True, off="VSS"), [
+    casc,
+    fets(2, 2, ["X1", "CT"], ["VCM"], lvt=True),
+    fets(1, 0.5, ["X1", "VSS"], ["REL"], lvt=True),
+])
+y = mchannel(tapbar(-x1, x1, yt + 0.3, "VSS", ties=ties()) + 0.3)
+x2, yt = mrow(y + 0.4, fets(5, 2, *pairs("TAIL", [B, A, B, A]), lvt=True, off="VSS"), [
+    casc,
+    fets(2, 2, ["CMO", "CT"], ["CMS"], lvt=True),
+    fets(3, 0.5, ["VBC", "RK"], ["VBC"], lvt=True),
+    fets(1, 1, ["RELB", "CMS"], ["VCM"], lvt=True),
+    fets(6.5, 2, ["RT", "VDD"], ["VCM"], lvt=True),
+])
+xr = max(x1, x2) + 0.7
+ring(-xr, r0 - 0.7, xr, yt + 0.5, "VSS", ties=ties() + [-xr - 0.2, xr + 0.2])
+y = mchannel(yt + 0.5 + 0.41 + 0.3)
 
-# mirrors from IB, second-stage sinks, start-up pair and reset switches
+# nmos: mirrors from IB, second-stage sinks abbabaab, start-up sink and reset switches
+mirror = ["TAIL", "CT", "TAIL", "RT", "TAIL", "IB", "TAIL", "PB", "TAIL", "RT", "TAIL", "CT"]
 r0 = y + 1.2
-x, yt = row(r0, [
-    fets(4, 1, *pairs("VSS", [("IB", d) for d in ["TAIL", "CT", "TAIL", "RT", "TAIL", "IB", "PB", "TAIL", "RT", "TAIL", "CT", "TAIL"]])),
-    fets(16, 2, *pairs("VSS", [("IB", d) for d in ["AOP", "AON", "AON", "AOP", "AOP", "AON", "AON", "AOP"]])),
-    fets(8, 1, ["X1", "TAIL", "X2"], ["VCM", "VCM"]),
+x1, yt = mrow(r0, fets(2, 1, *pairs("VSS", [("IB", d) for d in mirror + mirror[::-1]]), off="VSS"), [
+    fets(8, 1, ["X1", "TAIL"], ["VCM"]),
     fets(0.5, 0.5, ["SP", "OUTN"], ["RST"]),
-    fets(0.5, 0.5, ["SN", "OUTP"], ["RST"]),
-    fets(0.5, 8, ["REL", "VSS"], ["IB"]),
 ])
-ring(-0.7, r0 - 0.7, x + 0.7, yt + 0.5, "VSS")
-y = channel(yt + 0.5 + 0.41 + 0.3)
+y = mchannel(tapbar(-x1, x1, yt + 0.3, "VSS", ties=ties()) + 0.3)
+P, N = ("IB", "AOP"), ("IB", "AON")
+x2, yt = mrow(y + 0.4, fets(16, 2, *pairs("VSS", [P, N, N, P, N, P, P, N]), off="VSS"), [
+    (fets(0.5, 8, ["REL", "VSS"], ["IB"]), fets(0.5, 8, ["VSS", "VSS"], ["VSS"])),
+])
+xr = max(x1, x2) + 0.7
+ring(-xr, r0 - 0.7, xr, yt + 0.5, "VSS", ties=ties() + [-xr - 0.2, xr + 0.2])
+y = mchannel(yt + 0.5 + 0.41 + 0.3)
 
-# pmos loads, bleeders and mirrors over the output pmos, one n-well
+# pmos in one n-well: bleeders with the bias mirror, loads with the cmfb loads, output stage
 r0 = y + 1.5
-x1, yt = row(r0, [
-    fets(3, 3, *pairs("VDD", [("PB", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
-    fets(6, 3, *pairs("VDD", [("CMO", d) for d in ["X1", "X2", "X2", "X1"]]), pfet=True, lvt=True),
-    fets(12, 3, *pairs("VDD", [("PB", d) for d in ["C1", "C2", "C2", "C1"]]), pfet=True, lvt=True),
-    fets(12, 3, *pairs("VDD", [("PB", "PB"), ("PB", "VBC"), ("CMO", "CMO")]), pfet=True, lvt=True),
-    fets(0.5, 8, ["RELB", "VDD"], ["PB"], pfet=True, lvt=True),
-    fets(1, 0.5, ["REL", "VDD"], ["RELB"], pfet=True),
+x1, yt = mrow(r0, fets(6, 3, *pairs("VDD", half([("PB", "PB"), ("PB", "C1"), ("PB", "C2"), ("PB", "VBC"),
+                                                   ("PB", "C1"), ("PB", "C2"), ("CMO", "CMO")])),
+                       pfet=True, lvt=True, off="VDD"), [
+    fets(0.5, 0.5, ["REL", "VDD"], ["RELB"], pfet=True),
+    (fets(0.5, 8, ["RELB", "VDD"], ["PB"], pfet=True, lvt=True), fets(0.5, 8, ["VDD", "VDD"], ["VDD"], pfet=True, lvt=True)),
 ])
-y = channel(yt + 0.3)
-x2, yt = row(y + 0.4, [
-    fets(10, 1.2, *pairs("VDD", [("X1", "AOP"), ("X2", "AON"), ("X2", "AON"), ("X1", "AOP")] * 3), pfet=True, lvt=True),
+y = mchannel(tapbar(-x1, x1, yt + 0.3, "VDD", ntap=True, ties=ties()) + 0.3)
+x2, yt = mrow(y + 0.4, fets(3, 3, *pairs("VDD", half([("CMO", "X1"), ("CMO", "X2"), ("CMO", "X1"), ("CMO", "X2"),
+                                                        ("PB", "X1"), ("PB", "X2")])),
+                            pfet=True, lvt=True, off="VDD"), [
     fets(1, 0.5, ["SP", "OUTN"], ["RSTB"], pfet=True),
-    fets(1, 0.5, ["SN", "OUTP"], ["RSTB"], pfet=True),
 ])
-ring(-0.9, r0 - 0.9, max(x1, x2) + 0.9, yt + 0.7, "VDD", ntap=True)
-y = channel(yt + 0.7 + 0.41 + 0.6)
+y = mchannel(tapbar(-x2, x2, yt + 0.3, "VDD", ntap=True, ties=ties()) + 0.3)
+P, N = ("X1", "AOP"), ("X2", "AON")
+x3, yt = mrow(y + 0.4, fets(10, 1.2, *pairs("VDD", [P, N, P, N, N, N, P, P, P, N, P, N]), pfet=True, lvt=True,
+                            off="VDD"), [])
+xr = max(x1, x2, x3) + 0.9
+ring(-xr, r0 - 0.9, xr, yt + 0.7, "VDD", ntap=True, ties=ties() + [-xr - 0.2, xr + 0.2])
+y = mchannel(yt + 0.7 + 0.41 + 0.6)
 
-route(-2.5)
+mroute(-xr - 3.0)
 save()

@@ -34,6 +34,7 @@ def start(name, ports, probes=(), first=()):
 
 
 def save():
+    top.flatten(True)
     os.makedirs("build/gds", exist_ok=True)
     ly.write("build/gds/%s.gds" % top.name)
     bb = top.dbbox()
@@ -82,8 +83,11 @@ def contacts(x, y1, y2, pitch=0.34):
     return [y0 + i * pitch for i in range(n)]
 
 
-def island(x0, y0, w, l, strips, gates, pfet=False, lvt=False):
-    # fingers on one diffusion: strips are the source/drain nets, gates the gate nets between them
+def island(x0, y0, w, l, strips, gates, pfet=False, lvt=False, off=None):
+    # fingers on one diffusion: strips are the source/drain nets, gates the gate nets between them;
+    # off adds a dummy finger at each end, gate on that rail and both sides on the end strip's net
+    if off:
+        strips, gates = [strips[0]] + strips + [strips[-1]], [off] + gates + [off]
     sd = max(0.29, 0.9 - l)
     n = len(gates)
     x2 = x0 + (n + 1) * sd + n * l
@@ -124,7 +128,7 @@ def pairs(src, units):
     return strips, gates
 
 
-def ring(x1, y1, x2, y2, net, ntap=False):
+def ring(x1, y1, x2, y2, net, ntap=False, ties=None):
     # tap ring outside the box, tied on first metal
     t = 0.41
     sides = [(x1 - t, y1 - t, x2 + t, y1), (x1 - t, y2, x2 + t, y2 + t),
@@ -144,8 +148,9 @@ def ring(x1, y1, x2, y2, net, ntap=False):
         box("nsdm" if ntap else "psdm", a - 0.125, b - 0.125, c + 0.125, d + 0.125)
     if ntap:
         box("nwell", x1 - t - 0.3, y1 - t - 0.3, x2 + t + 0.3, y2 + t + 0.3)
-    via1(x1 - t / 2, y2 + t / 2)
-    pin(x1 - t / 2, y2 + t / 2, net)
+    for x in ties or [x1 - t / 2]:
+        via1(x, y2 + t / 2)
+        pin(x, y2 + t / 2, net)
 
 
 def res_strip(x, y0, l, w):
@@ -190,17 +195,15 @@ def res_group(x0, y0, l, w, order, ends):
 
 
 def mim(x0, y0, w, l, tnet, bnet):
-    # top plate (metal 4) first, bottom plate (metal 3) second
+    # top plate (capm, reached from metal 4) first, bottom plate (metal 3) second
     box("capm", x0, y0, x0 + w, y0 + l)
     box("m3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
-    box("m4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
-    n = int((w - 0.8) / 0.4) + 1
+    # a strap along one edge: Magic counts metal 4 over metal 3 across the plate, which the plate screens
+    box("m4", x0 + w - 1.0, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
     m = int((l - 0.8) / 0.4) + 1
-    ox = x0 + (w - (n - 1) * 0.4) / 2
     oy = y0 + (l - (m - 1) * 0.4) / 2
-    for i in range(n):
-        for j in range(m):
-            sq("via3", ox + i * 0.4, oy + j * 0.4, 0.2)
+    for j in range(m):
+        sq("via3", x0 + w - 0.6, oy + j * 0.4, 0.2)
     xb, xt = x0 + 1.0, x0 + w - 1.0
     # the top plate's landing stays 1.34 off the cap and 1.2 off the bottom plate
     yp = y0 + l + 1.0
@@ -271,9 +274,210 @@ def row(y, items, gap=1.2):
     return x - gap, ytop
 
 
-def fets(w, l, strips, gates, pfet=False, lvt=False):
-    return lambda x, y: island(x, y, w, l, strips, gates, pfet, lvt)
+def fets(w, l, strips, gates, pfet=False, lvt=False, off=None):
+    return lambda x, y: island(x, y, w, l, strips, gates, pfet, lvt, off)
 
 
 def dummy(w, l, rail, pfet=False, lvt=False):
     return fets(w, l, [rail, rail], [rail], pfet, lvt)
+
+
+# mirror images about x = 0: the right half is the left half mirrored, with each paired net swapped
+SWAP = {}
+mchans = []
+gaps = []
+
+
+def swap(net):
+    if net in SWAP:
+        return SWAP[net]
+    base, sep, k = net.rpartition("_")
+    return SWAP[base] + sep + k if sep and base in SWAP else net
+
+
+def pair(*pairs):
+    for a, b in pairs:
+        SWAP[a], SWAP[b] = b, a
+
+
+def sub(draw):
+    # draws an item at x = 0 into a cell of its own; returns the cell, the item's (right, top) and its pins
+    global top
+    main, n0 = top, len(pins)
+    top = ly.create_cell("%s_%d" % (main.name, main.child_cells()))
+    cell = top
+    try:
+        right = draw(0.0)
+    finally:
+        top = main
+    drawn = pins[n0:]
+    del pins[n0:]
+    return cell, right, drawn
+
+
+def place(cell, drawn, x, mirror=False):
+    t = db.Trans(db.Trans.M90, -g(x), 0) if mirror else db.Trans(g(x), 0)
+    top.insert(db.CellInstArray(cell.cell_index(), t))
+    for ch, px, py, net in drawn:
+        pins.append((ch, -(px + x), py, swap(net)) if mirror else (ch, px + x, py, net))
+
+
+def mrow(y, centre, left, gap=1.2):
+    # centre: one item symmetric about the axis; left: items from the axis outward, each mirrored right,
+    # or (item, dummy) where the right side takes a dummy of the same shape
+    x, ytop = -gap / 2, y
+    gaps[:] = []
+    if centre:
+        cell, (w, yt), drawn = sub(lambda x0: centre(x0, y))
+        place(cell, drawn, -round(w / 2, 3))
+        x, ytop = -round(w / 2, 3) - gap, yt
+    for item in left:
+        a, b = item if isinstance(item, tuple) else (item, item)
+        cell, (w, yt), drawn = sub(lambda x0: a(x0, y))
+        place(cell, drawn, x - w)
+        if b is not a:
+            cell, _, drawn = sub(lambda x0: b(x0, y))
+        place(cell, drawn, x - w, mirror=True)
+        gaps.append(x + gap / 2)
+        x, ytop = x - w - gap, max(ytop, yt)
+    return -(x + gap), ytop
+
+
+def side(x, net):
+    if swap(net) == net:
+        return "C"
+    if abs(x) < 0.01:
+        raise ValueError("paired net %s on the axis" % net)
+    return "L" if x < 0 else "R"
+
+
+def mchannel(y):
+    # one metal 3 track for each piece; a paired net's left piece shares its track with its mirror image
+    c = len(mchans)
+    pieces = {}
+    for ch, x, yy, net in pins:
+        if ch == c:
+            pieces.setdefault((net, side(x, net)), []).append(x)
+    tracks = []
+    for k in sorted(pieces, key=lambda k: (round(min(pieces[k]), 3), k)):
+        mate = (swap(k[0]), "R")
+        if k[1] == "L" and mate in pieces:
+            tracks.append([k, mate])
+        elif k[1] != "R" or (swap(k[0]), "L") not in pieces:
+            # a piece without its mirror image (a drawing fault) takes a track of its own
+            tracks.append([k])
+    ys = {k: y + 0.6 + i * TRACK for i, t in enumerate(tracks) for k in t}
+    mchans.append((ys, pieces))
+    channels.append(ys)
+    return y + 0.6 + len(tracks) * TRACK + 0.3
+
+
+def pinshape(x, y, net):
+    # a port: metal 4 with its pin shape and label at the block's edge
+    box("m4", x - 0.3, y - 1.0, x + 0.3, y)
+    box("m4pin", x - 0.3, y - 1.0, x + 0.3, y)
+    top.shapes(idx["m4label"]).insert(db.Text(net, db.Trans(g(x), g(y - 0.5))))
+
+
+def mroute(xbank, shield=0.4):
+    # spines in mirrored banks beside the rows, bridges joining a net's two halves above the last channel,
+    # a VSS shield on the axis and every port a metal 4 pin on the top edge
+    where = {}
+    for c, (ys, pieces) in enumerate(mchans):
+        for k in ys:
+            where.setdefault(k, []).append(c)
+    sides = {}
+    for n, s in where:
+        sides.setdefault(n, set()).add(s)
+    bridged = [n for n in sorted(sides) if {"L", "R"} <= sides[n]]
+    spine = {}
+    order = sorted(sides, key=lambda n: (FIRST.index(n) if n in FIRST else len(FIRST), n))
+    want = set()
+    for n, s in where:
+        if s == "C" and (len(where[(n, s)]) > 1 or n in PORTS):
+            want |= {(n, "L"), (n, "R")}
+        elif s != "C" and (len(where[(n, s)]) > 1 or n in PORTS or n in bridged):
+            want.add((n, s))
+    x = xbank
+    for n in order + order:
+        for k in [(n, "L"), (n, "R")]:
+            if k in want and k not in spine:
+                mate = (swap(n), "L" if k[1] == "R" else "R")
+                spine[k] = x if k[1] == "L" else -x
+                if mate in want and mate not in spine:
+                    spine[mate] = -spine[k]
+                x -= SPINE if n in FIRST or swap(n) in FIRST else SPINE_RAIL
+    reach = {}
+    for c, (ys, pieces) in enumerate(mchans):
+        for k, yt in ys.items():
+            n, s = k
+            xs = pieces[k]
+            ends = [(n, "L"), (n, "R")] if s == "C" else [k]
+            sx = [spine[e] for e in ends if e in spine]
+            lo, hi = min(xs + sx) - 0.165, max(xs + sx) + 0.165
+            box("m3", lo, yt - 0.165, max(hi, lo + 0.8), yt + 0.165)
+            for e in ends:
+                if e in spine:
+                    via3(spine[e], yt)
+                    reach.setdefault(e, []).append(yt)
+    for ch, px, py, net in pins:
+        if ch < len(mchans):
+            yt = mchans[ch][0][(net, side(px, net))]
+            box("m2", px - 0.1, py, px + 0.1, yt)
+            via2(px, yt)
+    # bridges, each between two VSS shields
+    y = max(max(ys.values()) for ys, _ in mchans) + 0.165 + 0.6
+    vss = []
+    for n in bridged:
+        vss.append(y)
+        y += TRACK
+        box("m3", min(spine[(n, "L")], spine[(n, "R")]) - 0.165, y - 0.165,
+            max(spine[(n, "L")], spine[(n, "R")]) + 0.165, y + 0.165)
+        for e in [(n, "L"), (n, "R")]:
+            via3(spine[e], y)
+            reach[e].append(y)
+        y += TRACK
+    vss.append(y)
+    for yv in vss:
+        box("m3", spine[("VSS", "L")] - 0.165, yv - 0.165, spine[("VSS", "R")] + 0.165, yv + 0.165)
+        for e in [("VSS", "L"), ("VSS", "R")]:
+            via3(spine[e], yv)
+            reach[e].append(yv)
+    yedge = y + 2.0
+    for (n, s), yy in reach.items():
+        pinned = n in PORTS
+        y1 = yedge if pinned else max(yy) + 0.165
+        box("m4", spine[(n, s)] - 0.165, min(yy) - 0.165, spine[(n, s)] + 0.165, y1)
+        if pinned:
+            pinshape(spine[(n, s)], yedge, n)
+    # shield on the axis, tied to every VSS track it crosses
+    y0 = min(min(ys.values()) for ys, _ in mchans if ys) - 0.165
+    box("m4", -shield / 2, y0, shield / 2, vss[-1] + 0.165)
+    for ys, pieces in mchans:
+        if ("VSS", "C") in ys:
+            via3(0.0, ys[("VSS", "C")])
+    for yv in vss:
+        via3(0.0, yv)
+    done = set()
+    for ys, pieces in mchans:
+        for (n, s), yt in ys.items():
+            if n in PROBES and n not in done:
+                top.shapes(idx["m3label"]).insert(db.Text(n, db.Trans(g(min(pieces[(n, s)])), g(yt))))
+                done.add(n)
+    return yedge
+
+
+def tapbar(x1, x2, y, net, ntap=False, ties=()):
+    # a tap strip across a well between two rows, tied up into the channel above
+    t = 0.41
+    box("tap", x1, y, x2, y + t)
+    box("li", x1 + 0.12, y + 0.12, x2 - 0.12, y + t - 0.12)
+    box("m1", x1 + 0.09, y + 0.09, x2 - 0.09, y + t - 0.09)
+    for x in contacts(0, x1 + 0.3, x2 - 0.3, 0.5):
+        sq("licon", x, y + t / 2, 0.17)
+        sq("mcon", x, y + t / 2, 0.17)
+    box("nsdm" if ntap else "psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + t + 0.125)
+    for x in ties:
+        via1(x, y + t / 2)
+        pin(x, y + t / 2, net)
+    return y + t
