@@ -91,9 +91,9 @@ LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 # drawn blocks: build/gds/CELL.gds, and the merged extraction that the simulations take
 gds: $(DRAWN:%=gds_%)
 gds_integ1:
-	$(PYTHON_EXE) layout/integ.py integ1 49
+	$(PYTHON_EXE) layout/integ.py integ1 49 49
 gds_integ2:
-	$(PYTHON_EXE) layout/integ.py integ2 34.5
+	$(PYTHON_EXE) layout/integ.py integ2 34.5 34.5
 gds_bias:
 	$(PYTHON_EXE) layout/bias.py
 

@@ -1,8 +1,8 @@
 import sys
 from prims import *
 
-# integ1 and integ2 are one circuit but for the integrating caps: cell name and cap side in um
-name, cap = sys.argv[1], float(sys.argv[2])
+# integ1 and integ2 are one circuit but for the integrating caps: cell name, cap w and l in um
+name, capw, capl = sys.argv[1], float(sys.argv[2]), float(sys.argv[3])
 start(name, "VDD VSS VCM IB INP INN DP DN RST RSTB AOP AON OUTP OUTN".split(), ["SP", "SN", "X1", "X2"],
       # high-impedance and loop nets take the spines nearest the devices
       "X1 X2 AOP AON ZA ZB OUTP OUTN SP SN C1 C2".split())
@@ -22,7 +22,7 @@ def ties():
 
 
 # integrating caps, then the Miller and cmfb caps
-x, yt = mrow(0.0, None, [lambda x, y: mim(x, y, cap, cap, "SP", "OUTN")], gap=2.4)
+x, yt = mrow(0.0, None, [lambda x, y: mim(x, y, capw, capl, "SP", "OUTN")], gap=2.4)
 y = mchannel(yt + 0.3)
 x, yt = mrow(y + 1.5, None, [lambda x, y: mim(x, y, 31, 31, "X1", "ZA"),
                              lambda x, y: mim(x, y, 10, 10, "OUTN", "CMS")], gap=2.4)
@@ -38,7 +38,24 @@ x, yt = mrow(y + 3.0, None, [
 ], gap=2.0)
 y = mchannel(yt + 0.3)
 
-# lvt nmos: input pair abab over baba with end dummies, cascodes, cmfb pair and replicas
+# nmos: mirrors from IB with IB in the middle, second-stage sinks abbabaab, start-up sink and reset switches
+mirror = ["TAIL", "CT", "TAIL", "RT", "TAIL", "IB", "TAIL", "RT", "TAIL", "CT", "TAIL"]
+r0 = y + 1.2
+x1, yt = mrow(r0, fets(4, 1, *pairs("VSS", [("IB", d) for d in mirror]), off="VSS"), [
+    fets(8, 1, ["X1", "TAIL"], ["VCM"]),
+    fets(4, 1, ["PB", "VSS"], ["IB"]),
+    fets(0.5, 0.5, ["SP", "OUTN"], ["RST"]),
+])
+y = mchannel(tapbar(-x1, x1, yt + 0.3, "VSS", ties=ties()) + 0.3)
+P, N = ("IB", "AOP"), ("IB", "AON")
+x2, yt = mrow(y + 0.4, fets(16, 2, *pairs("VSS", [P, N, N, P, N, P, P, N]), off="VSS"), [
+    (fets(0.5, 8, ["REL", "VSS"], ["IB"]), fets(0.5, 8, ["VSS", "VSS"], ["VSS"])),
+])
+xr = max(x1, x2) + 0.7
+ring(-xr, r0 - 0.7, xr, yt + 0.5, "VSS", ties=ties() + [-xr - 0.2, xr + 0.2])
+y = mchannel(yt + 0.5 + 0.41 + 0.3)
+
+# lvt nmos: input pair abab over baba with end dummies, cascodes, cmfb pair and replicas, below the bleeders
 A, B = ("SP", "C1"), ("SN", "C2")
 casc = fets(4.5, 0.5, ["C1", "X1", "C1"], ["VBC"] * 2, lvt=True)
 r0 = y + 1.2
@@ -59,43 +76,24 @@ xr = max(x1, x2) + 0.7
 ring(-xr, r0 - 0.7, xr, yt + 0.5, "VSS", ties=ties() + [-xr - 0.2, xr + 0.2])
 y = mchannel(yt + 0.5 + 0.41 + 0.3)
 
-# nmos: mirrors from IB, second-stage sinks abbabaab, start-up sink and reset switches
-mirror = ["TAIL", "CT", "TAIL", "RT", "TAIL", "IB", "TAIL", "PB", "TAIL", "RT", "TAIL", "CT"]
-r0 = y + 1.2
-x1, yt = mrow(r0, fets(2, 1, *pairs("VSS", [("IB", d) for d in mirror + mirror[::-1]]), off="VSS"), [
-    fets(8, 1, ["X1", "TAIL"], ["VCM"]),
-    fets(0.5, 0.5, ["SP", "OUTN"], ["RST"]),
-])
-y = mchannel(tapbar(-x1, x1, yt + 0.3, "VSS", ties=ties()) + 0.3)
-P, N = ("IB", "AOP"), ("IB", "AON")
-x2, yt = mrow(y + 0.4, fets(16, 2, *pairs("VSS", [P, N, N, P, N, P, P, N]), off="VSS"), [
-    (fets(0.5, 8, ["REL", "VSS"], ["IB"]), fets(0.5, 8, ["VSS", "VSS"], ["VSS"])),
-])
-xr = max(x1, x2) + 0.7
-ring(-xr, r0 - 0.7, xr, yt + 0.5, "VSS", ties=ties() + [-xr - 0.2, xr + 0.2])
-y = mchannel(yt + 0.5 + 0.41 + 0.3)
-
-# pmos in one n-well: bleeders with the bias mirror, loads with the cmfb loads, output stage
+# pmos in one n-well: every PB and CMO device in fingers of W 6, so that their ratios are the drawn ones;
+# bleeders, loads and cmfb loads a centroid a side, over the output stage
 r0 = y + 1.5
-x1, yt = mrow(r0, fets(6, 3, *pairs("VDD", half([("PB", "PB"), ("PB", "C1"), ("PB", "C2"), ("PB", "VBC"),
-                                                   ("PB", "C1"), ("PB", "C2"), ("CMO", "CMO")])),
-                       pfet=True, lvt=True, off="VDD"), [
+x1, yt = mrow(r0, fets(6, 3, *pairs("VDD", half([("PB", "PB"), ("PB", "C1"), ("PB", "C2"), ("CMO", "X2"),
+                                                   ("CMO", "X1"), ("PB", "C2"), ("PB", "C1"), ("PB", "VBC"),
+                                                   ("CMO", "CMO"), ("PB", "X1")])),
+                       pfet=True, lvt=True, off="VDD"), [])
+y = mchannel(tapbar(-x1, x1, yt + 0.3, "VDD", ntap=True, ties=[-x1 + 0.97, x1 - 0.97]) + 0.3, bridges=["C1"])
+P, N = ("X1", "AOP"), ("X2", "AON")
+x2, yt = mrow(y + 0.4, fets(10, 1.2, *pairs("VDD", [P, N, P, N, N, N, P, P, P, N, P, N]), pfet=True, lvt=True,
+                            off="VDD"), [
+    fets(1, 0.5, ["SP", "OUTN"], ["RSTB"], pfet=True),
     fets(0.5, 0.5, ["REL", "VDD"], ["RELB"], pfet=True),
     (fets(0.5, 8, ["RELB", "VDD"], ["PB"], pfet=True, lvt=True), fets(0.5, 8, ["VDD", "VDD"], ["VDD"], pfet=True, lvt=True)),
 ])
-y = mchannel(tapbar(-x1, x1, yt + 0.3, "VDD", ntap=True, ties=ties()) + 0.3)
-x2, yt = mrow(y + 0.4, fets(3, 3, *pairs("VDD", half([("CMO", "X1"), ("CMO", "X2"), ("CMO", "X1"), ("CMO", "X2"),
-                                                        ("PB", "X1"), ("PB", "X2")])),
-                            pfet=True, lvt=True, off="VDD"), [
-    fets(1, 0.5, ["SP", "OUTN"], ["RSTB"], pfet=True),
-])
-y = mchannel(tapbar(-x2, x2, yt + 0.3, "VDD", ntap=True, ties=ties()) + 0.3)
-P, N = ("X1", "AOP"), ("X2", "AON")
-x3, yt = mrow(y + 0.4, fets(10, 1.2, *pairs("VDD", [P, N, P, N, N, N, P, P, P, N, P, N]), pfet=True, lvt=True,
-                            off="VDD"), [])
-xr = max(x1, x2, x3) + 0.9
+xr = max(x1, x2) + 0.9
 ring(-xr, r0 - 0.9, xr, yt + 0.7, "VDD", ntap=True, ties=ties() + [-xr - 0.2, xr + 0.2])
 y = mchannel(yt + 0.7 + 0.41 + 0.6)
 
-mroute(-xr - 3.0)
+mroute(-xr - 3.0, {"C1": (3.0, 5.0)})
 save()

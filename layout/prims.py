@@ -351,8 +351,9 @@ def side(x, net):
     return "L" if x < 0 else "R"
 
 
-def mchannel(y):
-    # one metal 3 track for each piece; a paired net's left piece shares its track with its mirror image
+def mchannel(y, bridges=()):
+    # one metal 3 track for each piece; a paired net's left piece shares its track with its mirror image;
+    # bridges join the two halves of the named nets here, each between two VSS shields
     c = len(mchans)
     pieces = {}
     for ch, x, yy, net in pins:
@@ -366,6 +367,10 @@ def mchannel(y):
         elif k[1] != "R" or (swap(k[0]), "L") not in pieces:
             # a piece without its mirror image (a drawing fault) takes a track of its own
             tracks.append([k])
+    for i, n in enumerate(b for a in bridges for b in (a, swap(a))):
+        tracks += [[("VSS", "S%d" % i)], [(n, "B")]]
+    if bridges:
+        tracks.append([("VSS", "S")])
     ys = {k: y + 0.6 + i * TRACK for i, t in enumerate(tracks) for k in t}
     mchans.append((ys, pieces))
     channels.append(ys)
@@ -379,16 +384,18 @@ def pinshape(x, y, net):
     top.shapes(idx["m4label"]).insert(db.Text(net, db.Trans(g(x), g(y - 0.5))))
 
 
-def mroute(xbank, shield=0.4):
+def mroute(xbank, inner=None, shield=0.4):
     # spines in mirrored banks beside the rows, bridges joining a net's two halves above the last channel,
-    # a VSS shield on the axis and every port a metal 4 pin on the top edge
+    # a VSS shield on the axis and every port a metal 4 pin on the top edge; inner puts the spines of a
+    # paired net that meets no cap row over the devices: net: (x of its left spine, x of its mate's)
     where = {}
     for c, (ys, pieces) in enumerate(mchans):
-        for k in ys:
+        for k in pieces:
             where.setdefault(k, []).append(c)
     sides = {}
     for n, s in where:
         sides.setdefault(n, set()).add(s)
+    local = {k[0] for ys, _ in mchans for k in ys if k[1] == "B"}
     bridged = [n for n in sorted(sides) if {"L", "R"} <= sides[n]]
     spine = {}
     order = sorted(sides, key=lambda n: (FIRST.index(n) if n in FIRST else len(FIRST), n))
@@ -398,6 +405,8 @@ def mroute(xbank, shield=0.4):
             want |= {(n, "L"), (n, "R")}
         elif s != "C" and (len(where[(n, s)]) > 1 or n in PORTS or n in bridged):
             want.add((n, s))
+    for n, (a, b) in (inner or {}).items():
+        spine[(n, "L")], spine[(swap(n), "R")], spine[(swap(n), "L")], spine[(n, "R")] = -a, a, -b, b
     x = xbank
     for n in order + order:
         for k in [(n, "L"), (n, "R")]:
@@ -411,8 +420,8 @@ def mroute(xbank, shield=0.4):
     for c, (ys, pieces) in enumerate(mchans):
         for k, yt in ys.items():
             n, s = k
-            xs = pieces[k]
-            ends = [(n, "L"), (n, "R")] if s == "C" else [k]
+            xs = pieces.get(k, [])
+            ends = [k] if s in "LR" else [(n, "L"), (n, "R")]
             sx = [spine[e] for e in ends if e in spine]
             lo, hi = min(xs + sx) - 0.165, max(xs + sx) + 0.165
             box("m3", lo, yt - 0.165, max(hi, lo + 0.8), yt + 0.165)
@@ -429,6 +438,8 @@ def mroute(xbank, shield=0.4):
     y = max(max(ys.values()) for ys, _ in mchans) + 0.165 + 0.6
     vss = []
     for n in bridged:
+        if n in local:
+            continue
         vss.append(y)
         y += TRACK
         box("m3", min(spine[(n, "L")], spine[(n, "R")]) - 0.165, y - 0.165,
@@ -454,14 +465,16 @@ def mroute(xbank, shield=0.4):
     y0 = min(min(ys.values()) for ys, _ in mchans if ys) - 0.165
     box("m4", -shield / 2, y0, shield / 2, vss[-1] + 0.165)
     for ys, pieces in mchans:
-        if ("VSS", "C") in ys:
-            via3(0.0, ys[("VSS", "C")])
+        for (n, s), yt in ys.items():
+            if n == "VSS" and s[0] in "CS":
+                via3(0.0, yt)
     for yv in vss:
         via3(0.0, yv)
+    # every inner net named, so that the extraction pairs them by name
     done = set()
     for ys, pieces in mchans:
         for (n, s), yt in ys.items():
-            if n in PROBES and n not in done:
+            if n not in PORTS and n not in done:
                 top.shapes(idx["m3label"]).insert(db.Text(n, db.Trans(g(min(pieces[(n, s)])), g(yt))))
                 done.add(n)
     return yedge
