@@ -14,6 +14,9 @@ cw_v1p v1p 0 20f
 cw_v1n v1n 0 20f
 cw_v2p v2p 0 20f
 cw_v2n v2n 0 20f
+* sparse 1.3 fails the operating point at ss_cold on the extracted bias, and its transient fallback
+* finds a dead core; klu converges to the running one
+.option klu
 .control
 set num_threads=1
 save tr i(va1) i(va2) i(va3) i(vsup)

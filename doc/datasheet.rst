@@ -19,7 +19,8 @@ Block diagram
                  +----------+--------+---------- DAC1, DAC2, DAC3 ------+
     bias -> integ1, integ2, comp          CLK, RANGE, RESET_N -> sampler, CIC
 
-The analog blocks are transistor-level SPICE cells (circuit/). integ1 is drawn (layout/integ1.py). The CIC
+The analog blocks are transistor-level SPICE cells (circuit/). integ1, integ2 (layout/integ.py) and the bias
+(layout/bias.py) are drawn. The CIC
 is synthesisable SystemVerilog (rtl/cic.sv) and goes through the stock OpenROAD flow on sky130hd.
 
 Ports
@@ -78,42 +79,46 @@ delay is 3.05 µs (R = 64) and 3.09 µs (R = 32).
 Electrical characteristics
 --------------------------
 
-From the whole sign-off run on commit 3c0b67f (`.ci/run` on a clean clone, 2026-12-23). integ1 is simulated
-from its extracted layout (Magic's extraction with the fingers of each device merged, ``make extracted``)
-wherever a bench holds it. The extraction carries device mismatch and wiring capacitance, but no
-length-of-diffusion stress, gradient or wire resistance. The other blocks are schematics with estimated wire
-loads. Model figures come from the real-number model with parameters from block runs at the same corner.
+From the whole sign-off run on commit 4c728fc (`.ci/run` on a clean clone, 2026-12-23). integ1, integ2 and the
+bias are simulated from their extracted layouts (Magic's extraction with the fingers of each device merged,
+``make extracted``) wherever a bench holds them; the comparator and the sampler are schematics, and the wire
+loads between blocks are estimates. The extraction carries device mismatch and wiring capacitance, but no
+length-of-diffusion stress, gradient or wire resistance. Start-up comes from ``signoff sim`` of its bench
+after the repair of its operating point (the run gave no value at ss_cold). Model figures come from the
+real-number model with parameters from block runs at the same corner.
 
 ============================================ =========== ============================= =========== ====================
 Parameter                                    Limit       tt / ss_cold / ff_hot         Source      Run
 ============================================ =========== ============================= =========== ====================
-SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     67.7 / 66.7 / 71.2 dB         model       bench model
-SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     62.6 / 62.0 / 65.6 dB         model       bench model
-SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     73.7 dB (tt only)             extracted   bench sine
-same record and stimulus, 8 noise draws                  66.8 to 74.2 dB (tt)          model       bench model
-zero-input limit cycle, F = 8                1.4-2.8 MHz 1.79 / 1.67 / 2.06 MHz        extracted   bench lc8
-zero-input limit cycle, F = 16               1.4-2.8 MHz 2.02 / 1.66 / 2.27 MHz        extracted   bench lc16
-model limit cycle against transistors, F = 8 ±10 %       -3.9 / +5.4 / -3.4 %          model       bench model
-same, F = 16                                 ±10 %       +3.0 / +5.2 / -7.6 %          model       bench model
-DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.29 / 0.33 / 0.29 mV (worst) extracted   bench dc
-DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.40 / 0.44 / 0.22 mV (worst) extracted   bench dcfs
-input offset σ before trim                   ≤ 4 mV      2.27 mV (30 samples, tt)      extracted   bench offset
-mean of the same 30 samples                              -0.11 mV                      extracted   bench offset
-phase margin, integ1 / integ2                ≥ 55 °      63.8 / 70.3 ° worst (ff_hot)  ext. / sch. benches loop1, loop2
-op-amp 1 / op-amp 2 DC gain, VCM ± 0.45 V                71.1 / 74.3 dB worst (ff_hot) ext. / sch. integ_ol, integ2_ol
-bias start-up after the supply ramp          ≤ 20 µs     0.23 / 0.39 / 0.08 µs (worst) extracted   bench startup
-power, 32 MHz, zero input, CIC excluded      ≤ 2 mW      1.41 / 0.92 / 2.25 mW         extracted   bench lc16
-input-referred noise of integ1, 1-62.5 kHz               94.8 / 84.4 / 112.0 nV/√Hz    extracted   bench model, .noise
+SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     68.4 / 67.2 / 71.2 dB         model       bench model
+SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     63.6 / 64.2 / 66.0 dB         model       bench model
+SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     72.2 dB (tt only)             extracted   bench sine
+zero-input limit cycle, F = 8                1.4-2.8 MHz 1.67 / 1.60 / 2.03 MHz        extracted   bench lc8
+zero-input limit cycle, F = 16               1.4-2.8 MHz 1.94 / 1.61 / 2.21 MHz        extracted   bench lc16
+model limit cycle against transistors, F = 8 ±10 %       -2.5 / +3.9 / -2.5 %          model       bench model
+same, F = 16                                 ±10 %       +2.4 / +4.2 / -5.0 %          model       bench model
+DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.33 / 0.31 / 0.27 mV (worst) extracted   bench dc
+DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.38 / 0.48 / 0.43 mV (worst) extracted   bench dcfs
+input offset σ before trim                   ≤ 4 mV      2.34 mV (30 samples, tt)      extracted   bench offset
+mean of the same 30 samples                              0.21 mV                       extracted   bench offset
+phase margin, integ1 / integ2                ≥ 55 °      61.6 / 67.0 ° worst (ff_hot)  extracted   benches loop1, loop2
+op-amp 1 / op-amp 2 DC gain, VCM ± 0.45 V                72.8 / 73.6 dB worst (ff_hot) extracted   integ_ol, integ2_ol
+bias start-up after the supply ramp          ≤ 20 µs     0.30 / 0.51 / 0.10 µs (worst) extracted   bench startup
+power, 32 MHz, zero input, CIC excluded      ≤ 2 mW      1.51 mW (tt)                  extracted   bench lc16
+bias supply current                                      37.3 / 26.4 / 55.1 µA         extracted   bench bias_op
 ============================================ =========== ============================= =========== ====================
 
+In the table, "extracted" means integ1, integ2 and the bias from their layouts and the comparator and sampler
+from their schematics.
+
 The power limit holds at the typical corner, where the specification sets it. At ff_hot the op-amps' bias
-currents rise with the bias block's 14.95 uA and the supply is 1.98 V.
+currents rise with the bias block's 15.6 uA an output and the supply is 1.98 V.
 
 The noise figure is an estimate from .noise at the operating point. ngspice's devices are silent in a
 transient, so no transistor run contains noise, and the model adds it as a seeded white sequence. The model
 also adds an assumed 10 ps rms clock jitter. The 8192-sample transistor record holds 7 noise bins in the band,
 so its SNDR is a check that the transistors convert, not a measurement of the converter. Over eight noise
-draws the model gives 66.8 to 74.2 dB on the same record and stimulus at tt, and the transistor figure lies
+draws the model gives 68.4 to 75.6 dB on the same record and stimulus at tt (run on 4c728fc), and the transistor figure lies
 inside that spread. The long model records move by about 2 dB over four draws (67.7 to 69.7 dB at F = 16,
 tt).
 
@@ -149,7 +154,9 @@ Limit-cycle frequency against DC input: transistor dc and lc8 runs and the model
 
 .. image:: integ1_layout.png
 
-Layout of integ1, 148.9 x 284.7 µm.
+Layout of integ1, 201.5 x 288.1 µm (58036 µm²); integ2 (doc/integ2_layout.png) is 201.5 x 273.6 µm (55115
+µm²) and the bias (doc/bias_layout.png) 88.0 x 39.7 µm (3493 µm²). Every port is a metal-4 pin on the top
+edge.
 
 Model
 -----

@@ -152,6 +152,21 @@ Time step of the comparator benches
 Benches
 -------
 
+Start-up targets from a failed operating point
+  On the extracted bias at ss_cold, the startup bench's operating point failed gmin and source stepping under
+  Sparse 1.3, and ngspice's transient fallback landed on a dead core (1.80 uA target against 7.5 uA running),
+  so the row gave no value (whole run on 4c728fc). With ``.option klu`` the point converges at every corner
+  (0.51 us worst). With the planted start-up fault no solver found the running state at ss_cold (KLU, nodesets,
+  gmin and pivot options tried), and the bias stays dead through the record (20 pA): meas/settle.py now prints
+  a dead target whose current also ends dead as the record length, unsettled, and still fails on a dead target
+  beside a live current. The fault is caught on a probe configuration of the startup row alone.
+
+Short model loop with one phase of a level
+  With integ2's caps ten times too large the 6 us loop of bench model_tt held one whole high phase and no whole
+  low one, and the DAC level measure divided by zero, so the circuit fault gave no value instead of a miss. A
+  level with no whole phase now takes its open phase after the last edge; runs with whole phases are unchanged
+  (sndr_f16_short 69.3494 dB at tt before and after), and the fault reads 51.95 dB.
+
 Sine record past its time limit
   On the extracted integ1 the 1 ns sine record had not finished after the bench's 40 minutes in the whole
   run, because the extraction adds about 500 wiring capacitors to the loop (lc16 at tt took 222 s against
@@ -222,6 +237,58 @@ Loop runs slowed by the extracted fingers
   lc8 at ff_hot has no single figure: its cycles run 12 to 20 clock samples, and a maximum step of 2, 1.99,
   2.01 and 1.98 ns gives 2.264, 2.214, 2.189 and 2.046 MHz on Magic's netlist and 2.051, 2.242, 2.189 and
   2.046 MHz merged. Its recorded figure moves whenever the numerics do.
+
+Layout of the mirrored op-amps
+------------------------------
+
+integ1 and integ2 are drawn by one script (layout/integ.py) as mirror images about a VSS shield on the axis.
+Figures below are from ``signoff sim`` on the merged extractions, at the corner named.
+
+End dummies that LVS kept
+  A dummy finger at each end of the input pair's diffusion, both sides on TAIL and the gate on VSS, is no
+  shorted device, so LVS counted one nfet_01v8_lvt more than the schematic. The schematic now holds the pair's
+  end dummies (xmdum, W 20 / L 2, off), and their junctions load TAIL in every simulation as drawn. The PMOS and
+  mirror islands end on their rail, so their dummies are shorted devices and LVS drops them. In the bias the
+  dummies of xm2 sit on vs with the gate on vs, also shorted.
+
+rrk in two halves
+  rrk drawn as two mirrored halves read W 0.7 / L 48 in LVS against W 0.35 / L 24 in the schematic. The
+  schematic holds the two 50 k halves in parallel, 25 k as before.
+
+Latch-up distance in the wide rings
+  With three rows of devices in one ring, 150 um wide, Magic found 31 P-diffusion and 21 N-diffusion edges over
+  15 um from a tap (LU.3, LU.2). A tap bar now runs between the rows of each ring, tied into the channel above.
+
+Mirror ratios across finger widths
+  The first mirrored drawing put the loads and CMFB loads in W 3 fingers, the PB diode, bleeders and xm10 in W
+  6 and the IB mirror in W 2. opamp1_gain read 68.2 dB at ff_hot (bench integ_ol; 73.3 dB with integ1's
+  schematic in a copy of the same deck, 68.5 dB with the bias schematic alone), with the output common mode at
+  0.697 V against 0.745 V on the schematic. The kit's models change with width, so a mirror of fingers of
+  another width does not keep its drawn ratio. Every PB- and CMO-gated PMOS is now a W 6 finger of one island,
+  and every IB-gated device of L 1 a W 4 finger: 72.8 dB at ff_hot.
+
+Cascode-source wiring and the phase margin
+  With the bleeders two rows above the pair and C1 and C2 bridged across the top of the block from spines at
+  its edges, c1 carried 159 fF of wiring and pm_integ1 read 52.0 degrees at ff_hot (bench loop1, limit 55);
+  deleting c1's and c2's wiring capacitors from a copy of the netlist gave 66.9 degrees. The pair's ring now
+  sits under the PMOS well, C1 and C2 are bridged in the channel over the bleeders, and their spines run over
+  the pair: c1 64.0 fF (66.3 fF on the old drawing), pm_integ1 61.6 degrees at ff_hot.
+
+MIM top plates under metal 4
+  Magic counts metal 4 over metal 3 across the whole top plate. Two test cells of one 30 x 30 um MIM,
+  extracted with ``signoff extract``: 76.9 fF between the plates' nets with metal 4 over the whole plate, 5.4
+  fF with a 1 um strap along one edge. The top plate (capm) lies between the two metals at metal 4's
+  potential and screens them, and the kit's MIM model holds the plate's own capacitance, so the difference is
+  not physical. Every MIM is now reached by a 0.8 um metal-4 strap along one edge with one row of vias, so the
+  extraction adds only the strap's share: SP's wiring fell from 317 fF to 190 fF. Listed as mim_plate, a tool
+  item.
+
+Unity-gain rows on a plateau
+  Benches integ1_gbw and integ2_gbw read where (OUTP - OUTN)/(SP - SN) crosses 0 dB, but above about 10 MHz the
+  ratio flattens at -0.2 to -0.9 dB (the feedforward through the integrating caps), so a sub-dB change moves
+  the crossing by tens of percent: gbw1 at tt read 88.0 MHz on the old drawing and 69.3 MHz on the first
+  mirrored one, where the ratio at 10 MHz differs by 0.3 dB. The loop-gain rows (pm_integ1, pm_integ2) give
+  the crossover; the gbw rows stand as they are.
 
 Model
 -----

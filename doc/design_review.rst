@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reading it against the specification and by stepping the ideal loop
 equations over each CLK half period. Each fault below was shown by a concrete case, and the plan was fixed before
 the circuits were drawn up. A second reading of the plan added the start-up case S1. A review of the first whole
-sign-off run added D1 to D6, and a review of the run on 2f6e81c added D7 onwards. No limit was eased.
+sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, and a layout review of integ1 added D17 onwards. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,49 @@ sign-off run added D1 to D6, and a review of the run on 2f6e81c added D7 onwards
        delays within 6 ps of the 24 us loop and the levels within 1e-6.
      - The faults check of the whole run: fault_circuit_model reads 52.7 dB in 100 s (``signoff sim`` of
        model_tt on a patched copy).
+   * - D17
+     - integ1's PMOS loads and second stage had no dummies, X1 owning both ends of each island (X1 X1 X2 X2 X2
+       X2 X1 X1): with the kit's length-of-diffusion parameters the main loads' currents differ by 1.5 % and the
+       CMFB loads' by 1.3 %, about 2 mV at the modulator input, which no extraction shows.
+     - high
+     - Every matched island of integ1 and integ2 straddles the axis in a pattern that is its own mirror image
+       with the pair swapped, with a dummy finger at each end on its own diffusion (README, Layout). The
+       pair's dummies are in the schematic (xmdum). The bias's pair and mirror carry end dummies too.
+     - LVS of integ1.toml, integ2.toml and bias.toml in the whole run on 4c728fc. No simulation carries the
+       stress: Magic extracts no distances to the diffusion's ends.
+   * - D18
+     - integ1's paired nets were not mirror images: SP/SN 314.0/320.2 fF, X1/X2 199.9/211.0 fF, ZA/ZB
+       128.9/137.2 fF; SP-X2 6.7 fF against SN-X1 0.3 fF.
+     - high
+     - Both op-amps drawn as mirror images about a VSS shield on the axis: shared mirrored tracks, bridges
+       between VSS shields, spines in mirrored banks.
+     - ``make pairs`` (meas/pairs.py, tests/test_pairs.py) on Magic's extractions of 4c728fc: every total within
+       0.42 fF and every coupling within 0.28 fF, against an aim of 1 % or 1 fF (doc/pairs.txt).
+   * - D19
+     - The ports were bare metal-3 labels inside integ1, VDD between the pair's rows.
+     - medium
+     - Every port of integ1, integ2 and bias is a metal-4 pin with its pin shape on the top edge; the tap rings
+       are tied in every gap of the row under them, with tap bars between the rows of each ring.
+     - LVS and DRC (KLayout deck and Magic) of the three configurations, whole run on 4c728fc.
+   * - D20
+     - About 212 fF of metal 4 over metal 3 beside each 5 pF cap, where metal 4 covered the top plate.
+     - medium
+     - Not physical: the top plate screens the two metals, and Magic counts them across it (76.9 fF against 5.4
+       fF for one 30 um MIM with full cover and with an edge strap). Every MIM is reached by a 0.8 um strap.
+     - Pending mim_plate (a tool item); SP's extracted total 190.1 fF against 317.2 fF (doc/pairs.txt).
+   * - D21
+     - The mirrored drawing first cost phase margin and gain: c1 carried 159 fF (pm_integ1 52.0 degrees at
+       ff_hot) and fingers of unequal width bent the mirror ratios (opamp1_gain 68.2 dB at ff_hot).
+     - high
+     - C1 and C2 bridged over the bleeders with spines over the pair; every PB- and CMO-gated PMOS in W 6
+       fingers, the IB mirror in W 4 (design notes).
+     - Rows pm_integ1 (61.6 degrees) and opamp1_gain (72.8 dB) at ff_hot in the whole run on 4c728fc.
+   * - D22
+     - The startup bench took its targets from an operating point that failed at ss_cold on the extracted bias
+       and fell back to a dead core, so the row gave no value (whole run on 4c728fc).
+     - medium
+     - The bench solves its operating point with KLU.
+     - Row startup at the three corners and both ramps (``signoff sim`` after the repair: 0.51 us worst).
 
 Op-amp first stage with bleeders
 --------------------------------

@@ -20,4 +20,5 @@ while not it.at_end():
         view.set_layer_properties(it, p)
     it.next()
 box = view.active_cellview().cell.dbbox()
-view.save_image(png, int(1000 * box.width() / box.height()), 1000)
+scale = 1000 / max(box.width(), box.height())
+view.save_image(png, int(scale * box.width()), int(scale * box.height()))

@@ -4,7 +4,8 @@ Reads startup_op.txt (tramp and the target currents, from an operating point
 with the supply on) and startup_tran.txt (the currents during the supply ramp),
 both ngspice wrdata files, and prints settle_us = max(0, t_settled - tramp).
 A current that has not settled well inside the record prints the record length
-after the ramp, a lower bound, with settled = 0.
+after the ramp, a lower bound, with settled = 0; so does one whose operating point
+found no running state while the current ends dead.
 """
 import os
 import sys
@@ -79,14 +80,20 @@ def settle_time(t, currents, targets, tramp):
     """max(0, t_settled - tramp) in seconds, each current's own figure, and whether all settled."""
     if len(currents) != len(targets) or len(targets) == 0:
         raise SettleError(f"{len(currents)} currents against {len(targets)} targets")
-    for n, target in enumerate(targets):
-        if not LIVE_A[0] <= target <= LIVE_A[1]:
+    if t[-1] < tramp:
+        raise SettleError(f"record ends at {t[-1]:.4g} s, before the ramp ends at {tramp:.4g} s")
+    each = []
+    for n, (i, target) in enumerate(zip(currents, targets)):
+        if LIVE_A[0] <= target <= LIVE_A[1]:
+            each.append(settle_one(t, i, target))
+        elif abs(i[-1]) < LIVE_A[0]:
+            # no running state found, and the current is dead at the record's end: it never started
+            print(f"settle: target {n + 1} is {target:.4g} A and the current ends dead at {i[-1]:.4g} A", file=sys.stderr)
+            each.append(None)
+        else:
             raise SettleError(
                 f"target {n + 1} is {target:.4g} A, not live ({LIVE_A[0]:.3g} to {LIVE_A[1]:.3g} A)"
             )
-    if t[-1] < tramp:
-        raise SettleError(f"record ends at {t[-1]:.4g} s, before the ramp ends at {tramp:.4g} s")
-    each = [settle_one(t, i, target) for i, target in zip(currents, targets)]
     each = [t[-1] if e is None or t[-1] - e < MIN_TAIL_S else e for e in each]
     settled = max(each) < t[-1]
     if not settled and t[-1] - tramp < MIN_BOUND_S:

@@ -82,13 +82,25 @@ def test_worst_of_several(tmp_path, order):
     assert figure(r.stdout, "settle_us") == pytest.approx(4 * math.log(20), abs=0.02)
 
 
-def test_dead_target_fails(tmp_path):
+def test_dead_target_with_a_live_current_fails(tmp_path):
     t = np.linspace(0, 41e-6, 4101)
-    write_case(tmp_path, 1e-6, t, [np.full_like(t, 2e-11)], [2e-11])
+    write_case(tmp_path, 1e-6, t, [rise(t, 1e-6, 1e-6, 10e-6)], [2e-11])
     r = run(tmp_path)
     assert r.returncode != 0
     assert "not live" in r.stderr
     assert "settle_us" not in r.stdout
+
+
+def test_dead_target_with_a_dead_current_is_the_record_as_bound(tmp_path):
+    t = np.linspace(0, 41e-6, 4101)
+    cur = [rise(t, 1e-6, 1e-6, 10e-6), np.full_like(t, 2e-11)]
+    for order in ([0, 1], [1, 0]):
+        write_case(tmp_path, 1e-6, t, [cur[k] for k in order], [[10e-6, 1.8e-6][k] for k in order])
+        r = run(tmp_path)
+        assert r.returncode == 0, r.stderr
+        assert "ends dead" in r.stderr
+        assert figure(r.stdout, "settle_us") == pytest.approx(40.0, abs=0.01)
+        assert figure(r.stdout, "settled") == 0
 
 
 def test_dead_transient_prints_the_record_as_bound(tmp_path):

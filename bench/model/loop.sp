@@ -98,9 +98,24 @@ while k <= nr
   end
   let k = k + 1
 end
-let dac_hi = s1/nh
-let dac2_hi = s2/nh
-let dac3_hi = s3/nh
+* a run too short for a whole phase of a level takes the open one after its last edge
+let nhd = nh
+if nh eq 0
+  let ta = xr$&nr
+  let tq = (tm[nt-1] - ta)/4
+  let t0 = ta + tq
+  let t1 = tm[nt-1] - tq
+  meas tran h1open avg d1 from=$&t0 to=$&t1
+  meas tran h2open avg d2 from=$&t0 to=$&t1
+  meas tran h3open avg d3 from=$&t0 to=$&t1
+  let s1 = h1open
+  let s2 = h2open
+  let s3 = h3open
+  let nhd = 1
+end
+let dac_hi = s1/nhd
+let dac2_hi = s2/nhd
+let dac3_hi = s3/nhd
 let s1 = 0
 let s2 = 0
 let s3 = 0
@@ -123,9 +138,23 @@ while k <= nf
   end
   let k = k + 1
 end
-let dac_lo = s1/nl
-let dac2_lo = s2/nl
-let dac3_lo = s3/nl
+let nld = nl
+if nl eq 0
+  let ta = xf$&nf
+  let tq = (tm[nt-1] - ta)/4
+  let t0 = ta + tq
+  let t1 = tm[nt-1] - tq
+  meas tran l1open avg d1 from=$&t0 to=$&t1
+  meas tran l2open avg d2 from=$&t0 to=$&t1
+  meas tran l3open avg d3 from=$&t0 to=$&t1
+  let s1 = l1open
+  let s2 = l2open
+  let s3 = l3open
+  let nld = 1
+end
+let dac_lo = s1/nld
+let dac2_lo = s2/nld
+let dac3_lo = s3/nld
 echo "dac_phases_high = $&nh"
 echo "dac_phases_low = $&nl"
 

@@ -14,42 +14,50 @@ doc/datasheet.rst.
 
 ## Results
 
-From the whole `signoff run` on commit 3c0b67f in a clean clone (`.ci/run` with HOME unset, 2026-12-23, 38
-minutes on 8 cores), corners tt, ss_cold and ff_hot: pwsdm SIGNOFF PASS (34 of 34 rows, 3 of 3 faults),
-integ1 SIGNOFF PASS. integ1 is simulated from its extracted layout (the merged netlist of `make extracted`)
-wherever a bench holds it, and the other blocks are schematics with estimated wire loads. signoff labels every
-row "schematic", also where integ1 ran extracted (listed as row_labels, a tool item, in signoff/pending), so
-the source column below says which ran extracted. Model rows come from the real-number model with parameters
-from block runs at the same corner. "Before" is the whole run on 086c3f5.
+From the whole `signoff run` on commit 4c728fc in a clean clone (`.ci/run` with HOME unset, 2026-12-23, 55
+minutes on 8 cores with `make crossings` running beside it), corners tt, ss_cold and ff_hot. integ1, integ2
+and the bias are simulated from their extracted layouts (the merged netlists of `make extracted`) wherever a
+bench holds them; the comparator and the sampler are schematics, and the wire loads between blocks are
+estimates. In that run 33 of 34 rows were met; startup gave no value at ss_cold, because the operating point
+that gives its targets failed on the extracted bias and fell back to a dead core. The bench now solves that
+point with KLU (design notes), and its figures below come from `signoff sim` of startup on the tree after the
+repair. bias_startup_off and fault_circuit_model are repaired the same way (below). integ1, integ2 and bias
+each ended SIGNOFF PASS. signoff labels every row "schematic", also where blocks ran extracted (row_labels, a
+tool item in signoff/pending), so the source column says which ran extracted. Model rows come from the
+real-number model with parameters from block runs at the same corner. "Before" is the whole run on 3c0b67f,
+with integ1 alone drawn.
 
 | Row | Limit | Worst | tt / ss_cold / ff_hot | Before, worst | Source |
 |---|---|---|---|---|---|
-| sndr_f16_tt, sndr_f16 | >= 60 dB tt, >= 57 dB | 66.7 dB | 67.7 / 66.7 / 71.2 dB | 66.8 dB | model, 131072 samples |
-| sndr_f8_tt, sndr_f8 | >= 54 dB tt, >= 51 dB | 62.0 dB | 62.6 / 62.0 / 65.6 dB | 60.9 dB | model, 65536 samples |
-| sndr_f16_stretch | 66 dB tt, printed | 67.7 dB | tt only | 68.4 dB | model |
-| model_lc | +-10 % | +5.4 % | -3.9 / +5.4 / -3.4 % | -3.8 % | model against transistors, F = 8 |
-| model_lc16 (the project's) | +-10 % | -7.6 % | +3.0 / +5.2 / -7.6 % | not run | model against transistors, F = 16 |
-| sndr_f16_short (the project's) | >= 60 dB tt | 69.1 dB | tt only | not run | model, 6 us loop |
-| sndr_transistor | >= 57 dB | 73.7 dB | tt only, 8192 samples | 70.4 dB | integ1 extracted |
-| lc_f8 | 1.4 to 2.8 MHz | 1.67 MHz | 1.79 / 1.67 / 2.06 MHz | 1.72 MHz | integ1 extracted |
-| lc_f16 | 1.4 to 2.8 MHz | 1.66 MHz | 2.02 / 1.66 / 2.27 MHz | 1.70 MHz | integ1 extracted |
-| dc_error | +-5 mV | 0.33 mV | 0.29 / 0.33 / 0.29 mV worst of -0.5, 0, 0.5 V | 3.16 mV | integ1 extracted |
-| dc_large | +-8 mV | 0.44 mV | 0.40 / 0.44 / 0.22 mV worst of +-0.8 V | 4.97 mV | integ1 extracted |
-| offset_sigma | <= 4 mV | 2.27 mV | 30 samples at tt | 2.23 mV | integ1 extracted (see below) |
-| offset_mean (the project's, printed) | +-1 mV | -0.11 mV | 30 samples at tt | not printed | integ1 extracted |
-| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 63.8 / 57.7 deg | 71.9 / 79.4 / 63.8 and 66.0 / 71.4 / 57.7 deg | 57.1 / 61.0 deg | integ1 extracted, bias block |
-| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 70.3 / 59.3 deg | 75.6 / 80.9 / 70.3 and 67.5 / 73.6 / 59.3 deg | 60.0 / 68.6 deg | schematic, bias block |
-| startup | <= 20 us | 0.39 us | 0.23 / 0.39 / 0.08 us (1 us ramp), 0 at 100 us | 0.38 us | integ1 extracted |
-| power | <= 2 mW | 1.41 mW | tt only (0.92 at ss_cold, 2.25 at ff_hot, not a row) | 0.969 mW | integ1 extracted |
-| opamp1_gain (the plan's) | >= 70 dB | 71.1 dB | 79.9 / 80.4 / 71.1 dB | 49.9 dB | integ1 extracted |
-| opamp2_gain (the plan's) | >= 50 dB | 74.3 dB | 81.8 / 82.2 / 74.3 dB | 51.5 dB | schematic |
-| slew_integ1 (the plan's) | >= 6 V/us | 15.3 V/us | 20.9 / 15.3 / 30.2 V/us | 11.0 V/us | integ1 extracted |
-| slew_integ2 (the plan's) | >= 13 V/us | 15.0 V/us | 22.6 / 15.0 / 35.9 V/us | 13.4 V/us | schematic |
-| start_lc8, start_lc16, start_dc, start_dcfs, start_sine (the project's) | 0 | 0 | every run of each bench | 3 (lc8, tt) | integ1 extracted |
+| sndr_f16_tt, sndr_f16 | >= 60 dB tt, >= 57 dB | 67.2 dB | 68.4 / 67.2 / 71.2 dB | 66.7 dB | model, 131072 samples |
+| sndr_f8_tt, sndr_f8 | >= 54 dB tt, >= 51 dB | 63.6 dB | 63.6 / 64.2 / 66.0 dB | 62.0 dB | model, 65536 samples |
+| sndr_f16_stretch | 66 dB tt, printed | 68.4 dB | tt only | 67.7 dB | model |
+| model_lc | +-10 % | +3.9 % | -2.5 / +3.9 / -2.5 % | +5.4 % | model against transistors, F = 8 |
+| model_lc16 (the project's) | +-10 % | -5.0 % | +2.4 / +4.2 / -5.0 % | -7.6 % | model against transistors, F = 16 |
+| sndr_f16_short (the project's) | >= 60 dB tt | 69.3 dB | tt only | 69.1 dB | model, 6 us loop |
+| sndr_transistor | >= 57 dB | 72.2 dB | tt only, 8192 samples | 73.7 dB | three blocks extracted |
+| lc_f8 | 1.4 to 2.8 MHz | 1.60 MHz | 1.67 / 1.60 / 2.03 MHz | 1.67 MHz | three blocks extracted |
+| lc_f16 | 1.4 to 2.8 MHz | 1.61 MHz | 1.94 / 1.61 / 2.21 MHz | 1.66 MHz | three blocks extracted |
+| dc_error | +-5 mV | 0.33 mV | 0.33 / 0.31 / 0.27 mV worst of -0.5, 0, 0.5 V | 0.33 mV | three blocks extracted |
+| dc_large | +-8 mV | 0.48 mV | 0.38 / 0.48 / 0.43 mV worst of +-0.8 V | 0.44 mV | three blocks extracted |
+| offset_sigma | <= 4 mV | 2.34 mV | 30 samples at tt | 2.27 mV | three blocks extracted (see below) |
+| offset_mean (the project's, printed) | +-1 mV | 0.21 mV | 30 samples at tt | -0.11 mV | three blocks extracted |
+| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 61.6 / 52.3 deg | 70.2 / 78.4 / 61.6 and 62.2 / 68.7 / 52.3 deg | 63.8 / 57.7 deg | integ1, bias extracted |
+| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 67.0 / 51.2 deg | 74.4 / 81.7 / 67.0 and 61.6 / 68.3 / 51.2 deg | 70.3 / 59.3 deg | integ2, bias extracted |
+| startup | <= 20 us | 0.51 us | 0.30 / 0.51 / 0.10 us (1 us ramp), 0 at 100 us | 0.39 us | three blocks extracted, after the repair |
+| power | <= 2 mW | 1.51 mW | tt only | 1.41 mW | three blocks extracted |
+| opamp1_gain (the plan's) | >= 70 dB | 72.8 dB | 80.5 / 80.9 / 72.8 dB | 71.1 dB | integ1, integ2 extracted |
+| opamp2_gain (the plan's) | >= 50 dB | 73.6 dB | 81.7 / 82.2 / 73.6 dB | 74.3 dB | integ2 extracted |
+| slew_integ1 (the plan's) | >= 6 V/us | 17.4 V/us | 22.5 / 17.4 / 32.8 V/us | 15.3 V/us | integ1, integ2 extracted |
+| slew_integ2 (the plan's) | >= 13 V/us | 20.0 V/us | 23.9 / 20.0 / 38.8 V/us | 15.0 V/us | integ2 extracted |
+| start_lc8, start_lc16, start_dc, start_dcfs, start_sine (the project's) | 0 | 0 | every run of each bench | 0 | three blocks extracted |
 | cic_failures / cic_checked | 0 / >= 100 | 0 / 1088 | no corner | 0 / 1088 | Icarus, model bitstream |
 | cic_reset | 0 | 0 | no corner | 0 | Icarus |
 | flow_violations | 0 | 0 | no corner | 0 | routed CIC |
 | slack_slow / slack_fast | >= 0 ns | 0.506 / 0.126 ns | hold at both | same | routed CIC, 5% derate |
+
+Power rose from 1.41 to 1.51 mW at tt: the drawn bias gives 10.57 uA an output against 9.94 on the schematic,
+because its mirrors are fingers of one width, so the kit's width-dependent models no longer bend their ratio.
 
 The start_* rows count the CLK edges with BS high before the first sampling edge after reset. Their "before"
 is bench lc8 at tt on 2f6e81c with the new measure. The op-amp gains are the worst of outputs at VCM and VCM
@@ -58,22 +66,26 @@ length-of-diffusion stress or gradient, which the extraction does not carry, and
 the project keeps signoff's default capacitance-only extraction; the offset figures hold no more than that.
 Bench slew1 reached its operating point at ss_cold only by ngspice's transient fallback (a note of the run).
 
-Three planted faults are caught in the same run: bias_startup_off (the start-up injector's gate on VSS, fails
-startup with 40 us), fault_circuit_model (both integrating capacitors of integ2 drawn ten times too large,
-fails the project's sndr_f16_short with 53.6 dB on bench model_tt), and fault_logic (the third comb's delay
-never loaded, fails cic_failures with 1088); the faults took 90 s after the rows, against 703 s before. A
-fourth, integ1_crossed_gate, is caught by LVS in integ1.toml.
+Three planted faults stand in signoff/pwsdm.toml: bias_startup_off (the start-up injector's gate on VSS, in
+the schematic and the drawing, fails startup with 40 us), fault_circuit_model (both integrating capacitors of
+integ2 drawn and written ten times too large, fails the project's sndr_f16_short with 51.95 dB on bench
+model_tt), and fault_logic (the third comb's delay never loaded, fails cic_failures with 1088). The first two
+rebuild the extractions (``make extracted``). In the whole run on 4c728fc fault_logic was caught and the other
+two gave no value (a dead start-up target, a DAC level measure with no whole phase); after the repairs
+fault_circuit_model reads 51.95 dB (``signoff sim`` of model_tt on a patched copy) and bias_startup_off is
+caught on a probe configuration of the startup row alone. A fourth, integ1_crossed_gate, is caught by LVS in
+integ1.toml.
 
-On the sine bench's own stimulus and 8192-sample record, the model reads 67.6 dB for its first noise draw and
-66.8 to 74.2 dB over eight draws at tt, beside the transistors' 73.7 dB (bench model in the same run).
+On the sine bench's own stimulus and 8192-sample record, the model reads 68.5 dB for its first noise draw and
+68.4 to 75.6 dB over eight draws at tt, beside the transistors' 72.2 dB (bench model in the same run).
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| bias | circuit/bias.spice | constant-gm reference with start-up, three 10 uA outputs |
-| integ1 | circuit/integ1.spice, layout/integ1.py | op-amp 1 (bled cascode first stage), 100 k input and DAC resistors, 5 pF, reset switches, drawn |
-| integ2 | circuit/integ2.spice | op-amp 2 (as op-amp 1), 100 k, 2.5 pF, reset switches |
+| bias | circuit/bias.spice, layout/bias.py | constant-gm reference with start-up, three 10 uA outputs, drawn |
+| integ1 | circuit/integ1.spice, layout/integ.py | op-amp 1 (bled cascode first stage), 100 k input and DAC resistors, 5 pF, reset switches, drawn |
+| integ2 | circuit/integ2.spice, layout/integ.py | op-amp 2 (as op-amp 1), 100 k, 2.5 pF, reset switches, drawn |
 | comp | circuit/comp.spice | hysteresis strings with RANGE taps, preamp, StrongARM latch, SR latch reset by RST |
 | sampler | circuit/sampler.spice | reset and RANGE synchronisers, strobe, clock gate, DAC flip-flop, single-device DAC switches |
 | top | circuit/pwsdm.spice | wiring only |
@@ -107,36 +119,73 @@ Bench sampler_ron (schematic) adds it beside each switch:
 The complement lowers the on-resistance only where it is lowest already, and costs DAC delay (rise / fall),
 slower falling edges and supply charge, so the switches stay single devices.
 
-## Layout of integ1
+## Layout
 
-`make gds` writes build/gds/integ1.gds from layout/integ1.py (klayout.db on the kit's layers), and `make
-layout_png` draws doc/integ1_layout.png. The input pair is a common-centroid array (ABBA over BAAB, 8 fingers
-of W 5 / L 2 a side, with dummies) in a p-tap ring. The loads and the second stage are interdigitated in an
-n-well with an n-tap ring, with the bleeders and both load pairs interleaved X1 X2 X2 X1 and the second-stage
-sinks interleaved by side. Each Rin and Rdac is four interleaved 24.9 um strips in series, and the CMFB sense
-resistors sixteen. C1 and C2 stand side by side, as do the Miller caps.
+`make gds` draws integ1 and integ2 with layout/integ.py (one circuit, two cap sizes) and the bias with
+layout/bias.py, on klayout.db and the kit's layers, from the primitives in layout/prims.py; `make layout_png`
+draws doc/CELL_layout.png. No GDS is committed. Every port is a metal-4 pin (71/16 with its 71/5 label) on the
+block's top edge, and every tap ring is tied to its rail in each gap of the row under it and at its corners.
 
-The benches simulate integ1 from the project's own extraction. `make extracted` has Magic extract the GDS
-(signoff extract) and layout/fingers.py turn the fingers of each device (same four nets, model, w and l) into
-one kit instance with m and mult equal to their number, with each finger's junction areas and every wiring
-capacitor (142 MOSFETs to 40). signoff signs it off through integ1's `extracted` key, which requires it to
-match the schematic and to hold Magic's capacitance. The loop figures at tt equal those on Magic's netlist to
-the printed digits, and a loop run takes about 20% less time (doc/design_notes.rst). The extraction carries
-device mismatch and wiring capacitance. It has no length-of-diffusion stress or gradient, which Magic does not
-extract, and no wire resistance, because the project keeps signoff's default capacitance-only extraction.
+The op-amps are drawn as mirror images about a VSS shield on the axis: each item left of the axis is placed
+again mirrored on the right with the paired nets swapped (SP/SN, C1/C2, X1/X2, ZA/ZB, AOP/AON, OUTN/OUTP,
+INP/INN, DN/DP). Each matched island straddles the axis in a pattern that is its own mirror image with the
+pair swapped, so both devices see the same distances to the diffusion's ends, and it ends in a dummy finger at
+each end on its own diffusion:
+
+| Island | Fingers | Pattern (units of two fingers) |
+|---|---|---|
+| input pair | W 5 / L 2, two rows | A B A B over B A B A, end dummies (xmdum in the schematic) |
+| PMOS: bleeders, loads, CMFB loads, PB, VBC and CMO diodes | W 6 / L 3, one island | each pair a centroid a side, every PB- and CMO-gated device in the same fingers |
+| second-stage sinks | W 16 / L 2 | A B B A B A A B |
+| output PMOS | W 10 / L 1.2 | A B A B B B A A A B A B (common centroid) |
+| IB mirror | W 4 / L 1 | TAIL CT TAIL RT TAIL IB TAIL RT TAIL CT TAIL |
+| Rin, Rdac a side | four 24.9 um strips each | rin rdac rdac rin, a common centroid a side |
+
+A paired net's left piece shares its metal-3 track with its mirror image, the two halves of a net are joined by
+a bridge between two VSS shields, and C1 and C2 are bridged over the bleeders with their spines over the pair.
+Every MIM is reached by a 0.8 um metal-4 strap along one edge, because Magic counts metal 4 over metal 3 across
+a top plate that screens it (design notes; pending mim_plate). The bias draws its k = 4 pair as B B A B B with
+end dummies and its PMOS mirror as two rows of fourteen units with xm3, xm4 and the three outputs each centred.
 
 ![integ1](doc/integ1_layout.png)
 
-signoff/integ1.toml judges the drawn integ1 alone, in the same run:
+Paired-net wiring capacitance of integ1 from Magic's extraction (`make pairs`, doc/pairs.txt, on the tree of
+4c728fc); integ2 reads the same to 0.01 fF. The aim is 1 % or 1 fF, whichever is larger. Couplings compare
+C(a, n) with C(b, swap(n)) for every other net n; the worst is given.
 
-| Item | Result |
-|---|---|
-| size | 148.9 x 284.7 um, 42373 um2 (35332 um2 before the bleeders) |
-| DRC, KLayout deck and Magic | no violation |
-| LVS | 68 devices and 14 ports match |
-| wiring capacitance | 2613 fF (2219 fF before) |
-| gbw1, op-amp 1 unity-gain frequency, >= 20 MHz | 88.0, 139.3, 52.6 MHz at tt, ss_cold, ff_hot (extracted), DC gain 81.2, 82.5, 74.0 dB at x = 0 |
-| fault integ1_crossed_gate | caught by LVS |
+| Pair | Total, fF | Difference | Worst coupling difference | Before (2f6e81c drawing, review) |
+|---|---|---|---|---|
+| SP / SN | 190.1 / 189.7 | 0.42 fF | 0.20 fF (to VSS) | 314.0 / 320.2 fF; SP-X2 6.7 against SN-X1 0.3 fF |
+| C1 / C2 | 64.0 / 64.4 | 0.38 fF | 0.28 fF (to VSS) | |
+| X1 / X2 | 182.7 / 183.1 | 0.42 fF | 0.27 fF (to VSS) | 199.9 / 211.0 fF |
+| ZA / ZB | 41.6 / 41.6 | 0.00 fF | 0.21 fF | 128.9 / 137.2 fF; ZB-AOP 7.5 against ZA-AON 0 fF |
+| AOP / AON | 153.4 / 153.4 | 0.03 fF | 0.20 fF | |
+| OUTP / OUTN | 124.7 / 124.7 | 0.03 fF | 0.15 fF | SN-OUTN 12.5 against SP-OUTP 7.6 fF |
+| INP / INN, DP / DN | 37.3, 34.2 each | 0.00 fF | 0.15 fF | |
+| inner resistor nodes (rin, rdac, rcn/rcp) | 5.5 to 8.7 | 0.00 fF | 0.15 fF | |
+
+| Block | Size | Area | Wiring C | LVS | Own row (extracted, tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|
+| integ1 | 201.5 x 288.1 um | 58036 um2 (42373 before, 35332 on 2f6e81c) | 3022 fF (2613 before, 2219 on 2f6e81c) | match, 14 ports | gbw1 >= 20 MHz: 85.4 / 136.5 / 52.5 MHz |
+| integ2 | 201.5 x 273.6 um | 55115 um2 (not drawn before) | 2985 fF | match, 14 ports | gbw2 >= 20 MHz: 71.1 / 127.0 / 44.8 MHz |
+| bias | 88.0 x 39.7 um | 3493 um2 (not drawn before) | 415 fF | match, 5 ports | itot_bias <= 40 uA at tt: 37.3 uA (26.4 and 55.1 uA at ss_cold and ff_hot, bench bias_op) |
+
+Sizes, areas, wiring and own rows are from the configurations' runs in the whole run on 4c728fc; the bias's
+ss_cold and ff_hot currents from `signoff sim` of bias_op on the same extraction. The plan's 40 uA is the bias
+share of its power budget at tt, so the row holds at tt; at ff_hot the constant-gm core runs 55 uA. DRC (the
+kit's KLayout deck and Magic) finds no violation in any of the three. The mirrored drawing is larger and carries
+more wiring than the drawing it replaces, because every paired net has a spine on each side. Fault
+integ1_crossed_gate (a crossed gate in the pair's upper row) is caught by LVS.
+
+The benches simulate the drawn blocks from the project's own extraction. `make extracted` has Magic extract
+each GDS (signoff extract) and layout/fingers.py turn the fingers of each device (same four nets, model, w and
+l) into one kit instance with m and mult equal to their number, with each finger's junction areas and every
+wiring capacitor (164 MOSFETs to 46 in integ1, 83 to 14 in the bias). signoff signs each off through its
+`extracted` key, which requires it to match the schematic and to hold Magic's capacitance. The extraction
+carries device mismatch and wiring capacitance. It has no length-of-diffusion stress or gradient, which Magic
+does not extract (the mirrored islands cancel the first by their drawing), and no wire resistance, because
+the project keeps signoff's default capacitance-only extraction. The estimated wire loads of circuit/pwsdm.spice
+all sit on nets between blocks and stay until the top level is drawn.
 
 The kit's standard cells of the sampler are simulated without junction areas, because signoff keeps their plain SPICE.
 `make junctions` puts the sampler on Magic-extracted copies of them instead, which delays the DAC edges by 122
@@ -170,27 +219,28 @@ phase 0): 70.1 dB at ss_cold and 73.7 dB at ff_hot.
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the two crossings of the passives against the
-transistors (doc/crossings.txt, integ1 extracted by Magic and the other blocks schematic, run on the tree of
-c44e44f with the bleeding op-amps and the latch reset, outside CI). Every block works at both, and every row
-of the specification and of the project holds there.
+transistors (doc/crossings.txt, integ1, integ2 and the bias extracted and the other blocks schematic, run on the
+tree of 4c728fc beside its whole run, outside CI; startup ran before its operating point moved to KLU and
+converged at both crossings). Every block works at both, and every row of the specification and of the project
+holds there. lc8 at hot_rchigh has the least room: 1.445 MHz against 1.4 MHz (1.585 MHz on 3c0b67f).
 
 | Bench | hot_rchigh: ff, 1.62 V, 125 C, res and cap high | cold_rclow: ss, 1.62 V, -40 C, res and cap low |
 |---|---|---|
-| bias_op, total current | 35.7 uA | 36.9 uA |
-| startup, 1 us / 100 us ramp | 0.26 / 0 us | 0.35 / 0 us |
-| integ_ol, gain at x = 0 / +-0.9 V | 74.2 / 70.4 dB | 82.4 / 80.8 dB |
-| integ2_ol, gain at x = 0 / +-0.9 V | 77.3 / 73.1 dB | 83.7 / 82.0 dB |
-| loop1, margin differential / common mode | 74.3 / 69.8 deg | 70.9 / 61.4 deg |
-| loop2, margin differential / common mode | 77.3 / 70.4 deg | 74.4 / 64.6 deg |
+| bias_op, total current | 37.4 uA | 37.8 uA |
+| startup, 1 us / 100 us ramp | 0.32 / 0 us | 0.46 / 0 us |
+| integ_ol, gain at x = 0 / +-0.9 V | 75.7 / 71.7 dB | 82.8 / 81.1 dB |
+| integ2_ol, gain at x = 0 / +-0.9 V | 77.5 / 73.0 dB | 83.7 / 81.8 dB |
+| loop1, margin differential / common mode | 72.8 / 66.5 deg | 68.6 / 57.3 deg |
+| loop2, margin differential / common mode | 76.4 / 65.9 deg | 73.6 / 56.7 deg |
 | comp_delay, decision at +0.1 / -0.1 mV | 0.48 / 0.36 ns | 0.92 / 0.82 ns |
 | sampler_ron, NMOS / PMOS | 161.6 / 161.3 ohm | 128.9 / 163.2 ohm |
-| lc8 / lc16 | 1.585 / 1.543 MHz | 2.308 / 2.308 MHz |
-| dc error at -0.5 / 0 / +0.5 V | -0.07 / 0.13 / 0.08 mV | -0.15 / 0.20 / 0.35 mV |
+| lc8 / lc16 | 1.445 / 1.524 MHz | 2.308 / 2.293 MHz |
+| dc error at -0.5 / 0 / +0.5 V | -0.25 / 0.24 / 0.19 mV | -0.08 / 0.22 / 0.35 mV |
 | CLK edges with BS high before the first sample, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
-| power (lc16) | 1.274 mW | 1.315 mW |
+| power (lc16) | 1.365 mW | 1.400 mW |
 
-The input noise of integ1 at 100 kHz reads 114.5 nV/rtHz at hot_rchigh (integ_ol .noise, an estimate),
-above the plan's 100 nV/rtHz, and stands in the pending list.
+The input noise of integ1 at 100 kHz read 114.5 nV/rtHz at hot_rchigh on the earlier drawing (integ_ol .noise,
+an estimate, not run again here), above the plan's 100 nV/rtHz, and stands in the pending list.
 
 ## Model
 
@@ -290,13 +340,14 @@ Verilog (12 or 13), and bench flow needs Yosys, OpenROAD and the OpenROAD flow s
     make ci
 
 `make sim` runs one bench at one corner (BENCH=lc8 and CORNER=tt unless given). `make ci` is the test
-command, which CI runs: the unit tests of the measurements, the GDS of integ1 and its merged extraction, then
-`signoff run` on every configuration in signoff/ (pwsdm.toml and integ1.toml). Each target installs the
+command, which CI runs: the unit tests of the measurements, the GDS of integ1, integ2 and the bias and their merged extractions, then
+`signoff run` on every configuration in signoff/ (pwsdm, integ1, integ2 and bias). Each target installs the
 pinned Python packages that it needs (numpy 2.4.6, and pytest 9.2.0 for the tests) and Icarus where it is
 missing. `make block BENCH=integ_ol
 CORNER=ff_hot` runs one of the block benches (blocks/blocks.toml). Outside CI, `make crossings`, `make
 sine_corners` and `make junctions` write doc/crossings.txt, doc/sine_corners.txt and doc/kit_junctions.txt,
-and `make layout_png` draws doc/integ1_layout.png. `make plots` draws doc/sndr_amplitude.png,
+and `make layout_png` draws doc/integ1_layout.png, doc/integ2_layout.png and doc/bias_layout.png; `make pairs`
+writes doc/pairs.txt. `make plots` draws doc/sndr_amplitude.png,
 doc/spectrum_f16.png and doc/lc_dc.png from the last whole run's folder (build/signoff/pwsdm/spec) with
 matplotlib 3.11.2; the committed plots come from the run on 3c0b67f above.
 
