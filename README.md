@@ -21,7 +21,9 @@ bench holds them; the comparator and the sampler are schematics, and the wire lo
 estimates. In that run 33 of 34 rows were met; startup gave no value at ss_cold, because the operating point
 that gives its targets failed on the extracted bias and fell back to a dead core. The bench now solves that
 point with KLU (design notes), and its figures below come from `signoff sim` of startup on the tree after the
-repair. bias_startup_off and fault_circuit_model are repaired the same way (below). integ1, integ2 and bias
+repair. bias_startup_off and fault_circuit_model are repaired the same way (below). The whole `.ci/run` on a clean clone of
+9eafd01, after the repairs, ended SIGNOFF PASS on pwsdm (34 of 34 rows, 3 of 3 faults), integ1, integ2 and bias
+in 64 minutes, with every figure of the table as below. integ1, integ2 and bias
 each ended SIGNOFF PASS. signoff labels every row "schematic", also where blocks ran extracted (row_labels, a
 tool item in signoff/pending), so the source column says which ran extracted. Model rows come from the
 real-number model with parameters from block runs at the same corner. "Before" is the whole run on 3c0b67f,
