@@ -2,8 +2,8 @@ comp offset at vc, one v2 ramp up, rsel 1, y = +1
 vdd VDD 0 {vdd}
 vib vdib 0 {vdd}
 iib vdib IB 10u
-vp v2ps 0 PWL(0.000n {vcm-0.1706769} 100.000n {vcm-0.1706769} 2600.000n {vcm-0.1446769})
-vn v2ns 0 PWL(0.000n {vcm+0.1706769} 100.000n {vcm+0.1706769} 2600.000n {vcm+0.1446769})
+vp v2ps 0 PWL(0.000n {vcm-0.1417529} 100.000n {vcm-0.1417529} 2600.000n {vcm-0.1157529})
+vn v2ns 0 PWL(0.000n {vcm+0.1417529} 100.000n {vcm+0.1417529} 2600.000n {vcm+0.1157529})
 rp v2ps V2P 100
 rn v2ns V2N 100
 vhp hps 0 {vrefp}
@@ -28,7 +28,7 @@ meas tran q0 FIND v(Q) AT=100.0n
 meas tran tu WHEN v(Q)=$&vh RISE=1 TD=100.0n
 let eu = floor((tu-10n)/31.25n)*31.25n+10n
 meas tran vu FIND v2d AT=$&eu
-let os = (vu-3.250000e-04+0.315354*(1))*0.760252*1e3
+let os = (vu-3.250000e-04+0.257506*(1))*0.795000*1e3
 if q0 > vh
   echo "start state wrong, no offset"
 else

@@ -2,8 +2,8 @@ comp threshold h y and offset, slow v2 ramps, both rsel, both y
 vdd VDD 0 {vdd}
 vib vdib 0 {vdd}
 iib vdib IB 10u
-vp v2ps 0 PWL(0.000n {vcm-0.1601769} 100.000n {vcm-0.1601769} 1662.500n {vcm-0.1551769} 3225.000n {vcm-0.1601769} 3255.250n {vcm-0.1601769} 3256.250n {vcm+0.1551769} 3356.250n {vcm+0.1551769} 4918.750n {vcm+0.1601769} 6481.250n {vcm+0.1551769} 6511.500n {vcm+0.1551769} 6512.500n {vcm-0.1273362} 6612.500n {vcm-0.1273362} 8175.000n {vcm-0.1223362} 9737.500n {vcm-0.1273362} 9767.750n {vcm-0.1273362} 9768.750n {vcm+0.1223362} 9868.750n {vcm+0.1223362} 11431.250n {vcm+0.1273362} 12993.750n {vcm+0.1223362} 13024.000n {vcm+0.1223362})
-vn v2ns 0 PWL(0.000n {vcm+0.1601769} 100.000n {vcm+0.1601769} 1662.500n {vcm+0.1551769} 3225.000n {vcm+0.1601769} 3255.250n {vcm+0.1601769} 3256.250n {vcm-0.1551769} 3356.250n {vcm-0.1551769} 4918.750n {vcm-0.1601769} 6481.250n {vcm-0.1551769} 6511.500n {vcm-0.1551769} 6512.500n {vcm+0.1273362} 6612.500n {vcm+0.1273362} 8175.000n {vcm+0.1223362} 9737.500n {vcm+0.1273362} 9767.750n {vcm+0.1273362} 9768.750n {vcm-0.1223362} 9868.750n {vcm-0.1223362} 11431.250n {vcm-0.1273362} 12993.750n {vcm-0.1223362} 13024.000n {vcm-0.1223362})
+vp v2ps 0 PWL(0.000n {vcm-0.1312529} 100.000n {vcm-0.1312529} 1662.500n {vcm-0.1262529} 3225.000n {vcm-0.1312529} 3255.250n {vcm-0.1312529} 3256.250n {vcm+0.1262529} 3356.250n {vcm+0.1262529} 4918.750n {vcm+0.1312529} 6481.250n {vcm+0.1262529} 6511.500n {vcm+0.1262529} 6512.500n {vcm-0.1047754} 6612.500n {vcm-0.1047754} 8175.000n {vcm-0.0997754} 9737.500n {vcm-0.1047754} 9767.750n {vcm-0.1047754} 9768.750n {vcm+0.0997754} 9868.750n {vcm+0.0997754} 11431.250n {vcm+0.1047754} 12993.750n {vcm+0.0997754} 13024.000n {vcm+0.0997754})
+vn v2ns 0 PWL(0.000n {vcm+0.1312529} 100.000n {vcm+0.1312529} 1662.500n {vcm+0.1262529} 3225.000n {vcm+0.1312529} 3255.250n {vcm+0.1312529} 3256.250n {vcm-0.1262529} 3356.250n {vcm-0.1262529} 4918.750n {vcm-0.1312529} 6481.250n {vcm-0.1262529} 6511.500n {vcm-0.1262529} 6512.500n {vcm+0.1047754} 6612.500n {vcm+0.1047754} 8175.000n {vcm+0.0997754} 9737.500n {vcm+0.1047754} 9767.750n {vcm+0.1047754} 9768.750n {vcm-0.0997754} 9868.750n {vcm-0.0997754} 11431.250n {vcm-0.1047754} 12993.750n {vcm-0.0997754} 13024.000n {vcm-0.0997754})
 rp v2ps V2P 100
 rn v2ns V2N 100
 vhp hps 0 PWL(0.000n {vrefp} 3255.250n {vrefp} 3256.250n {vrefn} 6511.500n {vrefn} 6512.500n {vrefp} 9767.750n {vrefp} 9768.750n {vrefn} 13024.000n {vrefn})
@@ -32,8 +32,8 @@ meas tran vu0 FIND v2d AT=$&eu0
 meas tran vd0 FIND v2d AT=$&ed0
 let th0 = (vu0+vd0)/2
 let hm0 = -th0/(1)
-let os0 = (th0+0.315354*(1))*0.760252*1e3
-let hy0 = (vu0-vd0)*0.760252*1e3
+let os0 = (th0+0.257506*(1))*0.795000*1e3
+let hy0 = (vu0-vd0)*0.795000*1e3
 echo "h_r1_yp = $&hm0"
 echo "offset_r1_yp_mv = $&os0"
 echo "hyst_r1_yp_mv = $&hy0"
@@ -45,8 +45,8 @@ meas tran vu1 FIND v2d AT=$&eu1
 meas tran vd1 FIND v2d AT=$&ed1
 let th1 = (vu1+vd1)/2
 let hm1 = -th1/(-1)
-let os1 = (th1+0.315354*(-1))*0.760252*1e3
-let hy1 = (vu1-vd1)*0.760252*1e3
+let os1 = (th1+0.257506*(-1))*0.795000*1e3
+let hy1 = (vu1-vd1)*0.795000*1e3
 echo "h_r1_ym = $&hm1"
 echo "offset_r1_ym_mv = $&os1"
 echo "hyst_r1_ym_mv = $&hy1"
@@ -58,8 +58,8 @@ meas tran vu2 FIND v2d AT=$&eu2
 meas tran vd2 FIND v2d AT=$&ed2
 let th2 = (vu2+vd2)/2
 let hm2 = -th2/(1)
-let os2 = (th2+0.249672*(1))*0.800210*1e3
-let hy2 = (vu2-vd2)*0.800210*1e3
+let os2 = (th2+0.204551*(1))*0.830000*1e3
+let hy2 = (vu2-vd2)*0.830000*1e3
 echo "h_r0_yp = $&hm2"
 echo "offset_r0_yp_mv = $&os2"
 echo "hyst_r0_yp_mv = $&hy2"
@@ -71,8 +71,8 @@ meas tran vu3 FIND v2d AT=$&eu3
 meas tran vd3 FIND v2d AT=$&ed3
 let th3 = (vu3+vd3)/2
 let hm3 = -th3/(-1)
-let os3 = (th3+0.249672*(-1))*0.800210*1e3
-let hy3 = (vu3-vd3)*0.800210*1e3
+let os3 = (th3+0.204551*(-1))*0.830000*1e3
+let hy3 = (vu3-vd3)*0.830000*1e3
 echo "h_r0_ym = $&hm3"
 echo "offset_r0_ym_mv = $&os3"
 echo "hyst_r0_ym_mv = $&hy3"

@@ -5,10 +5,10 @@ vip inp_s 0 {vcm}
 vin inn_s 0 {vcm}
 
 .control
-save v(clk) v(bs) v(xdut.ck)
-tran 2n 24u
+save v(clk) v(bs) v(xdut.ck) v(xdut.q) v(xdut.rst) v(xdut.xc.pap) v(xdut.xc.pan)
+tran 2n 24u 0 $&loop_step
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk) v(bs) v(xdut.ck)
+wrdata loop.txt v(clk) v(bs) v(xdut.ck) v(xdut.q) v(xdut.rst) v(xdut.xc.pap) v(xdut.xc.pan)
 .endc
 .end

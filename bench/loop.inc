@@ -1,6 +1,11 @@
 * modulator with its bench sources: supply, reference, clock, range and reset
 * klu: 17% faster than sparse with the same result; it breaks .noise
 .option klu
+
+* largest time step of every loop deck's tran line
+.csparam loop_step=2n
+* trtol 1, not 7: at 7 the step control lets the latch resolve against its input (design notes, latch decisions)
+.option trtol=1
 .include circuit/pwsdm.spice
 xdut vdd 0 vrefp vrefn vcm inp inn clk range rstn bs stb pwsdm
 

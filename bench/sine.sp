@@ -6,11 +6,11 @@ vip inp_s 0 sin({vcm} {amplitude / 2} {ftone} {trel})
 vin inn_s 0 sin({vcm} {-amplitude / 2} {ftone} {trel})
 
 .control
-save v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-* 1 ns: at 2 ns the integrator peaks move by 7 and 13%, beyond their spread over tone phases
-tran 1n 263u
+save v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.q) v(xdut.rst) v(xdut.xc.pap) v(xdut.xc.pan)
+* the loop step of bench/loop.inc; the 1 ns kept before was chosen with trtol 7 (README, the sine record)
+tran 1n 263u 0 $&loop_step
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+wrdata loop.txt v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.q) v(xdut.rst) v(xdut.xc.pap) v(xdut.xc.pan)
 .endc
 .end

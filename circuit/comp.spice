@@ -18,14 +18,15 @@ xrp13 sp12 sp13 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrp14 sp13 sp14 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrp15 sp14 sp15 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrp16 sp15 sp16 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
-xrp17 sp16 sp17 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
+xrp17 sp16 sp17 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2  $ tap after 17 units: a 0.17, h8 0.205 (tap sweep)
 xrp18 sp17 sp18 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrp19 sp18 sp19 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
-xrp20 sp19 sp20 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2  $ tap after 20 units: a 0.20, h8 0.25
-xrp21 sp20 sp21 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
+xrp20 sp19 sp20 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
+xrp21a sp20 sp20h VSS sky130_fd_pr__res_high_po w=0.69 l=1.03  $ tap after 20.5 units: a 0.205, h16 0.258 (tap sweep)
+xrp21b sp20h sp21 VSS sky130_fd_pr__res_high_po w=0.69 l=1.03  $ half a unit: one head and 1.03 um of body against a 3.2 um unit's one head, by the kit's sheet and head values
 xrp22 sp21 sp22 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrp23 sp22 sp23 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
-xrp24 sp23 sp24 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2  $ tap after 24 units: a 0.24, h16 0.316
+xrp24 sp23 sp24 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrp25 sp24 sp25 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrp26 sp25 sp26 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrp27 sp26 sp27 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
@@ -119,14 +120,15 @@ xrn13 sn12 sn13 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn14 sn13 sn14 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn15 sn14 sn15 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn16 sn15 sn16 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
-xrn17 sn16 sn17 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
+xrn17 sn16 sn17 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2  $ tap after 17 units: a 0.17, h8 0.205 (tap sweep)
 xrn18 sn17 sn18 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn19 sn18 sn19 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
-xrn20 sn19 sn20 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2  $ tap after 20 units: a 0.20, h8 0.25
-xrn21 sn20 sn21 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
+xrn20 sn19 sn20 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
+xrn21a sn20 sn20h VSS sky130_fd_pr__res_high_po w=0.69 l=1.03  $ tap after 20.5 units: a 0.205, h16 0.258 (tap sweep)
+xrn21b sn20h sn21 VSS sky130_fd_pr__res_high_po w=0.69 l=1.03  $ half a unit: one head and 1.03 um of body against a 3.2 um unit's one head, by the kit's sheet and head values
 xrn22 sn21 sn22 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn23 sn22 sn23 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
-xrn24 sn23 sn24 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2  $ tap after 24 units: a 0.24, h16 0.316
+xrn24 sn23 sn24 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn25 sn24 sn25 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn26 sn25 sn26 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn27 sn26 sn27 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
@@ -205,14 +207,14 @@ xrn99 sn98 sn99 VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 xrn100 sn99 HN VSS sky130_fd_pr__res_high_po w=0.69 l=3.2
 
 * tap select, RSEL = 1 picks h16; gates only, no dc current
-xtp16n sp24 RSEL vcp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt: on at mid rail at ss_cold
-xtp16p sp24 RSELB vcp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, l 0.35 is its minimum
-xtp8n sp20 RSELB vcp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
-xtp8p sp20 RSEL vcp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as above
-xtn16n sn24 RSEL vcn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of p side
-xtn16p sn24 RSELB vcn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror of p side
-xtn8n sn20 RSELB vcn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of p side
-xtn8p sn20 RSEL vcn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror of p side
+xtp16n sp20h RSEL vcp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt: on at mid rail at ss_cold
+xtp16p sp20h RSELB vcp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, l 0.35 is its minimum
+xtp8n sp17 RSELB vcp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
+xtp8p sp17 RSEL vcp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as above
+xtn16n sn20h RSEL vcn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of p side
+xtn16p sn20h RSELB vcn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror of p side
+xtn8n sn17 RSELB vcn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of p side
+xtn8p sn17 RSEL vcn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror of p side
 
 * bias, 10u in, tail 4 x 10u
 xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, vov about 0.15 at 10u

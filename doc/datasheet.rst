@@ -66,7 +66,7 @@ integrators are released on the second rising CLK edge after RESET_N rises, and 
 edges later. A sampling edge is a rising CLK edge with STB high. The comparator decides on it, and BS and the
 DAC take the decision on the following falling edge, 16.0 to 16.5 ns later at the DAC outputs.
 
-RANGE passes two flip-flops on CLK. It selects the comparator's hysteresis tap (h = 0.32 at F = 16, 0.25 at
+RANGE passes two flip-flops on CLK. It selects the comparator's hysteresis tap (h = 0.258 at F = 16, 0.205 at
 F = 8) and the strobe. The CIC synchronises it again, clears itself on a change and holds DVALID low for three
 words. DVALID also stays low for the first three words after reset. The first valid word comes 4R samples
 (8 µs) after the release or the change.
@@ -178,15 +178,19 @@ preamp lag (ns)                  2.36        3.03        2.07
 CK to DAC edge, rise / fall (ns) 16.15/16.20 16.39/16.47 16.04/16.07
 reset state v1 / v2 (V)          0.152/0.194 0.404/0.564 0.113/0.135
 integ1 noise (nV/√Hz)            94.8        84.4        112.0
-limit cycle F = 8, trans. (MHz)  1.761       1.682       2.123
-limit cycle F = 8, model (MHz)   1.692       1.772       2.051
-limit cycle F = 16, trans. (MHz) 1.935       1.662       2.221
-limit cycle F = 16, model (MHz)  1.993       1.749       2.051
-model, loop delay +2 / -2 ns (%) -3.6 / +23  -1.6 / +1.3 +1.8 / -2.5
+limit cycle F = 8, trans. (MHz)  2.410       1.600       2.078
+limit cycle F = 8, model (MHz)   2.532       1.682       2.026
+limit cycle F = 16, trans. (MHz) 2.071       1.994       2.572
+limit cycle F = 16, model (MHz)  2.019       1.891       2.641
+loop delay +2/-2 ns, F = 8 (%)   -7.9 / +3.1 +1.6 / +5.7 -1.9 / +2.3
+loop delay +2/-2 ns, F = 16 (%)  +2.1 / -1.8 -1.6 / +1.9 +2.0 / -1.9
 ================================ =========== =========== ===========
 
-The transistor loops of bench model run at a 0.25 ns step and start the model from the integrating
-capacitors' voltages where RST falls.
+The limit-cycle and loop-delay rows come from ``signoff sim`` of bench model with the hysteresis taps at 17
+and 20.5 units (the delay rows worst of four start states); the others from the whole run on 3c0b67f.
+
+The transistor loops of bench model run at the loop step of every loop bench (2 ns largest step, trtol 1)
+and start the model from the integrating capacitors' voltages where RST falls.
 
 With ideal parameters the model gives eq. 10 of "Continuous-Time Sigma-Delta Modulator With an Embedded
 Pulsewidth Modulation" within 1.5 dB (63.2 and 69.2 dB at F = 8 and F = 16), and at a 1 GHz sampling rate
@@ -195,9 +199,10 @@ with h = 0.5 it runs at 2 MHz within 2% and follows 1 - x² within 2% up to x = 
 Limits of use
 -------------
 
-The transistor loop benches run at a largest step of 2 ns (limit cycle, DC error) and 1 ns (sine record). At
-those steps the comparator latch can resolve against its input (150 to 220 mV at ff_hot, 16 MHz, 2 ns), so
-their figures carry some false decisions; only bench model's loops run at 0.25 ns. The input noise of integ1
+Every transistor loop bench runs at a largest step of 2 ns with trtol 1 and counts the sampling edges where the
+latch goes against the preamp by more than 10 mV (0 at every corner, rows against_lc8 to against_model_tt).
+A +-2 ns change of loop delay moves the model's limit cycle by more than half of one fs/N step at some
+corners (pending lc_delay_m2 and lc16_delay_p2). The input noise of integ1
 is 100.8 nV/√Hz at 100 kHz at ff_hot against the design plan's 100 nV/√Hz (an estimate from .noise). The
 kit's standard cells of the sampler are simulated without junction areas. Magic-extracted copies delay the
 DAC edges by 0.12 to 0.43 ns (`make junctions`, schematic sampler).

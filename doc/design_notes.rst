@@ -310,6 +310,57 @@ Threshold trips outside their ramps
   A threshold outside its slow ramp let the next segment's trip pass as a plausible figure. The deck now
   counts trips past their own ramp (missed_r1 and missed_r0, one a tap), and the model refuses any.
 
+Taps off a frequency step
+  Bench model read lc_delay_m2_pct = +23.1 at tt, F = 8: 2 ns less loop delay moved the model from 1.69 to
+  about 2.08 MHz, so h8 sat at a step's edge. ``python3 -m meas.tapsweep`` (doc/tapsweep.txt) runs the model
+  at every whole tap, scaling the measured thresholds about their offset by h(k)/h(k0), at nominal delay and
+  at +-2 ns, over 16 fixed-seed start states (the measured reset, and draws within +-0.2 V of it), on bench
+  model's figures at the three corners and both crossings. Two tries and a check of the measure; no tap meets
+  the aim of 6 % at F = 8 and 3 % at F = 16 at every set:
+
+  1. Whole taps, on figures of the tree with h8 at 20 and h16 at 24 units: the tap that is good moves with
+     the set (F = 8: tt at 14, 15, 21 and 22 units, ss_cold at 14, 18 to 20 and 23 to 25, ff_hot at 15 to 18
+     and 23 to 25), so no tap holds all five. The least worst shift was 13.1 % at 17 units (15.0 % at 20) and 9.0 % at 24.
+  2. Half taps at 16.5 to 23.5 (F = 8) and 20.5 to 27.5 units (F = 16), by a copy of the sweep: at F = 16,
+     20.5 units holds the three corners within 2.8 % (hot_rchigh +6.2 %); at F = 8 none holds the three.
+  3. Other start-state draws (4 states, draws within +-0.02 V, the seed alone; those tables not kept): the
+     least worst tap moved between 17, 21 and 22 units at F = 8 and between 20, 21 and 24 at F = 16. A
+     +-2 ns change mostly moves the nearly lossless loop to another of its orbits, whose frequencies spread by
+     up to 20 % over the start states at one tap, rather than across one clean fs/N step.
+
+  With no tap in the middle of a step everywhere, each tap is chosen for the room its frequencies leave to the
+  1.4 to 2.8 MHz band over every set and start state, and then for the shift. h8 moved to 17 units: 1.62 to
+  2.55 MHz, at least 9.0 % inside the band (at 20 units 1.42 to 2.50 MHz, 1.5 %), and the least worst shift,
+  13.1 %. h16 moved to 20.5 units, a tap in the middle of unit 21, which is split into two 1.03 um halves of
+  one head each: 1.62 to 2.61 MHz, 6.9 % inside the band (at 24 units 1.47 to 2.43 MHz, 4.9 %), and within
+  2.8 % at the three corners, but 13.9 % at cold_rclow against 9.0 % at 24. The measured thresholds read
+  0.2046 and 0.2575 V at tt against 0.2048 and 0.2579 from 17/83 and 20.5/79.5 (bench model).
+
+  Bench model after the move (``signoff sim`` at each corner and crossing, four start states, +2 / -2 ns):
+
+  ============  =====================  ======================  ======================
+  set           F = 8                  F = 16                  transistors, 16 / 32 MHz
+  ============  =====================  ======================  ======================
+  tt            -7.87 / +3.09 %        +2.06 / -1.83 %         2.410 / 2.071 MHz
+  ss_cold       +1.61 / +5.72 %        -1.61 / +1.87 %         1.600 / 1.994 MHz
+  ff_hot        -1.90 / +2.33 %        +1.97 / -1.93 %         2.078 / 2.572 MHz
+  hot_rchigh    +1.40 / -1.91 %        -1.88 / +8.52 %         1.922 / 1.673 MHz
+  cold_rclow    +2.06 / -2.07 %        -8.09 / +10.38 %        2.300 / 2.446 MHz
+  ============  =====================  ======================  ======================
+
+  Before, on bench model's figures with h8 at 20 and h16 at 24 units: F = 8 +1.83 / +8.31, +1.89 / +2.20 and
+  -5.77 / +14.98 % at tt, ss_cold and ff_hot, F = 16 -1.63 / +1.72, -5.58 / -1.45 and -1.70 / +2.05 %.
+  lc_delay_p2 at tt stays in the pending list. The transistor lc8 at hot_rchigh moved from 1.431 to 1.922 MHz,
+  away from the 1.4 MHz limit.
+
+  The sweep run again on bench model's figures after the move (doc/tapsweep.txt) puts the least worst shift at
+  20 units for F = 8 (13.4 %, against 14.9 % at 17) and at 24 units for F = 16 (10.3 %, against 16.9 % at
+  20.5). The worst shift of a tap moves by several % with the figures it runs on, as much as the taps differ,
+  so it ranks no tap firmly; the taps stand for their room to the band (17 units: 1.62 to 2.55 MHz; 20.5
+  units: 1.62 to 2.64 MHz) and for the rows at the three corners, which 20 and 24 units missed three times
+  (F = 8 at tt and ff_hot, F = 16 at ss_cold) against once.
+  The rows lc_delay_p2 to lc16_delay_m2 hold the shift at every corner, worst over four start states.
+
 DAC edge asymmetry costs SNDR
   The ideal model with 2 ns between rising and falling DAC edges loses 9 dB at F = 8 and 15 dB at F = 16,
   because the pulse-width error then follows (1 - x^2) and folds into a second harmonic. The transistor
@@ -371,6 +422,105 @@ Transistor loop decided against its input at a 2 ns step
   falling one at tt, which drifts v1 by about 0.5 mV/us against the transistors (shifted by hand, the
   model follows the whole 24 us at 32 MHz, tt). And at ff_hot, 32 MHz the transistors decide 7 mV above the
   static threshold on the loop's fast ramp, a dynamic threshold that no bench measures.
+
+Latch decisions set by the step control
+  The 0.25 ns step still let decisions go against the preamp (3 of 378 in lc8 at ff_hot). CK comes out of a
+  gate and puts no breakpoint into the run; one 0.30 ns step covered the whole CK rise with Q falling inside
+  it. The truncation check passed it: the latch's charges, a few fC, sit under the default chgtol of 10 fC,
+  and trtol is 7. Every loop bench now prints ``against``, the sampling edges where Q (5 ns after CK crosses
+  0.3 V) goes against the preamp differential at that crossing by more than 10 mV, with the edges judged and
+  the worst (meas/decisions.py). Settings tried, lc8 and lc16 with integ1, integ2 and bias extracted,
+  ``signoff sim`` of copies of the decks, 2855587 side by side on one machine; the other times are with 6 to
+  27 runs beside each, so they rank only within one row:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - setting
+       - tree
+       - lc8 against, tt / ss_cold / ff_hot
+       - lc8 MHz
+       - lc16 against
+       - lc8 time
+     * - 2 ns
+       - 2855587
+       - ff_hot 14, worst 715 mV
+       - 2.058
+       -
+       - 185 s
+     * - 0.25 ns
+       - 2855587
+       - ff_hot 3
+       - 2.123
+       -
+       - 363 s
+     * - 2 ns, trtol 1
+       - 2855587
+       - ff_hot 0
+       - 2.109
+       -
+       - 282 s
+     * - 2 ns, chgtol 1e-16
+       - 2855587
+       - ff_hot 0
+       - 2.116
+       -
+       - 304 s
+     * - 2 ns
+       - 9eafd01
+       - ff_hot 14, worst 654 mV
+       - 2.025
+       -
+       - 246 s
+     * - 2 ns, trtol 3
+       - 9eafd01
+       - ff_hot 12
+       - 2.212
+       - ff_hot 8, worst 420 mV
+       - 287 s
+     * - 2 ns, chgtol 1e-15
+       - 9eafd01
+       - ff_hot 2, worst 33 mV
+       - 2.065
+       - ff_hot 2, worst 30 mV
+       - 278 s
+     * - 2 ns, comb
+       - 9eafd01
+       - ff_hot 0
+       - 2.065
+       -
+       - 359 s
+     * - 2 ns, comb, trtol 3
+       - 9eafd01
+       - ff_hot 0
+       - 2.085
+       -
+       - 388 s
+     * - 2 ns, trtol 2
+       - 9eafd01
+       - 0 / 0 / 0
+       - 1.652 / 1.600 / 2.078
+       - 1 (48 mV) / 0 / 0
+       - 286 to 333 s
+     * - 2 ns, trtol 1
+       - 9eafd01
+       - 0 / 0 / not run
+       - 1.652 / 1.600
+       - 0 / 0 / 0
+       - 358 to 359 s
+     * - 2 ns, trtol 1, taps at 17 and 20.5 units
+       - this tree
+       - 0 / 0 / 0
+       - 2.410 / 1.600 / 2.078
+       - 0 / 0 / 0
+       - 1453 to 1468 s
+
+  The comb is four pulse sources at 5.2, 5.6, 6.0 and 6.4 ns into each 31.25 ns period, each on its own
+  1 MOhm to ground, which touch no node of the IP: their edges are breakpoints across the CK rise. It gave 0
+  at ff_hot but cost more than trtol 1, and a comb tied to one clock phase would have to follow every change
+  of the sampling delay. trtol 2 left one firm decision in lc16 at tt. Every loop deck now takes trtol 1 and a
+  2 ns largest step from bench/loop.inc, bench model's loops too (they ran at 0.25 ns). The reference runs of
+  ``make stepref`` (doc/stepref.txt) hold it against 0.25 ns and 0.125 ns runs with finer tolerances.
 
 Logic
 -----

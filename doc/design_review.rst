@@ -255,6 +255,26 @@ sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, and
      - medium
      - The bench solves its operating point with KLU.
      - Row startup at the three corners and both ramps (``signoff sim`` after the repair: 0.51 us worst).
+   * - D23
+     - The whole-loop figures were partly the simulator's: with trtol 7 the step control let the comparator
+       latch resolve against its input (lc8 at ff_hot, 2 ns: 14 of 378 decisions, the worst against 654 mV;
+       at 0.25 ns still 3).
+     - high
+     - Every loop bench prints the decisions against the preamp (meas/decisions.py, tests/test_decisions.py),
+       held at 0 by rows against_lc8 to against_model_tt; every loop deck takes trtol 1 and a 2 ns largest
+       step from bench/loop.inc (design notes, latch decisions set by the step control).
+     - lc8 and lc16 at the three corners and bench model at the corners and both crossings: 0 against
+       (``signoff sim``, integ1, integ2 and bias extracted); ``make stepref`` (doc/stepref.txt).
+   * - D24
+     - h8 sat at the edge of a frequency step at tt: 2 ns less loop delay moved the model 23.1 % (one start
+       state), and lc8 at hot_rchigh ran at 1.431 MHz against the 1.4 MHz limit.
+     - high
+     - Taps placed by the model's delay sweep over 16 start states at the corners and crossings
+       (meas/tapsweep.py, doc/tapsweep.txt): h8 at 17 units, h16 at 20.5 (unit 21 split into halves); bench
+       model prints the +-2 ns shift at F = 8 and F = 16, worst over four start states, held by rows
+       lc_delay_p2 to lc16_delay_m2.
+     - Bench model at the three corners and both crossings (design notes, taps off a frequency step): every
+       shift row met but lc_delay_p2 at tt (-7.87 %, pending); lc8 at hot_rchigh 1.922 MHz.
 
 Op-amp first stage with bleeders
 --------------------------------

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from meas import bitstream, spectrum
+from meas import bitstream, decisions, spectrum
 from meas.wrdata import DataError, number, read
 
 
@@ -28,6 +28,7 @@ def peaks(data, start):
 def measure(kind, data, start, vdd, vs, vin=None, samples=None, band=62.5e3, rate=None):
     times, bits = bitstream.clock_samples(data["time"], data["clk"], data["bs"], vdd / 2, start)
     figures = {"bs_early": bitstream.early_high(data["time"], data["clk"], data["bs"], data["ck"], vdd / 2)}
+    figures.update(decisions.figures(data, vdd))
     if kind == "lc":
         figures["freq_mhz"] = bitstream.frequency(times, bits) / 1e6
         figures["cycles"] = len(bitstream.whole_cycles(bits)) - 1
@@ -62,7 +63,7 @@ def main(argv=None):
         parser.error("a sine record needs --rate")
     try:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
-        columns = {"time": "time", "clk": "v(clk)", "bs": "v(bs)", "ck": "v(xdut.ck)"}
+        columns = {"time": "time", "clk": "v(clk)", "bs": "v(bs)", **decisions.COLUMNS}
         if args.kind != "lc":
             columns.update({name: f"v(xdut.{name})" for name in ("v1p", "v1n", "v2p", "v2n")})
         data = read(path, columns)

@@ -108,11 +108,53 @@ def sndr(binary, directory, params, record, amplitude, name=None, tone=TONE_HZ, 
     return spectrum.sndr(bitstream.levels(bits, 1.0), rate, BAND_HZ)[0]
 
 
-def lc_frequency(binary, directory, params, vin=0.0, name="model_lc", range_sel=0):
+def lc_frequency(binary, directory, params, vin=0.0, name="model_lc", range_sel=0, seed=1):
     # the lc benches' window: reset released at 270.625 ns, counted from 4 us to 24 us
     times, bits = run(binary, directory, name, params=params, range=range_sel, vin=vin, start=4000, stop=24000,
-                      seed=1)
+                      seed=seed)
     return bitstream.frequency(times, bits)
+
+
+# start states: the measured reset state with seed 1 first, then draws uniform within +-0.2 V of it, the
+# reset state's own spread over the corners, each with the next model seed
+START_SEED = 20261223
+START_SPREAD_V = 0.2
+DELAY_STATES = 4
+DELAY_SHIFT_S = 2e-9
+
+
+def start_states(p, count):
+    draws = np.random.default_rng(START_SEED).uniform(-START_SPREAD_V, START_SPREAD_V, size=(count, 2))
+    draws[0] = 0.0
+    return [{"v1_reset": p["v1_reset"] + float(dv1), "v2_reset": p["v2_reset"] + float(dv2), "seed": index + 1}
+            for index, (dv1, dv2) in enumerate(draws)]
+
+
+def worst(values):
+    """Largest magnitude, sign kept; the first of equal magnitudes."""
+    values = list(values)
+    if not values:
+        raise DataError("no value to take the worst of")
+    return max(values, key=abs)
+
+
+def delay_shifts(binary, directory, p, range_sel, states, label="lc"):
+    """Frequency at the measured delay and its shift in % with both edges 2 ns later and earlier, a start state each."""
+    nominal, shifts = [], {"p2": [], "m2": []}
+    for state in states:
+        start = {key: state[key] for key in ("v1_reset", "v2_reset")}
+        found = {}
+        for shift, sign in (("n", 0), ("p2", 1), ("m2", -1)):
+            name = f"{label}_s{state['seed']}_{shift}"
+            params = os.path.join(directory, name + ".params")
+            write_parameters(params, dict(p, **start, delay_rise=p["delay_rise"] + sign * DELAY_SHIFT_S,
+                                          delay_fall=p["delay_fall"] + sign * DELAY_SHIFT_S))
+            found[shift] = lc_frequency(binary, directory, params, name=name, range_sel=range_sel,
+                                        seed=state["seed"])
+        nominal.append(found["n"])
+        for shift in shifts:
+            shifts[shift].append(100.0 * (found[shift] / found["n"] - 1.0))
+    return nominal, shifts
 
 
 # model against the transistor loops from the same reset and window: 16 MHz (F = 8) and 32 MHz (F = 16)
@@ -155,13 +197,11 @@ def measure(directory, figures):
     out["sndr_f8_db"] = sndr(binary, directory, params, "f8", TONE_V)
     out["sndr_f16_db"] = sndr(binary, directory, params, "f16", TONE_V)
     out.update(lc_comparison(binary, directory, params, figures))
-    lc_model = out["lc_model_mhz"] * 1e6
-    for sign, label in ((1, "p2"), (-1, "m2")):
-        shifted = dict(p, delay_rise=p["delay_rise"] + sign * 2e-9, delay_fall=p["delay_fall"] + sign * 2e-9)
-        path = os.path.join(directory, f"model_{label}.params")
-        write_parameters(path, shifted)
-        out[f"lc_delay_{label}_pct"] = 100.0 * (lc_frequency(binary, directory, path, name="lc_" + label)
-                                                / lc_model - 1.0)
+    states = start_states(p, DELAY_STATES)
+    for label, (_, range_sel) in LC_RUNS.items():
+        _, shifts = delay_shifts(binary, directory, p, range_sel, states, "delay_" + label)
+        for shift, values in shifts.items():
+            out[f"{label}_delay_{shift}_pct"] = worst(values)
     for vin in DC_INPUTS:
         label = f"{'m' if vin < 0 else 'p'}{abs(vin):g}".replace(".", "p")
         out[f"lc_vin_{label}_mhz"] = lc_frequency(binary, directory, params, vin, "lc_vin_" + label) / 1e6

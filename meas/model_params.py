@@ -6,7 +6,7 @@ import subprocess
 import sys
 import time
 
-from meas import bitstream
+from meas import bitstream, decisions
 from meas.wrdata import DataError, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -30,9 +30,11 @@ DECKS = {
 LIMIT_CYCLES = {"loop": ("lc.txt", "lc_freq"), "loop32": ("lc32.txt", "lc32_freq")}
 LC_START = 4e-6
 
-# the short bench's loop: reset state, release, dac levels and edge delays only, which need no exact
-# decisions, so it keeps the 2 ns step
-SHORT_LOOP = {"loop_stop": "6u", "edges_from": "2u", "loop_step": "2n"}
+# latch decisions against the preamp, counted over each loop deck's whole run out of reset
+DECISIONS = {"loop": ("lc.txt", "loop_"), "loop32": ("lc32.txt", "loop32_")}
+
+# the short bench's loop: reset state, release, dac levels and edge delays only
+SHORT_LOOP = {"loop_stop": "6u", "edges_from": "2u"}
 
 # as signoff's own runs; sourcepath finds the decks' project includes
 SPICEINIT = """set num_threads=1
@@ -112,6 +114,14 @@ def limit_cycle(path, deck="loop", start=LC_START):
         raise RunError(f"{deck}: {error}") from error
 
 
+def decisions_against(path, deck="loop", prefix="loop_"):
+    try:
+        data = read(path, {"time": "time", "clk": "v(clk)", **decisions.COLUMNS})
+        return decisions.figures(data, data["clk"].max(), prefix)
+    except DataError as error:
+        raise RunError(f"{deck}: {error}") from error
+
+
 def run(directory, header, netlist, decks=tuple(DECKS), settings=None, jobs=2, limit_cycles=True):
     """Run the decks, at most jobs at once in the order given, and gather their figures."""
     os.makedirs(directory, exist_ok=True)
@@ -144,6 +154,9 @@ def run(directory, header, netlist, decks=tuple(DECKS), settings=None, jobs=2, l
         if limit_cycles and deck in LIMIT_CYCLES:
             name, figure = LIMIT_CYCLES[deck]
             figures[figure] = limit_cycle(os.path.join(directory, name), deck)
+        if deck in DECISIONS:
+            name, prefix = DECISIONS[deck]
+            figures.update(decisions_against(os.path.join(directory, name), deck, prefix))
     return figures
 
 

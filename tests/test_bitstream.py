@@ -95,13 +95,16 @@ def test_bs_high_before_the_first_sampling_edge():
         bitstream.early_high(t, clk, bs, np.zeros_like(t), 0.9)
 
 
-def write_loop_file(path, bits):
+def write_loop_file(path, bits, against=False):
     t, clk, bs = clocked_waveforms(bits)
     ck = np.where(t >= 2 / FCLK, clk, 0.0)
     v = np.full_like(t, 0.8)
     v1 = 0.8 + 0.3 * np.sin(2e6 * t)
-    rows = np.column_stack([t, clk, bs, ck, v1, 1.6 - v1, v, v])
-    header = "time v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"
+    # the preamp agrees with Q, which follows bs
+    pap = np.where(bs > 0.9, 0.85, 0.75) if not against else np.where(bs > 0.9, 0.75, 0.85)
+    rows = np.column_stack([t, clk, bs, ck, v1, 1.6 - v1, v, v, pap, 1.6 - pap, bs, np.zeros_like(t)])
+    header = ("time v(clk) v(bs) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"
+              " v(xdut.xc.pap) v(xdut.xc.pan) v(xdut.q) v(xdut.rst)")
     np.savetxt(path, rows, header=header, comments="")
 
 
@@ -122,6 +125,16 @@ def test_post_script_prints_dc_error(tmp_path, monkeypatch, capsys):
     assert float(printed["freq_mhz"]) == pytest.approx(2.0, rel=1e-3)
     assert float(printed["v1_peak_v"]) == pytest.approx(0.6, rel=1e-2)
     assert printed["bs_early"] == "0"
+    assert printed["against"] == "0"
+
+
+def test_post_script_counts_decisions_against_the_preamp(tmp_path, monkeypatch, capsys):
+    set_corner(monkeypatch, tmp_path, "0.5")
+    write_loop_file(tmp_path / "loop.txt", pwm(16, 12, 12), against=True)
+    assert loop.main(["lc", "--start", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["against"]) == int(printed["decisions"]) > 100
+    assert float(printed["against_worst_mv"]) == pytest.approx(100.0, rel=1e-3)
 
 
 def test_post_script_sign_of_error(tmp_path, monkeypatch, capsys):

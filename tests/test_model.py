@@ -220,3 +220,72 @@ def test_lc_comparison_without_transistor_figure_fails(binary, tmp_path, figures
     ideal.write_text("")
     with pytest.raises(DataError):
         model.lc_comparison(vvp, directory, str(ideal), figures)
+
+
+@pytest.mark.parametrize("values, expected", [([1.0, -3.0, 2.0], -3.0), ([2.0, -3.0, 1.0], -3.0),
+                                              ([-1.0, 2.5], 2.5), ([2.5, -1.0], 2.5)])
+def test_worst_keeps_sign_of_largest_magnitude(values, expected):
+    assert model.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DataError):
+        model.worst([])
+
+
+def test_start_states_fixed_and_nested():
+    p = {"v1_reset": 0.15, "v2_reset": 0.19}
+    states = model.start_states(p, 16)
+    assert states[0] == {"v1_reset": 0.15, "v2_reset": 0.19, "seed": 1}
+    assert [s["seed"] for s in states] == list(range(1, 17))
+    assert model.start_states(p, 4) == states[:4]
+    assert states == model.start_states(dict(p), 16)
+    for key in ("v1_reset", "v2_reset"):
+        moves = [s[key] - p[key] for s in states[1:]]
+        assert max(abs(m) for m in moves) <= model.START_SPREAD_V
+        assert max(moves) > 0.1 and min(moves) < -0.1
+
+
+def params_file(path):
+    return {line.split()[0]: float(line.split()[1]) for line in open(path)}
+
+
+# a stand-in for the model: f = 1 / (100 (delay_rise + 3 delay_fall)) (1 + v1_reset) (1 + range), which each
+# start state and range moves, so a shift missing on one edge, with the wrong sign or against another state shows
+def fake_lc(calls):
+    def lc_frequency(binary, directory, params, vin=0.0, name="model_lc", range_sel=0, seed=1):
+        p = params_file(params)
+        calls.append((name, range_sel, seed, p["v1_reset"], p["v2_reset"]))
+        return (1 + p["v1_reset"]) * (1 + range_sel) / (100 * (p["delay_rise"] + 3 * p["delay_fall"]))
+    return lc_frequency
+
+
+def test_delay_shifts_known_answer(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model, "lc_frequency", fake_lc(calls))
+    p = {"delay_rise": 16e-9, "delay_fall": 18e-9, "v1_reset": 0.15, "v2_reset": 0.19}
+    states = model.start_states(p, 3)
+    nominal, shifts = model.delay_shifts("vvp", str(tmp_path), p, 1, states)
+    assert nominal[0] == pytest.approx(2 * 1.15 / (100 * 70e-9))
+    assert nominal[1] == pytest.approx(2 * (1 + states[1]["v1_reset"]) / (100 * 70e-9))
+    assert shifts["p2"] == pytest.approx([100 * (70 / 78 - 1)] * 3)
+    assert shifts["m2"] == pytest.approx([100 * (70 / 62 - 1)] * 3)
+    assert [c[2:] for c in calls[::3]] == [(s["seed"], pytest.approx(s["v1_reset"], abs=1e-9),
+                                            pytest.approx(s["v2_reset"], abs=1e-9)) for s in states]
+    assert len(calls) == 9 and all(c[1] == 1 for c in calls)
+
+
+def test_measure_prints_worst_delay_shifts_of_both_ranges(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model, "lc_frequency", fake_lc(calls))
+    monkeypatch.setattr(model, "compile_model", lambda directory: "vvp")
+    monkeypatch.setattr(model, "sndr", lambda *args, **kwargs: 60.0)
+    monkeypatch.setattr(model, "sine_bench", lambda *args, **kwargs: 60.0)
+    out = model.measure(str(tmp_path), dict(FIGURES, lc_freq=1.8e6, lc32_freq=1.9e6))
+    # delays 18 and 17 ns: 69 ns against 77 and 61 ns, alike over the states and ranges
+    for label in ("lc", "lc16"):
+        assert out[f"{label}_delay_p2_pct"] == pytest.approx(100 * (69 / 77 - 1))
+        assert out[f"{label}_delay_m2_pct"] == pytest.approx(100 * (69 / 61 - 1))
+    shifted = [c for c in calls if c[0].startswith("delay_")]
+    assert len(shifted) == 2 * 3 * model.DELAY_STATES
+    assert {c[2] for c in shifted} == set(range(1, model.DELAY_STATES + 1))

@@ -76,7 +76,7 @@ def dac_source(name, hi, lo):
     )
 
 
-def stubs():
+def stubs(pdiff=-0.1):
     sampler = "".join(dac_source(name, *levels) for name, levels in LEVELS.items())
     ports = {
         "bias": "VDD VSS IB1 IB2 IB3",
@@ -89,7 +89,8 @@ def stubs():
         # op-amp inputs off balance, as a saturated op-amp's: the charge state is the output plus sp - sn
         "integ1": "vo OUTP OUTN pwl(0 0 1u 1)\nvc OUTN VSS 0.8\nvsp SP VSS 0.805\nvsn SN VSS 0.8\n",
         "integ2": "vo OUTP OUTN pwl(0 0 1u 2)\nvc OUTN VSS 0.8\nvsp SP VSS 0.797\nvsn SN VSS 0.8\n",
-        "comp": "",
+        # Q stays low: against the preamp where pdiff > 0
+        "comp": f"vpap pap VSS {1.0 + pdiff:g}\nvpan pan VSS 1.0\n",
         "bias": "",
         "sampler": sampler
         + "vrst RST VSS pwl(0 1.8 400n 1.8 401n 0)\n"
@@ -130,6 +131,21 @@ def test_loop_deck_on_known_edges(tmp_path):
     assert_dac_edges(figures)
     assert figures["lc_freq"] == pytest.approx(2e6, rel=1e-9)
     assert figures["lc32_freq"] == pytest.approx(2e6, rel=1e-9)
+    # ck edges 62.5 ns apart after the release at 400.5 ns, judged to 5 ns before the end of each run
+    for prefix, stop in (("loop_", 24e-6), ("loop32_", 24e-6)):
+        assert figures[prefix + "against"] == 0
+        assert figures[prefix + "decisions"] == int((stop - 5e-9 - CK0) // TS) + 1
+        assert figures[prefix + "against_worst_mv"] == 0
+
+
+def test_loop_deck_counts_decisions_against_the_preamp(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param vrefp=1.3\n.param vcm=0.8\n.param vrefn=0.3\n")
+    netlist = tmp_path / "stubs.spice"
+    netlist.write_text(stubs(pdiff=0.05))
+    figures = model_params.run(str(tmp_path / "run"), str(header), str(netlist), decks=("loop32",))
+    assert figures["loop32_against"] == figures["loop32_decisions"] > 300
+    assert figures["loop32_against_worst_mv"] == pytest.approx(50, abs=1e-6)
 
 
 def loop_stub_run(tmp_path, settings, decks=("loop",)):
@@ -157,14 +173,15 @@ def test_short_loop_of_the_bench_reads_as_the_long_one(tmp_path):
     assert figures["dac2_lo"] == pytest.approx(LEVELS["d2"][1], abs=1e-9)
 
 
-# the transistor loops against which the model's orbit is judged take at most 0.25 ns steps
-@pytest.mark.parametrize("deck", ["loop", "loop32"])
-def test_loop_decks_limit_the_step(deck):
-    text = open(model_params.BENCH + f"/{deck}.sp").read()
-    step = re.search(r"^tran 2n \S+ 0 (\S+)$", text, re.MULTILINE).group(1)
-    if step == "$loop_step":
-        step = re.search(r"^set loop_step = (\S+)$", text, re.MULTILINE).group(1)
-    assert step.endswith("n") and float(step[:-1]) <= 0.25
+# every transistor loop deck takes its largest step from the loop include
+@pytest.mark.parametrize("deck", ["model/loop", "model/loop32", "lc8", "lc16", "dc", "dcfs", "sine"])
+def test_loop_decks_take_the_shared_step(deck):
+    text = open(f"{model_params.ROOT}/bench/{deck}.sp").read()
+    assert ".include bench/loop.inc" in text
+    assert re.search(r"^tran \S+ \S+ 0 \$&loop_step$", text, re.MULTILINE)
+    assert "loop_step" not in re.sub(r"^tran .*$", "", text, flags=re.MULTILINE)
+    inc = open(f"{model_params.ROOT}/bench/loop.inc").read()
+    assert len(re.findall(r"^\.csparam loop_step=\S+$", inc, re.MULTILINE)) == 1
 
 
 def test_unknown_setting_fails(tmp_path):
@@ -182,7 +199,7 @@ def test_failed_deck_among_two_fails(tmp_path):
 GBW = 50e6
 TAU_COMP = 3e-9
 # tap of the hysteresis string, as the comparator's: 0.24 with RSEL high, 0.20 low
-TAPS = {"r1": 0.24, "r0": 0.20}
+TAPS = {"r1": 0.205, "r0": 0.17}
 VREF = 1.0
 
 
@@ -204,7 +221,7 @@ def integ_stub(cell, w, a, tau, sign=1):
 
 def comp_stub(tau):
     # pap - pan = 5 vc / (1 + s tau), vc = (1 - k) v2 + k h; the latch takes its sign at CK rising, Q 0.14 ns later
-    k = "(0.2+0.04*v(RSEL,VSS)/v(VDD,VSS))"
+    k = "(0.17+0.035*v(RSEL,VSS)/v(VDD,VSS))"
     return (
         ".subckt comp VDD VSS IB V2P V2N HP HN RSEL RSELB CK RST Q QB\n"
         f"bx x VSS v = (1-{k})*v(V2P,V2N) + {k}*v(HP,HN)\n"
@@ -294,7 +311,7 @@ def test_comp_deck_on_known_lag_and_thresholds(tmp_path):
             assert 0.03e-3 < figures[f"hy_{tap}_{y}"] < 0.45e-3
 
 
-# the r1_yp threshold moved to -0.342 V, outside its ramp: the deck counts the miss
+# the r1_yp threshold moved to -0.283 V, outside its ramp: the deck counts the miss
 def test_comp_threshold_outside_its_ramp_is_counted(tmp_path):
     text = comp_stub(TAU_COMP).replace("*v(HP,HN)\n", "*v(HP,HN) + 0.02*v(RSEL,VSS)/v(VDD,VSS)*u(v(HP,HN))\n")
     figures = run_stubs(tmp_path, text, ("comp_r1", "comp_r0"))

@@ -2,8 +2,8 @@ comp model parameters at the range 0 tap: raw thresholds and hysteresis in v2, s
 vdd VDD 0 {vdd}
 * ib1 and ib2 go unused, their mirrors tied off at vdd
 xb VDD 0 VDD VDD IB bias
-vp v2ps 0 dc {vcm-0.1273362} PWL(0.000n {vcm-0.1273362} 100.000n {vcm-0.1273362} 1662.500n {vcm-0.1223362} 3225.000n {vcm-0.1273362} 3255.250n {vcm-0.1273362} 3256.250n {vcm+0.1223362} 3356.250n {vcm+0.1223362} 4918.750n {vcm+0.1273362} 6481.250n {vcm+0.1223362} 6511.500n {vcm+0.1223362})
-vn v2ns 0 dc {vcm+0.1273362} PWL(0.000n {vcm+0.1273362} 100.000n {vcm+0.1273362} 1662.500n {vcm+0.1223362} 3225.000n {vcm+0.1273362} 3255.250n {vcm+0.1273362} 3256.250n {vcm-0.1223362} 3356.250n {vcm-0.1223362} 4918.750n {vcm-0.1273362} 6481.250n {vcm-0.1223362} 6511.500n {vcm-0.1223362})
+vp v2ps 0 dc {vcm-0.1047754} PWL(0.000n {vcm-0.1047754} 100.000n {vcm-0.1047754} 1662.500n {vcm-0.0997754} 3225.000n {vcm-0.1047754} 3255.250n {vcm-0.1047754} 3256.250n {vcm+0.0997754} 3356.250n {vcm+0.0997754} 4918.750n {vcm+0.1047754} 6481.250n {vcm+0.0997754} 6511.500n {vcm+0.0997754})
+vn v2ns 0 dc {vcm+0.1047754} PWL(0.000n {vcm+0.1047754} 100.000n {vcm+0.1047754} 1662.500n {vcm+0.0997754} 3225.000n {vcm+0.1047754} 3255.250n {vcm+0.1047754} 3256.250n {vcm-0.0997754} 3356.250n {vcm-0.0997754} 4918.750n {vcm-0.1047754} 6481.250n {vcm-0.0997754} 6511.500n {vcm-0.0997754})
 rp v2ps V2P 100
 rn v2ns V2N 100
 vhp hps 0 PWL(0.000n {vrefp} 3255.250n {vrefp} 3256.250n {vrefn} 6511.500n {vrefn})

@@ -2,8 +2,8 @@ comp model parameters at the range 1 tap: raw thresholds and hysteresis in v2, s
 vdd VDD 0 {vdd}
 * ib1 and ib2 go unused, their mirrors tied off at vdd
 xb VDD 0 VDD VDD IB bias
-vp v2ps 0 dc {vcm-0.1601769} ac 0.5 PWL(0.000n {vcm-0.1601769} 100.000n {vcm-0.1601769} 1662.500n {vcm-0.1551769} 3225.000n {vcm-0.1601769} 3255.250n {vcm-0.1601769} 3256.250n {vcm+0.1551769} 3356.250n {vcm+0.1551769} 4918.750n {vcm+0.1601769} 6481.250n {vcm+0.1551769} 6511.500n {vcm+0.1551769})
-vn v2ns 0 dc {vcm+0.1601769} ac -0.5 PWL(0.000n {vcm+0.1601769} 100.000n {vcm+0.1601769} 1662.500n {vcm+0.1551769} 3225.000n {vcm+0.1601769} 3255.250n {vcm+0.1601769} 3256.250n {vcm-0.1551769} 3356.250n {vcm-0.1551769} 4918.750n {vcm-0.1601769} 6481.250n {vcm-0.1551769} 6511.500n {vcm-0.1551769})
+vp v2ps 0 dc {vcm-0.1312529} ac 0.5 PWL(0.000n {vcm-0.1312529} 100.000n {vcm-0.1312529} 1662.500n {vcm-0.1262529} 3225.000n {vcm-0.1312529} 3255.250n {vcm-0.1312529} 3256.250n {vcm+0.1262529} 3356.250n {vcm+0.1262529} 4918.750n {vcm+0.1312529} 6481.250n {vcm+0.1262529} 6511.500n {vcm+0.1262529})
+vn v2ns 0 dc {vcm+0.1312529} ac -0.5 PWL(0.000n {vcm+0.1312529} 100.000n {vcm+0.1312529} 1662.500n {vcm+0.1262529} 3225.000n {vcm+0.1312529} 3255.250n {vcm+0.1312529} 3256.250n {vcm-0.1262529} 3356.250n {vcm-0.1262529} 4918.750n {vcm-0.1312529} 6481.250n {vcm-0.1262529} 6511.500n {vcm-0.1262529})
 rp v2ps V2P 100
 rn v2ns V2N 100
 vhp hps 0 PWL(0.000n {vrefp} 3255.250n {vrefp} 3256.250n {vrefn} 6511.500n {vrefn})

@@ -6,16 +6,13 @@ vin inn_s 0 {vcm}
 
 .control
 set num_threads=1
-* run length, the start of the edge measures and the largest time step; a short run sets its own
-* a larger step lets the latch resolve against its input (ff_hot: 150 mV at 16 MHz with 2 ns, 16 mV at
-* 32 MHz with 1 and 0.5 ns), and the transistor orbit then moves with the step
+* run length and the start of the edge measures; a short run sets its own
 set loop_stop = 24u
 set edges_from = 4u
-set loop_step = 0.25n
-save v(clk) v(bs) v(vdd) v(xdut.rst) v(xdut.ck) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(clk) v(bs) v(vdd) v(xdut.rst) v(xdut.ck) v(xdut.q) v(xdut.xc.pap) v(xdut.xc.pan) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n) v(xdut.d3p) v(xdut.d3n)
 save v(xdut.xi1.sp) v(xdut.xi1.sn) v(xdut.xi2.sp) v(xdut.xi2.sn)
-tran 2n $loop_stop 0 $loop_step
+tran 2n $loop_stop 0 $&loop_step
 let vh = v(vdd)[0]/2
 let v1d = v(xdut.v1p)-v(xdut.v1n)
 let v2d = v(xdut.v2p)-v(xdut.v2n)
@@ -174,6 +171,6 @@ echo "dac3_lo = $&dac3_lo"
 
 set wr_singlescale
 set wr_vecnames
-wrdata lc.txt v(clk) v(bs)
+wrdata lc.txt v(clk) v(bs) v(xdut.ck) v(xdut.q) v(xdut.rst) v(xdut.xc.pap) v(xdut.xc.pan)
 .endc
 .end

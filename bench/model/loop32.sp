@@ -6,11 +6,10 @@ vin inn_s 0 {vcm}
 
 .control
 set num_threads=1
-save v(clk) v(bs)
-* largest step as loop.sp's
-tran 2n 24u 0 0.25n
+save v(clk) v(bs) v(xdut.ck) v(xdut.q) v(xdut.rst) v(xdut.xc.pap) v(xdut.xc.pan)
+tran 2n 24u 0 $&loop_step
 set wr_singlescale
 set wr_vecnames
-wrdata lc32.txt v(clk) v(bs)
+wrdata lc32.txt v(clk) v(bs) v(xdut.ck) v(xdut.q) v(xdut.rst) v(xdut.xc.pap) v(xdut.xc.pan)
 .endc
 .end

@@ -193,6 +193,43 @@ The kit's standard cells of the sampler are simulated without junction areas, be
 `make junctions` puts the sampler on Magic-extracted copies of them instead, which delays the DAC edges by 122
 to 427 ps and adds 3.1 to 3.4 uA (doc/kit_junctions.txt, schematic sampler).
 
+## Loop step and latch decisions
+
+Every loop deck (lc8, lc16, dc, dcfs, sine and the loops of bench model and model_tt) takes its largest step
+and tolerances from bench/loop.inc: 2 ns and trtol 1. With ngspice's trtol of 7 the step control let the
+comparator latch resolve against its input (lc8 at ff_hot: 14 of 378 decisions, the worst against 654 mV; at
+0.25 ns still 3), so the loop figures were partly the simulator's. Each loop bench now prints `against`, the
+sampling edges where Q goes against the preamp differential by more than 10 mV (meas/decisions.py), held at 0
+by the rows against_lc8 to against_model_tt. The settings tried, with counts, figures and times, are in the
+design notes (latch decisions set by the step control).
+
+`make stepref` (outside CI) runs lc8 and dc at 0 V at each corner at a reference setting (0.25 ns, trtol 1,
+chgtol 1e-16, reltol 1e-4), at half of it, and at the adopted setting, and writes doc/stepref.txt: the
+decisions that halving changed, and the adopted figures against the reference (0.5 % of the limit cycle,
+0.1 mV of DC error). It ran on the tree before the taps moved (20 and 24 units).
+
+Before and after, at tt / ss_cold / ff_hot, integ1, integ2 and bias extracted in all. Before: the whole run
+on 9eafd01 (2 ns and trtol 7, sine 1 ns, bench model's loops 0.25 ns; taps at 20 and 24 units). Step: `signoff
+sim` of each bench at trtol 1, taps unchanged. Step and taps: `signoff sim` at trtol 1 with the taps at 17 and
+20.5 units (doc/tapsweep.txt), and for the cells marked (w) the whole `.ci/run` of this tree (Results).
+
+| Row | Before | Step | Step and taps |
+|---|---|---|---|
+| lc_f8 | 1.67 / 1.60 / 2.03 MHz | 1.652 / 1.600 / 2.065 MHz | 2.410 / 1.600 / 2.078 MHz |
+| lc_f16 | 1.94 / 1.61 / 2.21 MHz | 1.941 / 1.605 / 2.058 MHz | 2.071 / 1.994 / 2.572 MHz |
+| dc_error, worst of -0.5, 0, 0.5 V | 0.33 / 0.31 / 0.27 mV | not run | (w) |
+| dc_large, worst of +-0.8 V | 0.38 / 0.48 / 0.43 mV | not run | (w) |
+| sndr_transistor, tt | 72.2 dB | not run | (w) |
+| model_lc | -2.5 / +3.9 / -2.5 % | -1.90 / +5.10 / -3.13 % | +5.04 / +5.10 / -2.50 % |
+| model_lc16 | +2.4 / +4.2 / -5.0 % | +2.20 / +4.58 / -2.34 % | -2.50 / -5.13 / +2.68 % |
+| decisions against, lc8 / lc16 at ff_hot | 14 / not counted | 0 / 0 | 0 / 0 |
+
+The sine record (bench sine) takes the same step. It kept 1 ns before, because at 2 ns and trtol 7 its
+integrator peaks moved by 7 and 13 % against 1 ns; those 2 ns runs carried the false decisions above. A run of
+the record at 1 ns and trtol 1 beside one at 2 ns and trtol 1 was started and stopped unfinished to free the
+cores for the tap runs, so the two steps are not compared at trtol 1; the record's own count of decisions
+against the preamp holds it (row against_sine).
+
 ## The sine record and its time step
 
 Bench sine records 8192 samples of BS at 32 MHz with a -10 dBFS tone in bin 5. The 62.5 kHz band holds
@@ -210,7 +247,8 @@ step and phase changed, fixed measure):
 The in-band figures of the two steps overlap inside their own spread, so they decide nothing. The integrator
 peaks do: they differ between the steps by 7% (v1) and 13% (v2), against at most 0.6% and 1.7% over the phases at one
 step, and the noise from 78 to 250 kHz reads -42.5 to -43.4 dBc at 1 ns against -39.3 to -43.1 dBc at 2 ns.
-The sine record keeps 1 ns. The lc and dc benches keep 2 ns: at tt lc8 and lc16 read the same at both steps
+These runs were at trtol 7, and the record now takes the loop step (above). At trtol 7 the lc and dc benches
+had kept 2 ns: at tt lc8 and lc16 read the same at both steps
 (1.778 and 1.806 MHz, schematic), at ss_cold lc16 reads 1.600 MHz at 2 ns against 1.626 MHz at 1 ns, and at ff_hot lc8 2.164
 against 2.058 MHz, a neighbouring orbit of the sampled loop (design review R3), and dc read the same at both
 steps in earlier runs.
@@ -261,11 +299,11 @@ the integ1 deck's vsd - vod/a1, and the loop nulls vsd, so the bitstream mean is
 (meas/model.py, one command bench with its blocks in `cell`) runs six decks at its corner, two at a time,
 through the sign-off header and netlist (bench/model/, meas/model_params.py): integ1 and integ2 in AC (w, DC
 gain, excess lag over 1 to 6 MHz, offset, .noise), the comparator on slow ramps and in AC, one deck a tap
-(thresholds, preamp lag), and the whole loop at zero input from reset at 16 MHz and at 32 MHz, at a largest
-step of 0.25 ns (reset state as the integrating capacitors' voltages, release, DAC levels, CK to DAC edge
+(thresholds, preamp lag), and the whole loop at zero input from reset at 16 MHz and at 32 MHz, at the loop
+step of bench/loop.inc (reset state as the integrating capacitors' voltages, release, DAC levels, CK to DAC edge
 delays and the limit-cycle frequencies). It then runs the model from the same reset state, released where
 RST falls, on the same edges. The lags were added after the first cut ran 21% fast, and the start state and
-step after the loop decided against its input at 2 ns (doc/design_notes.rst). Bench model_tt runs the same
+step setting after the loop decided against its input (doc/design_notes.rst). Bench model_tt runs the same
 decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the circuit fault.
 
 | Figure (bench model) | tt | ss_cold | ff_hot |
@@ -278,14 +316,18 @@ decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the cir
 | integ1 input noise (.noise, estimate) | 94.8 nV/rtHz | 84.4 nV/rtHz | 112.0 nV/rtHz |
 | limit cycle at 16 MHz, transistors / model | 1.761 / 1.692 MHz | 1.682 / 1.772 MHz | 2.123 / 2.051 MHz |
 | limit cycle at 32 MHz, transistors / model | 1.935 / 1.993 MHz | 1.662 / 1.749 MHz | 2.221 / 2.051 MHz |
-| model with loop delay +2 / -2 ns | -3.6 / +23.1 % | -1.6 / +1.3 % | +1.8 / -2.5 % |
+| model with loop delay +2 / -2 ns, F = 8 (*) | -7.87 / +3.09 % | +1.61 / +5.72 % | -1.90 / +2.33 % |
+| model with loop delay +2 / -2 ns, F = 16 (*) | +2.06 / -1.83 % | -1.61 / +1.87 % | +1.97 / -1.93 % |
 | SNDR F = 8, 4 draws | 62.6 to 64.9 dB | 61.4 to 62.4 dB | 64.8 to 66.4 dB |
 | SNDR F = 16, 4 draws | 67.7 to 69.7 dB | 66.7 to 67.6 dB | 70.7 to 71.5 dB |
 | SNDR on the sine bench's record, 8 draws | 66.8 to 74.2 dB | 61.1 to 72.0 dB | 66.2 to 76.2 dB |
 
-All from the whole run on 3c0b67f, and the first draw of each is the row figure. At tt 2 ns less delay moves
-the model's frequency by 23%, a step of the sampled loop's orbit, so ±2 ns of delay is not free of steps there
-as the plan aimed. The limit-cycle rows keep 0.26 MHz of room at every corner. The model follows the
+All from the whole run on 3c0b67f, and the first draw of each is the row figure, but for (*): `signoff sim` of
+bench model after the taps moved to 17 and 20.5 units (h8 0.205, h16 0.258), worst of four start states. The
+taps come from the model's delay sweep over 16 start states at the corners and crossings (doc/tapsweep.txt).
+No tap keeps ±2 ns of delay within half of one fs/N step at every corner, as the plan aimed: the change mostly
+moves the nearly lossless loop to another of its orbits. lc_delay_p2 at tt stays in the pending list (design
+notes, taps off a frequency step). The model follows the
 transistor bits for 3 us or more after release at five of the six corner and range pairs, and then parts from
 them on a different orbit of the nearly lossless loop (doc/design_notes.rst), so model_lc and model_lc16
 compare two orbits over most of their window.
