@@ -9,7 +9,8 @@ vcm vcm 0 dc {vcm} pwl(0 0 {tramp} {vcm})
 * RESET_N is low through power-up, so the sampler holds RST high
 xi1 vdd 0 vcm d1 vcm vcm vcm vcm vdd 0 v1p v1n v1p v1n integ1
 xi2 vdd 0 vcm d2 v1p v1n vcm vcm vdd 0 v2p v2n v2p v2n integ2
-xc vdd 0 d3 v2p v2n vcm vcm 0 vdd 0 0 q qb comp
+* RST high, as the sampler holds it through power-up
+xc vdd 0 d3 v2p v2n vcm vcm 0 vdd 0 vdd q qb comp
 cw_v1p v1p 0 20f
 cw_v1n v1n 0 20f
 cw_v2p v2p 0 20f

@@ -161,6 +161,15 @@ Start-up targets from a failed operating point
   a dead target whose current also ends dead as the record length, unsettled, and still fails on a dead target
   beside a live current. The fault is caught on a probe configuration of the startup row alone.
 
+  Open again after the taps moved (whole run on e1d46ed): KLU's Newton steps and gmin stepping now fail at
+  ss_cold and the fallback finds the dead core again (1.36 to 1.80 uA targets). The comparator of 9eafd01 in
+  the same deck converges; a comparator with h8 at 17 and h16 at 21 whole units does not, so the split unit
+  is not the cause, and the operating point rests on the path of the solver's steps, not on the circuit.
+  Tried at ss_cold, each without the running core: a nodeset on the bias core at its running voltages
+  (vn 0.70, vp 0.40, vs 0.047, xa 1.46 V, read from the converging deck), itl1 500, gminsteps 100, gmin 1e-10,
+  Sparse 1.3. The deck now holds the comparator's RST high, as the sampler does through power-up (it was tied
+  low, contrary to its own comment); that leaves the point as it was. Pending startup.
+
 Short model loop with one phase of a level
   With integ2's caps ten times too large the 6 us loop of bench model_tt held one whole high phase and no whole
   low one, and the DAC level measure divided by zero, so the circuit fault gave no value instead of a miss. A

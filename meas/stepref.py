@@ -99,7 +99,7 @@ def load(folder, name):
     values = figures(open(one(folder, "post.log")).read())
     if name not in values:
         raise DataError(f"no figure {name} in {folder}")
-    data = read(one(folder, "loop.txt"), decisions.COLUMNS)
+    data = read(one(folder, "loop.txt"), {"time": "time", **decisions.COLUMNS})
     return values[name], decisions.of(data, float(np.max(data["ck"])))
 
 

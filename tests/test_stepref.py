@@ -80,3 +80,25 @@ def test_reference_decks_replace_the_adopted_step_and_tolerances(tmp_path):
             assert f".include {tmp_path}/loop_{name}.inc" in deck
     config = (tmp_path / "stepref.toml").read_text()
     assert config.count('name = "lc8_refh"') == 1
+
+
+def write_run(folder, diffs, highs, figure):
+    from tests.test_decisions import VDD, latch_run
+    t, ck, pdiff, q, rst = latch_run(diffs, highs)
+    spec = folder / "spec" / "lc8" / "tt"
+    spec.mkdir(parents=True)
+    (spec / "post.log").write_text(f"against = 0\nfreq_mhz = {figure}\n")
+    columns = ["time", "v(xdut.ck)", "v(xdut.xc.pap)", "v(xdut.xc.pan)", "v(xdut.q)", "v(xdut.rst)"]
+    rows = np.column_stack([t, ck, 0.9 + pdiff / 2, 0.9 - pdiff / 2, q, rst])
+    np.savetxt(spec / "loop.txt", rows, header=" ".join(columns), comments="")
+    return VDD
+
+
+def test_load_reads_figure_and_decisions_of_a_run_folder(tmp_path):
+    diffs, highs = [0.1, -0.2, 0.05, -0.3], [True, False, True, False]
+    write_run(tmp_path / "run", diffs, highs, 2.1164)
+    figure, (times, got, high) = stepref.load(str(tmp_path / "run"), "freq_mhz")
+    assert figure == 2.1164
+    assert list(high) == highs
+    assert np.allclose(got, diffs)
+    assert np.diff(times) == pytest.approx(np.full(3, PERIOD), abs=0.5e-9)

@@ -14,6 +14,16 @@ doc/datasheet.rst.
 
 ## Results
 
+The whole `.ci/run` on a clean clone of e1d46ed (2026-12-24, 68 minutes on 8 cores with reference runs of
+`make stepref` beside it at nice 15 to 19) ended SIGNOFF PASS on integ1, integ2 and bias and SIGNOFF FAIL
+on pwsdm: 44 of 46 rows met, lc_delay_p2 open (pending), and startup with no value at ss_cold, where the
+bench's operating point failed (gmin and source stepping) and its transient fallback found the dead bias
+core, so its targets were not live; fault bias_startup_off then had nothing to catch. The same bench with the
+comparator of 9eafd01 converges at ss_cold; moving the taps changed the path of Newton's steps, and neither
+a nodeset on the bias core, more DC iterations nor gmin steps gave the running core back (``signoff sim`` of
+startup at ss_cold). startup and bias_startup_off stand in the pending list. The figures below are those of
+the whole run on 4c728fc and 9eafd01; the loop-step section gives the rows that moved.
+
 From the whole `signoff run` on commit 4c728fc in a clean clone (`.ci/run` with HOME unset, 2026-12-23, 55
 minutes on 8 cores with `make crossings` running beside it), corners tt, ss_cold and ff_hot. integ1, integ2
 and the bias are simulated from their extracted layouts (the merged netlists of `make extracted`) wherever a
@@ -211,15 +221,16 @@ decisions that halving changed, and the adopted figures against the reference (0
 Before and after, at tt / ss_cold / ff_hot, integ1, integ2 and bias extracted in all. Before: the whole run
 on 9eafd01 (2 ns and trtol 7, sine 1 ns, bench model's loops 0.25 ns; taps at 20 and 24 units). Step: `signoff
 sim` of each bench at trtol 1, taps unchanged. Step and taps: `signoff sim` at trtol 1 with the taps at 17 and
-20.5 units (doc/tapsweep.txt), and for the cells marked (w) the whole `.ci/run` of this tree (Results).
+20.5 units (doc/tapsweep.txt), and for the cells marked (w) the whole `.ci/run` on e1d46ed (Results), which
+also gave every figure of the last column again and 0 against in every loop run at every corner.
 
 | Row | Before | Step | Step and taps |
 |---|---|---|---|
 | lc_f8 | 1.67 / 1.60 / 2.03 MHz | 1.652 / 1.600 / 2.065 MHz | 2.410 / 1.600 / 2.078 MHz |
 | lc_f16 | 1.94 / 1.61 / 2.21 MHz | 1.941 / 1.605 / 2.058 MHz | 2.071 / 1.994 / 2.572 MHz |
-| dc_error, worst of -0.5, 0, 0.5 V | 0.33 / 0.31 / 0.27 mV | not run | (w) |
-| dc_large, worst of +-0.8 V | 0.38 / 0.48 / 0.43 mV | not run | (w) |
-| sndr_transistor, tt | 72.2 dB | not run | (w) |
+| dc_error, worst of -0.5, 0, 0.5 V | 0.33 / 0.31 / 0.27 mV | not run | 0.24 / 0.28 / 0.36 mV (w) |
+| dc_large, worst of +-0.8 V | 0.38 / 0.48 / 0.43 mV | not run | 0.44 / 0.33 / 0.45 mV (w) |
+| sndr_transistor, tt | 72.2 dB | not run | 73.5 dB (w) |
 | model_lc | -2.5 / +3.9 / -2.5 % | -1.90 / +5.10 / -3.13 % | +5.04 / +5.10 / -2.50 % |
 | model_lc16 | +2.4 / +4.2 / -5.0 % | +2.20 / +4.58 / -2.34 % | -2.50 / -5.13 / +2.68 % |
 | decisions against, lc8 / lc16 at ff_hot | 14 / not counted | 0 / 0 | 0 / 0 |
