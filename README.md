@@ -216,7 +216,9 @@ design notes (latch decisions set by the step control).
 `make stepref` (outside CI) runs lc8 and dc at 0 V at each corner at a reference setting (0.25 ns, trtol 1,
 chgtol 1e-16, reltol 1e-4), at half of it, and at the adopted setting, and writes doc/stepref.txt: the
 decisions that halving changed, and the adopted figures against the reference (0.5 % of the limit cycle,
-0.1 mV of DC error). It ran on the tree before the taps moved (20 and 24 units).
+0.1 mV of DC error). It ran on the tree before the taps moved (20 and 24 units): lc8 met at all three
+corners (halving changed no decision of 320, adopted within 0.32 % of the reference); the dc references
+at 0.25 and 0.125 ns had not finished after 2 and 4.5 hours beside other runs, and stand as failed there.
 
 Before and after, at tt / ss_cold / ff_hot, integ1, integ2 and bias extracted in all. Before: the whole run
 on 9eafd01 (2 ns and trtol 7, sine 1 ns, bench model's loops 0.25 ns; taps at 20 and 24 units). Step: `signoff
