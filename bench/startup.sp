@@ -18,6 +18,10 @@ cw_v2n v2n 0 20f
 * sparse 1.3 fails the operating point at ss_cold on the extracted bias, and its transient fallback
 * finds a dead core; klu converges to the running one
 .option klu
+* from zero, newton misses the op-amps' regulated state at ss_cold (gmin and source stepping fail) and the
+* fallback lands on a dead core; a start at their design values finds the running point, the bias unhinted
+.nodeset v(v1p)=0.8 v(v1n)=0.8 v(xi1.x1)=0.8 v(xi1.x2)=0.8 v(xi1.cmo)=0.8 v(xi1.c1)=0.45 v(xi1.c2)=0.45
+.nodeset v(v2p)=0.8 v(v2n)=0.8 v(xi2.x1)=0.8 v(xi2.x2)=0.8 v(xi2.cmo)=0.8 v(xi2.c1)=0.45 v(xi2.c2)=0.45
 .control
 set num_threads=1
 save tr i(va1) i(va2) i(va3) i(vsup)

@@ -161,14 +161,18 @@ Start-up targets from a failed operating point
   a dead target whose current also ends dead as the record length, unsettled, and still fails on a dead target
   beside a live current. The fault is caught on a probe configuration of the startup row alone.
 
-  Open again after the taps moved (whole run on e1d46ed): KLU's Newton steps and gmin stepping now fail at
-  ss_cold and the fallback finds the dead core again (1.36 to 1.80 uA targets). The comparator of 9eafd01 in
-  the same deck converges; a comparator with h8 at 17 and h16 at 21 whole units does not, so the split unit
-  is not the cause, and the operating point rests on the path of the solver's steps, not on the circuit.
-  Tried at ss_cold, each without the running core: a nodeset on the bias core at its running voltages
-  (vn 0.70, vp 0.40, vs 0.047, xa 1.46 V, read from the converging deck), itl1 500, gminsteps 100, gmin 1e-10,
-  Sparse 1.3. The deck now holds the comparator's RST high, as the sampler does through power-up (it was tied
-  low, contrary to its own comment); that leaves the point as it was. Pending startup.
+  Open again after the taps moved (whole run on e1d46ed): KLU's Newton steps and gmin and source stepping
+  failed at ss_cold and the fallback found the dead core again (1.36 to 1.80 uA targets). Tried without the
+  running core: a nodeset on the bias core at its running voltages, itl1 500, gminsteps 100, gmin 1e-10,
+  Sparse 1.3, the comparator's RST held high (kept: the sampler holds it so through power-up). Cause, found
+  by taking blocks out of copies of the ss_cold deck: the bias alone and the bias with the comparator converge
+  at once, with integ1 only after source stepping, with integ2 only after gmin stepping, with both not at all;
+  the failed point holds every integrator output within 0.2 mV of VSS, their second dc state, and the
+  comparator change only tipped the solver's path. Fix: a nodeset of each integrator's outputs, X1, X2 and CMO at 0.8 V and its cascode
+  sources C1, C2 at 0.45 V, design values and no bias node. startup reads 0.30 / 0.51 / 0.10 us at
+  tt / ss_cold / ff_hot (signoff sim of startup on the working tree after 3543d01, schematic comparator,
+  extracted bias and integrators); with the planted start-up fault, 40 / 40 / 18.1 us, caught at tt and
+  ss_cold.
 
 Short model loop with one phase of a level
   With integ2's caps ten times too large the 6 us loop of bench model_tt held one whole high phase and no whole
