@@ -1,12 +1,11 @@
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
 import time
 
-from meas import bitstream, decisions
+from meas import bitstream, decisions, printed
 from meas.wrdata import DataError, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -45,31 +44,15 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=(.*)$")
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
-
-
 class RunError(Exception):
     pass
 
 
 def parse(text, deck, wanted):
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if ERROR.match(line):
-            raise RunError(f"{deck}: ngspice error at line {number}: {line.strip()}")
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, rest = match.groups()
-        words = rest.split()
-        try:
-            value = float(words[0]) if words else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise RunError(f"{deck}: line {number} does not parse: {line.strip()}")
-        found[name] = value
+    try:
+        found = printed.figures(text, deck)
+    except DataError as error:
+        raise RunError(str(error)) from error
     missing = [name for name in wanted if name not in found]
     if missing:
         raise RunError(f"{deck}: no figure {', '.join(missing)}")

@@ -5,15 +5,19 @@ import sys
 
 import numpy as np
 
-from meas import decisions
+from meas import decisions, printed
 from meas.wrdata import DataError, read
 
-# the adopted setting is bench/loop.inc; ref is finer in step and every tolerance, refh halves ref
+# adopted is bench/loop.inc as it is; ref is finer in step and every tolerance, refh halves ref
 SETTINGS = {
     "ref": ("0.25n", ".option trtol=1 chgtol=1e-16 reltol=1e-4"),
     "refh": ("0.125n", ".option trtol=0.5 chgtol=5e-17 reltol=5e-5"),
+    "adopted": None,
 }
 BENCHES = {"lc8": ("freq_mhz", 0.5, "%"), "dc": ("error_mv", 0.1, "mV")}
+# every setting of dc runs 24 us, as lc8, not the bench's 46 us: the halved reference at 46 us had not
+# finished after 4 hours
+STOP = {"dc": "24u"}
 CORNERS = ("tt", "ss_cold", "ff_hot")
 START_S = 4e-6
 STEP_LINE = ".csparam loop_step="
@@ -42,23 +46,39 @@ def agrees(ref, value, limit, unit):
     return abs(value - ref) <= limit
 
 
+def stopped(deck, stop):
+    """The deck with the stop time of its one tran line set to stop."""
+    lines = deck.splitlines()
+    found = [k for k, l in enumerate(lines) if l.split()[:1] == ["tran"]]
+    if len(found) != 1:
+        raise DataError(f"{len(found)} tran lines in a loop deck")
+    words = lines[found[0]].split()
+    if len(words) < 3:
+        raise DataError(f"no stop time on {lines[found[0]]!r}")
+    words[2] = stop
+    lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
 def decks(out):
+    adopted = open("bench/loop.inc").read()
     # the adopted tolerances give way to the setting's own
-    kept = [l for l in open("bench/loop.inc").read().splitlines()
-            if not (l.startswith(".option") and "tol=" in l)]
+    kept = [l for l in adopted.splitlines() if not (l.startswith(".option") and "tol=" in l)]
     if not any(l.startswith(STEP_LINE) for l in kept):
         raise DataError(f"bench/loop.inc has no {STEP_LINE} line")
     inc = "\n".join(kept) + "\n"
     line = next(l for l in kept if l.startswith(STEP_LINE))
     os.makedirs(out, exist_ok=True)
     benches = []
-    for name, (step, options) in SETTINGS.items():
+    for name, setting in SETTINGS.items():
         with open(f"{out}/loop_{name}.inc", "w") as f:
-            f.write(inc.replace(line, f"{STEP_LINE}{step}\n{options}"))
+            f.write(adopted if setting is None else inc.replace(line, f"{STEP_LINE}{setting[0]}\n{setting[1]}"))
         for bench in BENCHES:
             deck = open(f"bench/{bench}.sp").read()
             if ".include bench/loop.inc" not in deck:
                 raise DataError(f"bench/{bench}.sp does not include bench/loop.inc")
+            if bench in STOP:
+                deck = stopped(deck, STOP[bench])
             with open(f"{out}/{bench}_{name}.sp", "w") as f:
                 f.write(deck.replace(".include bench/loop.inc", f".include {out}/loop_{name}.inc"))
             post = "python3 -m meas.loop lc" if bench == "lc8" else "python3 -m meas.loop dc"
@@ -75,16 +95,7 @@ def run_folder(out, bench, setting, corner):
 
 
 def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if not sep:
-            raise DataError(f"unparsed line in a post log: {line!r}")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            raise DataError(f"unparsed value in a post log: {line!r}") from None
-    return values
+    return printed.figures(text, "post log", every_line=True)
 
 
 def one(folder, pattern):

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from meas import model, model_params, wrdata
+from meas import model, model_params, printed
 from meas.wrdata import DataError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,17 +34,7 @@ def read_figures(path):
             text = handle.read()
     except OSError as error:
         raise DataError(f"{path}: {error.strerror}") from error
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = model_params.FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, rest = match.groups()
-        value = wrdata.number(rest.split()[0] if rest.split() else "", f"{path} line {number}")
-        if name in figures and figures[name] != value:
-            raise DataError(f"{path} line {number}: {name} given twice")
-        figures[name] = value
-    return figures
+    return printed.figures(text, path)
 
 
 def figure_sets(directory, names):

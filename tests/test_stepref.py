@@ -70,16 +70,34 @@ def test_missing_run_fails(tmp_path):
 
 def test_reference_decks_replace_the_adopted_step_and_tolerances(tmp_path):
     stepref.decks(str(tmp_path))
-    for name, (step, options) in stepref.SETTINGS.items():
+    for name, setting in stepref.SETTINGS.items():
         inc = (tmp_path / f"loop_{name}.inc").read_text()
-        assert f"{stepref.STEP_LINE}{step}\n" in inc
-        assert options in inc
-        assert [l for l in inc.splitlines() if l.startswith(".option") and "tol=" in l] == [options]
+        if setting is None:
+            assert inc == open("bench/loop.inc").read()
+        else:
+            step, options = setting
+            assert f"{stepref.STEP_LINE}{step}\n" in inc
+            assert options in inc
+            assert [l for l in inc.splitlines() if l.startswith(".option") and "tol=" in l] == [options]
         for bench in stepref.BENCHES:
             deck = (tmp_path / f"{bench}_{name}.sp").read_text()
             assert f".include {tmp_path}/loop_{name}.inc" in deck
+            tran = [l for l in deck.splitlines() if l.startswith("tran ")]
+            assert tran == [f"tran 2n {stepref.STOP.get(bench, '24u')} 0 $&loop_step"]
     config = (tmp_path / "stepref.toml").read_text()
     assert config.count('name = "lc8_refh"') == 1
+    assert config.count('name = "dc_adopted"') == 1
+
+
+def test_stop_time_of_the_one_tran_line():
+    deck = "title\n.include bench/loop.inc\ntran 2n 46u 0 $&loop_step\n.end\n"
+    assert stepref.stopped(deck, "24u") == "title\n.include bench/loop.inc\ntran 2n 24u 0 $&loop_step\n.end\n"
+    with pytest.raises(DataError):
+        stepref.stopped("title\n.end\n", "24u")
+    with pytest.raises(DataError):
+        stepref.stopped(deck + "tran 1n 2u\n", "24u")
+    with pytest.raises(DataError):
+        stepref.stopped("title\ntran 2n\n", "24u")
 
 
 def write_run(folder, diffs, highs, figure):
