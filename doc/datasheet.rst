@@ -79,26 +79,32 @@ delay is 3.05 µs (R = 64) and 3.09 µs (R = 32).
 Electrical characteristics
 --------------------------
 
-From the whole sign-off run on commit 4c728fc (`.ci/run` on a clean clone, 2026-12-23). integ1, integ2 and the
-bias are simulated from their extracted layouts (Magic's extraction with the fingers of each device merged,
-``make extracted``) wherever a bench holds them; the comparator and the sampler are schematics, and the wire
-loads between blocks are estimates. The extraction carries device mismatch and wiring capacitance, but no
-length-of-diffusion stress, gradient or wire resistance. Start-up comes from ``signoff sim`` of its bench
-after the repair of its operating point (the run gave no value at ss_cold). Model figures come from the
-real-number model with parameters from block runs at the same corner.
+From the whole sign-off run on commit 230d40f (`.ci/run` on a clean clone, 2026-12-24), loop decks at a 2 ns
+largest step and trtol 1, hysteresis taps at 17 and 20.5 units. integ1, integ2 and the bias are simulated from
+their extracted layouts (Magic's extraction with the fingers of each device merged, ``make extracted``)
+wherever a bench holds them; the comparator and the sampler are schematics, and the wire loads between blocks
+are estimates. The extraction carries device mismatch and wiring capacitance, but no length-of-diffusion
+stress, gradient or wire resistance. Start-up comes from ``signoff sim`` of its bench on a747641, after the
+repair of its operating point (the run gave no value at ss_cold). Model figures come from the real-number
+model with parameters from block runs at the same corner.
 
 ============================================ =========== ============================= =========== ====================
 Parameter                                    Limit       tt / ss_cold / ff_hot         Source      Run
 ============================================ =========== ============================= =========== ====================
-SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     68.4 / 67.2 / 71.2 dB         model       bench model
-SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     63.6 / 64.2 / 66.0 dB         model       bench model
-SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     72.2 dB (tt only)             extracted   bench sine
-zero-input limit cycle, F = 8                1.4-2.8 MHz 1.67 / 1.60 / 2.03 MHz        extracted   bench lc8
-zero-input limit cycle, F = 16               1.4-2.8 MHz 1.94 / 1.61 / 2.21 MHz        extracted   bench lc16
-model limit cycle against transistors, F = 8 ±10 %       -2.5 / +3.9 / -2.5 %          model       bench model
-same, F = 16                                 ±10 %       +2.4 / +4.2 / -5.0 %          model       bench model
-DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.33 / 0.31 / 0.27 mV (worst) extracted   bench dc
-DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.38 / 0.48 / 0.43 mV (worst) extracted   bench dcfs
+SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     69.5 / 68.2 / 71.6 dB         model       bench model
+SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     65.1 / 63.2 / 65.1 dB         model       bench model
+SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     73.5 dB (tt only)             extracted   bench sine
+zero-input limit cycle, F = 8                1.4-2.8 MHz 2.41 / 1.60 / 2.08 MHz        extracted   bench lc8
+zero-input limit cycle, F = 16               1.4-2.8 MHz 2.07 / 1.99 / 2.57 MHz        extracted   bench lc16
+model limit cycle against transistors, F = 8 ±10 %       +5.0 / +5.1 / -2.5 %          model       bench model
+same, F = 16                                 ±10 %       -2.5 / -5.1 / +2.7 %          model       bench model
+model limit-cycle shift at +2 / -2 ns, F = 8 ±6 %        -7.9 / +3.1, +1.6 / +5.7,     model       bench model
+                                                         -1.9 / +2.3 % (tt unmet)
+same, F = 16                                 ±3 %        +2.1 / -1.8, -1.6 / +1.9,     model       bench model
+                                                         +2.0 / -1.9 %
+DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.25 / 0.28 / 0.36 mV (worst) extracted   bench dc
+DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.44 / 0.33 / 0.45 mV (worst) extracted   bench dcfs
+decisions against the preamp by over 10 mV   0           0 in every loop bench         extracted   lc8 to sine, model
 input offset σ before trim                   ≤ 4 mV      2.34 mV (30 samples, tt)      extracted   bench offset
 mean of the same 30 samples                              0.21 mV                       extracted   bench offset
 phase margin, integ1 / integ2                ≥ 55 °      61.6 / 67.0 ° worst (ff_hot)  extracted   benches loop1, loop2
@@ -109,7 +115,8 @@ bias supply current                                      37.3 / 26.4 / 55.1 µA 
 ============================================ =========== ============================= =========== ====================
 
 In the table, "extracted" means integ1, integ2 and the bias from their layouts and the comparator and sampler
-from their schematics.
+from their schematics. The limit-cycle shift is the model's, worst of four start states, with the loop delay
+2 ns longer and 2 ns shorter; at tt, F = 8 it misses its ±6 % (pending lc_delay_p2).
 
 The power limit holds at the typical corner, where the specification sets it. At ff_hot the op-amps' bias
 currents rise with the bias block's 15.6 uA an output and the supply is 1.98 V.

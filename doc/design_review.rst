@@ -275,6 +275,15 @@ sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, and
        lc_delay_p2 to lc16_delay_m2.
      - Bench model at the three corners and both crossings (design notes, taps off a frequency step): every
        shift row met but lc_delay_p2 at tt (-7.87 %, pending); lc8 at hot_rchigh 1.922 MHz.
+   * - D25
+     - After the taps moved the startup bench's operating point failed again at ss_cold and fell back to a dead
+       core (1.36 uA targets), so the row gave no value and fault bias_startup_off had nothing to catch (whole
+       run on e1d46ed). The failed point held every integrator output at VSS, their second dc state.
+     - high
+     - A nodeset of each integrator's outputs, X1, X2 and CMO at 0.8 V and C1, C2 at 0.45 V in the bench; no
+       bias node is hinted (design notes, start-up targets from a failed operating point).
+     - Row startup 0.30 / 0.51 / 0.10 us at tt / ss_cold / ff_hot; with the planted fault 40 / 40 / 18.1 us
+       (``signoff sim`` of startup on a747641 and on a patched copy).
 
 Op-amp first stage with bleeders
 --------------------------------
