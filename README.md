@@ -14,18 +14,18 @@ doc/datasheet.rst.
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of 230d40f (2026-12-24, 70 minutes on 8 cores), corners tt, ss_cold
-and ff_hot, every loop deck at a 2 ns largest step and trtol 1, the hysteresis taps at 17 and 20.5 units.
-integ1, integ2 and the bias are simulated from their extracted layouts (the merged netlists of `make
-extracted`) wherever a bench holds them; the comparator and the sampler are schematics, and the wire loads
-between blocks are estimates. That run ended SIGNOFF PASS on integ1, integ2 and bias and SIGNOFF OPEN on
-pwsdm: 44 of 46 rows met, lc_delay_p2 open (pending) and startup with no value at ss_cold, where the
-operating point that gives its targets failed and fell back to a dead core. The startup bench now starts
-the integrators at their design values (review D25, design notes); its row comes from ``signoff sim`` on
-a747641. signoff labels every row "schematic", also where blocks ran extracted (row_labels, a tool item in
-signoff/pending), so the source column says which ran extracted. Model rows come from the real-number model
-with parameters from block runs at the same corner. "Before" is the whole run on 4c728fc and 9eafd01 (taps at
-20 and 24 units, trtol 7).
+From the whole `.ci/run` on a clean clone of bf615e4 (2026-12-24, 80 minutes on 8 cores with `make stepref`
+and a sine record at 1 ns beside it at nice 17), corners tt, ss_cold and ff_hot, every loop deck at a 2 ns
+largest step and trtol 1, the hysteresis taps at 17 and 20.5 units. integ1, integ2 and the bias are
+simulated from their extracted layouts (the merged netlists of `make extracted`) wherever a bench holds
+them; the comparator and the sampler are schematics, and the wire loads between blocks are estimates. The
+run ended SIGNOFF PASS on integ1, integ2 and bias and SIGNOFF OPEN on pwsdm: 45 of 46 rows met, 3 of 3 faults
+caught, and lc_delay_p2 open (pending). Every figure but startup equals that of the whole run on 230d40f; there
+startup gave no value at ss_cold, where its operating point fell back to a dead core, and the bench now starts
+the integrators at their design values (review D25). signoff labels every row "schematic", also where blocks
+ran extracted (row_labels, a tool item in signoff/pending), so the source column says which ran extracted.
+Model rows come from the real-number model with parameters from block runs at the same corner. "Before" is
+the whole run on 4c728fc and 9eafd01 (taps at 20 and 24 units, trtol 7).
 
 | Row | Limit | Worst | tt / ss_cold / ff_hot | Before, worst | Source |
 |---|---|---|---|---|---|
@@ -47,37 +47,39 @@ with parameters from block runs at the same corner. "Before" is the whole run on
 | offset_mean (the project's, printed) | +-1 mV | 0.21 mV | 30 samples at tt | 0.21 mV | three blocks extracted |
 | pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 61.6 / 52.3 deg | 70.2 / 78.4 / 61.6 and 62.2 / 68.7 / 52.3 deg | 61.6 / 52.3 deg | integ1, bias extracted |
 | pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 67.0 / 51.2 deg | 74.4 / 81.7 / 67.0 and 61.6 / 68.3 / 51.2 deg | 67.0 / 51.2 deg | integ2, bias extracted |
-| startup | <= 20 us | 0.51 us | 0.30 / 0.51 / 0.10 us (1 us ramp), 0 at 100 us | 0.51 us | three blocks extracted, ``signoff sim`` on a747641 |
+| startup | <= 20 us | 0.51 us | 0.30 / 0.51 / 0.10 us (1 us ramp), 0 at 100 us | 0.51 us | three blocks extracted |
 | power | <= 2 mW | 1.51 mW | tt only | 1.51 mW | three blocks extracted |
 
 ## CPU time
 
-One thread a run, from the whole run on 3c0b67f on 8 cores, which starts the jobs in the order of the rows
-(the sine record first). Wall time a run, from the run folder's files. integ1 runs as the merged extraction.
+One thread a run, from the whole run on bf615e4 on 8 cores, which starts the jobs in the order of the rows
+(the sine record first), with reference runs beside it at nice 17. Wall time a run, from the run folder's
+files. integ1, integ2 and the bias run as their merged extractions.
 
 | Bench | Runs | Simulated | Maximum step | Time a run |
 |---|---|---|---|---|
-| sine | 1 | 263 us | 1 ns | 2086 s (2848 s before the merge) |
-| dc | 9 | 46 us | 2 ns | 268 to 314 s |
-| dcfs | 6 | 46 us | 2 ns | 292 to 436 s |
-| lc8 | 3 | 24 us | 2 ns | 221 to 253 s |
-| lc16 | 3 | 24 us | 2 ns | 195 to 239 s |
+| sine | 1 | 263 us | 2 ns, trtol 1 | 4489 s (3901 s on 230d40f) |
+| dc | 9 | 46 us | 2 ns, trtol 1 | 689 to 810 s |
+| dcfs | 6 | 46 us | 2 ns, trtol 1 | 821 to 1023 s |
+| lc8 | 3 | 24 us | 2 ns, trtol 1 | 469 to 615 s |
+| lc16 | 3 | 24 us | 2 ns, trtol 1 | 336 to 348 s |
 | offset | 30 | operating point | | under 1 s |
-| loop1, loop2, integ_ol, integ2_ol | 3 each | op and ac | | 2 to 6 s |
-| startup | 6 | 41 to 140 us | | 6 to 9 s |
-| model | 3 | 4 block decks, two 24 us loops at once, model records | 0.25 ns (loops) | 842 to 889 s |
-| model_tt | 1 | 4 block decks, 6 us loop, one model record | 2 ns (loop) | 94 s |
-| cic, cicreset | 1 each | Icarus | | 9 s, under 1 s |
-| flow | 1 | OpenROAD, two corners timed | | 221 s |
-| slew1 | 3 | 4 us | 0.05 ns | 54 to 55 s |
-| slew2 | 3 | 4 us | 0.05 ns | 42 to 43 s |
-| integ1.toml, DRC, LVS, extraction, gbw1, fault | | | | about 20 s in all |
+| loop1, loop2, integ_ol, integ2_ol | 3 each | op and ac | | 2 to 5 s |
+| startup | 6 | 41 to 140 us | | 5 to 7 s |
+| model | 3 | 4 block decks, two 24 us loops at once, model records | 2 ns, trtol 1 (loops) | 990 to 1081 s |
+| model_tt | 1 | 4 block decks, 6 us loop, one model record | 2 ns (loop) | 100 s |
+| cic, cicreset | 1 each | Icarus | | 11 s, 1 s |
+| flow | 1 | OpenROAD, two corners timed | | 304 s |
+| slew1 | 3 | 4 us | 0.05 ns | 66 to 69 s |
+| slew2 | 3 | 4 us | 0.05 ns | 61 to 66 s |
 
-Every bench but the sine record ends about 25 minutes into the run. The sine record takes the rest of the
-2086 s of the specification's checks, and the three planted faults then take 90 s (bench model_tt, the
-start-up bench, the CIC testbench), against 703 s when the fault reran bench model. The whole `.ci/run` took
-38 minutes against 61 and 62 before (086c3f5, 4d31219) and the 30 that CI aims at (listed in
-signoff/pending). The merged extraction took about a fifth off each loop run: lc8 at tt ran 134 s merged
+The sine record bounds the run: its 4489 s are most of the 80 minutes, the other benches ended 50 minutes in
+(about 16 on 230d40f, with less beside it), and the three planted faults then take 118 s. The whole
+`.ci/run` took 80 minutes with the reference runs beside it, 70 on 230d40f and 68 on e1d46ed, against the 30
+that CI aims at (ci_time in signoff/pending). Before the loop step moved to trtol 1, it took 38 minutes on
+3c0b67f with the sine record at 1 ns and trtol 7.
+
+The merged extraction took about a fifth off each loop run: lc8 at tt ran 134 s merged
 against 168 s on Magic's netlist and 123 s on the schematic, side by side. Time points and Newton iterations
 (4.5 a point) are the same on all three netlists, so they come from the loop itself, and no remedy for the
 iterations was tried. All loop runs use KLU.
