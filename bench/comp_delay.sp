@@ -1,9 +1,10 @@
 comp decision delay vs overdrive at vc, rsel 1, y = +1
+* levels centred on vc = 0 at tt for h16 at 20.5 units, then 0.1 to 100 mV at vc either side
 vdd VDD 0 {vdd}
 vib vdib 0 {vdd}
 iib vdib IB 10u
-vp v2ps 0 PWL(0.000n {vcm-0.1599857} 12.000n {vcm-0.1599857} 13.000n {vcm-0.1579458} 43.250n {vcm-0.1579458} 44.250n {vcm-0.1580774} 74.500n {vcm-0.1580774} 75.500n {vcm-0.1578142} 105.750n {vcm-0.1578142} 106.750n {vcm-0.1582090} 137.000n {vcm-0.1582090} 138.000n {vcm-0.1573536} 168.250n {vcm-0.1573536} 169.250n {vcm-0.1586696} 199.500n {vcm-0.1586696} 200.500n {vcm-0.1560376} 230.750n {vcm-0.1560376} 231.750n {vcm-0.1599857} 262.000n {vcm-0.1599857} 263.000n {vcm-0.1514315} 293.250n {vcm-0.1514315} 294.250n {vcm-0.1645917} 324.500n {vcm-0.1645917} 325.500n {vcm-0.0922105} 355.750n {vcm-0.0922105} 356.750n {vcm-0.2238128} 387.000n {vcm-0.2238128} 388.000n {vcm+0.6500000} 418.250n {vcm+0.6500000} 419.250n {vcm-0.6500000})
-vn v2ns 0 PWL(0.000n {vcm+0.1599857} 12.000n {vcm+0.1599857} 13.000n {vcm+0.1579458} 43.250n {vcm+0.1579458} 44.250n {vcm+0.1580774} 74.500n {vcm+0.1580774} 75.500n {vcm+0.1578142} 105.750n {vcm+0.1578142} 106.750n {vcm+0.1582090} 137.000n {vcm+0.1582090} 138.000n {vcm+0.1573536} 168.250n {vcm+0.1573536} 169.250n {vcm+0.1586696} 199.500n {vcm+0.1586696} 200.500n {vcm+0.1560376} 230.750n {vcm+0.1560376} 231.750n {vcm+0.1599857} 262.000n {vcm+0.1599857} 263.000n {vcm+0.1514315} 293.250n {vcm+0.1514315} 294.250n {vcm+0.1645917} 324.500n {vcm+0.1645917} 325.500n {vcm+0.0922105} 355.750n {vcm+0.0922105} 356.750n {vcm+0.2238128} 387.000n {vcm+0.2238128} 388.000n {vcm-0.6500000} 418.250n {vcm-0.6500000} 419.250n {vcm+0.6500000})
+vp v2ps 0 PWL(0.000n {vcm-0.1309469} 12.000n {vcm-0.1309469} 13.000n {vcm-0.1289967} 43.250n {vcm-0.1289967} 44.250n {vcm-0.1291225} 74.500n {vcm-0.1291225} 75.500n {vcm-0.1288709} 105.750n {vcm-0.1288709} 106.750n {vcm-0.1292483} 137.000n {vcm-0.1292483} 138.000n {vcm-0.1284305} 168.250n {vcm-0.1284305} 169.250n {vcm-0.1296887} 199.500n {vcm-0.1296887} 200.500n {vcm-0.1271724} 230.750n {vcm-0.1271724} 231.750n {vcm-0.1309469} 262.000n {vcm-0.1309469} 263.000n {vcm-0.1227689} 293.250n {vcm-0.1227689} 294.250n {vcm-0.1353503} 324.500n {vcm-0.1353503} 325.500n {vcm-0.0661522} 355.750n {vcm-0.0661522} 356.750n {vcm-0.1919671} 387.000n {vcm-0.1919671} 388.000n {vcm+0.6500000} 418.250n {vcm+0.6500000} 419.250n {vcm-0.6500000})
+vn v2ns 0 PWL(0.000n {vcm+0.1309469} 12.000n {vcm+0.1309469} 13.000n {vcm+0.1289967} 43.250n {vcm+0.1289967} 44.250n {vcm+0.1291225} 74.500n {vcm+0.1291225} 75.500n {vcm+0.1288709} 105.750n {vcm+0.1288709} 106.750n {vcm+0.1292483} 137.000n {vcm+0.1292483} 138.000n {vcm+0.1284305} 168.250n {vcm+0.1284305} 169.250n {vcm+0.1296887} 199.500n {vcm+0.1296887} 200.500n {vcm+0.1271724} 230.750n {vcm+0.1271724} 231.750n {vcm+0.1309469} 262.000n {vcm+0.1309469} 263.000n {vcm+0.1227689} 293.250n {vcm+0.1227689} 294.250n {vcm+0.1353503} 324.500n {vcm+0.1353503} 325.500n {vcm+0.0661522} 355.750n {vcm+0.0661522} 356.750n {vcm+0.1919671} 387.000n {vcm+0.1919671} 388.000n {vcm-0.6500000} 418.250n {vcm-0.6500000} 419.250n {vcm+0.6500000})
 rp v2ps V2P 100
 rn v2ns V2N 100
 vhp hps 0 {vrefp}

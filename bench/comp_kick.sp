@@ -1,9 +1,10 @@
 comp kickback at the taps and step response of the hysteresis path, rsel 1
+* levels about vc = 0 at tt for h16 at 20.5 units
 vdd VDD 0 {vdd}
 vib vdib 0 {vdd}
 iib vdib IB 10u
-vp v2ps 0 PWL(0.000n {vcm-0.1583344} 30.000n {vcm-0.1583344} 31.000n {vcm-0.1576764} 61.250n {vcm-0.1576764} 62.250n {vcm-0.1583344} 92.500n {vcm-0.1583344} 93.500n {vcm-0.1576764} 123.750n {vcm-0.1576764} 124.750n {vcm-0.1583344} 155.000n {vcm-0.1583344} 156.000n {vcm-0.1576764} 186.250n {vcm-0.1576764} 187.250n {vcm-0.1583344} 217.500n {vcm-0.1583344} 218.500n {vcm-0.1576764} 260.000n {vcm-0.1576764} 261.000n {vcm+0.0000000} 560.000n {vcm+0.0000000} 560.500n {vcm+0.1000000})
-vn v2ns 0 PWL(0.000n {vcm+0.1583344} 30.000n {vcm+0.1583344} 31.000n {vcm+0.1576764} 61.250n {vcm+0.1576764} 62.250n {vcm+0.1583344} 92.500n {vcm+0.1583344} 93.500n {vcm+0.1576764} 123.750n {vcm+0.1576764} 124.750n {vcm+0.1583344} 155.000n {vcm+0.1583344} 156.000n {vcm+0.1576764} 186.250n {vcm+0.1576764} 187.250n {vcm+0.1583344} 217.500n {vcm+0.1583344} 218.500n {vcm+0.1576764} 260.000n {vcm+0.1576764} 261.000n {vcm-0.0000000} 560.000n {vcm-0.0000000} 560.500n {vcm-0.1000000})
+vp v2ps 0 PWL(0.000n {vcm-0.1293682} 30.000n {vcm-0.1293682} 31.000n {vcm-0.1287391} 61.250n {vcm-0.1287391} 62.250n {vcm-0.1293682} 92.500n {vcm-0.1293682} 93.500n {vcm-0.1287391} 123.750n {vcm-0.1287391} 124.750n {vcm-0.1293682} 155.000n {vcm-0.1293682} 156.000n {vcm-0.1287391} 186.250n {vcm-0.1287391} 187.250n {vcm-0.1293682} 217.500n {vcm-0.1293682} 218.500n {vcm-0.1287391} 260.000n {vcm-0.1287391} 261.000n {vcm+0.0000000} 560.000n {vcm+0.0000000} 560.500n {vcm+0.1000000})
+vn v2ns 0 PWL(0.000n {vcm+0.1293682} 30.000n {vcm+0.1293682} 31.000n {vcm+0.1287391} 61.250n {vcm+0.1287391} 62.250n {vcm+0.1293682} 92.500n {vcm+0.1293682} 93.500n {vcm+0.1287391} 123.750n {vcm+0.1287391} 124.750n {vcm+0.1293682} 155.000n {vcm+0.1293682} 156.000n {vcm+0.1287391} 186.250n {vcm+0.1287391} 187.250n {vcm+0.1293682} 217.500n {vcm+0.1293682} 218.500n {vcm+0.1287391} 260.000n {vcm+0.1287391} 261.000n {vcm-0.0000000} 560.000n {vcm-0.0000000} 560.500n {vcm-0.1000000})
 rp v2ps V2P 100
 rn v2ns V2N 100
 vhp hps 0 PWL(0 {vrefp} 359.75n {vrefp} 360.25n {vrefn} 410.00n {vrefn} 410.50n {vrefp})

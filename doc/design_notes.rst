@@ -535,6 +535,39 @@ Latch decisions set by the step control
   2 ns largest step from bench/loop.inc, bench model's loops too (they ran at 0.25 ns). The reference runs of
   ``make stepref`` (doc/stepref.txt) hold it against 0.25 ns and 0.125 ns runs with finer tolerances.
 
+Adopted step against the references at the new taps
+  ``make stepref`` on a5dcfc6 (taps at 17 and 20.5 units; every setting of dc at 0 V over 24 us, as lc8):
+  halving the reference changed no decision of 320 at any corner, so the reference holds. The adopted setting
+  (2 ns, trtol 1) meets it at ff_hot (lc8 2.0779 against 2.0712 MHz, +0.32 %), but at tt and ss_cold its
+  loop leaves the reference's orbit at one decision whose preamp differential is small in both runs (tt at
+  10.0 us: +23 mV in the reference, -38 mV adopted; ss_cold at 22.3 us: +11 and -89 mV) and runs another:
+  lc8 2.4103 against 2.3949 MHz at tt (+0.64 %) and 1.6000 against 1.6104 at ss_cold (-0.65 %), DC error
+  0.164 against -0.081 mV and 0.000 against 0.337 mV, against 0.5 % and 0.1 mV. Tried on lc8 at tt and
+  ss_cold (``signoff sim`` of copies of the deck; the rows marked (b) ran as a second batch of 4, (s) within
+  ``make stepref``, the others as one batch of 8, each beside 5 runs at nice 17). Decisions changed are
+  against the reference, of 320:
+
+  ==================================== ================= ====================== ===========
+  setting                              tt / ss_cold MHz  decisions changed      time a run
+  ==================================== ================= ====================== ===========
+  reference (0.25 ns, trtol 1,         2.3949 / 1.6104   0 / 0 (0.125 ns)
+  chgtol 1e-16, reltol 1e-4)
+  2 ns, trtol 1 (adopted)              2.4103 / 1.6000   69 / 11                379 to 411 s (s)
+  1 ns, trtol 1                        2.4103 / 1.6000   65 / 11                359 to 383 s
+  0.5 ns, trtol 1                      2.4103 / 1.6000   65 / 11                440 to 459 s
+  2 ns, trtol 1, reltol 5e-4           2.3590 / 1.6104   39 / 4                 354 to 381 s (b)
+  2 ns, trtol 1, reltol 3e-4           2.3590 / 1.6104   15 / 4                 424 to 434 s (b)
+  2 ns, trtol 1, reltol 1e-4           2.3949 / 1.6104   0 / 0                  649 to 700 s
+  2 ns, trtol 1, chgtol 1e-16          2.3949 / 1.6104   0 / 0                  891 to 905 s
+  ==================================== ================= ====================== ===========
+
+  The largest step does not set the orbit; the Newton and truncation tolerance does. At tt with h8 at 17
+  units the loop has orbits at 2.359, 2.395 and 2.410 MHz that a small change of the state picks among, a
+  spread of 2 % in the figure, four times the 0.5 % aimed at. reltol 1e-4 matches the reference at both
+  corners but takes 1.8 times as long as 1 ns at trtol 1 in the same batch; the sine record at 3901 s would
+  take about 7000 s, past the 90 minutes that bound the whole run, so the adopted setting stays and the miss
+  stands in the pending list (step_reference).
+
 Logic
 -----
 

@@ -49,6 +49,363 @@ the whole run on 4c728fc and 9eafd01 (taps at 20 and 24 units, trtol 7).
 | pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 67.0 / 51.2 deg | 74.4 / 81.7 / 67.0 and 61.6 / 68.3 / 51.2 deg | 67.0 / 51.2 deg | integ2, bias extracted |
 | startup | <= 20 us | 0.51 us | 0.30 / 0.51 / 0.10 us (1 us ramp), 0 at 100 us | 0.51 us | three blocks extracted |
 | power | <= 2 mW | 1.51 mW | tt only | 1.51 mW | three blocks extracted |
+| opamp1_gain (the plan's) | >= 70 dB | 72.8 dB | 80.5 / 80.9 / 72.8 dB | 72.8 dB | integ1, integ2 extracted |
+| opamp2_gain (the plan's) | >= 50 dB | 73.6 dB | 81.7 / 82.2 / 73.6 dB | 73.6 dB | integ2 extracted |
+| slew_integ1 (the plan's) | >= 6 V/us | 17.4 V/us | 22.5 / 17.4 / 32.8 V/us | 17.4 V/us | integ1, integ2 extracted |
+| slew_integ2 (the plan's) | >= 13 V/us | 20.0 V/us | 23.9 / 20.0 / 38.8 V/us | 20.0 V/us | integ2 extracted |
+| start_lc8, start_lc16, start_dc, start_dcfs, start_sine (the project's) | 0 | 0 | every run of each bench | 0 | three blocks extracted |
+| cic_failures / cic_checked | 0 / >= 100 | 0 / 1088 | no corner | 0 / 1088 | Icarus, model bitstream |
+| cic_reset | 0 | 0 | no corner | 0 | Icarus |
+| flow_violations | 0 | 0 | no corner | 0 | routed CIC |
+| slack_slow / slack_fast | >= 0 ns | 0.506 / 0.126 ns | hold at both | same | routed CIC, 5% derate |
+
+Power rose from 1.41 to 1.51 mW at tt when the bias was drawn (3c0b67f to 4c728fc): the drawn bias gives 10.57 uA an output against 9.94 on the schematic,
+because its mirrors are fingers of one width, so the kit's width-dependent models no longer bend their ratio.
+
+The start_* rows count the CLK edges with BS high before the first sampling edge after reset. Their "before"
+is bench lc8 at tt on 2f6e81c with the new measure. The op-amp gains are the worst of outputs at VCM and VCM
++- 0.45 V a side. The extracted integ1 carries device mismatch and wiring capacitance. It has no
+length-of-diffusion stress or gradient, which the extraction does not carry, and no wire resistance, because
+the project keeps signoff's default capacitance-only extraction; the offset figures hold no more than that.
+Benches dcfs (-0.8 V), slew1 and slew2 reach their operating points at ss_cold only by ngspice's transient
+fallback (notes of the run on bf615e4): the integrators' reset state at ss_cold, which the next repairs take up.
+
+Three planted faults stand in signoff/pwsdm.toml: bias_startup_off (the start-up injector's gate on VSS, in
+the schematic and the drawing, fails startup with 40 us), fault_circuit_model (both integrating capacitors of
+integ2 drawn and written ten times too large, fails the project's sndr_f16_short with 51.95 dB on bench
+model_tt), and fault_logic (the third comb's delay never loaded, fails cic_failures with 1088). The first two
+rebuild the extractions (``make extracted``). The whole run on bf615e4 caught all three; bias_startup_off
+reads 40 us at tt and ss_cold and 18.1 us at ff_hot (``signoff sim`` of startup on a patched copy). A fourth, integ1_crossed_gate, is caught by LVS in
+integ1.toml.
+
+On the sine bench's own stimulus and 8192-sample record, the model reads 68.5 dB for its first noise draw and
+68.4 to 75.6 dB over eight draws at tt, beside the transistors' 72.2 dB (bench model in the whole run on
+4c728fc; the transistors read 73.5 dB on bf615e4).
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| bias | circuit/bias.spice, layout/bias.py | constant-gm reference with start-up, three 10 uA outputs, drawn |
+| integ1 | circuit/integ1.spice, layout/integ.py | op-amp 1 (bled cascode first stage), 100 k input and DAC resistors, 5 pF, reset switches, drawn |
+| integ2 | circuit/integ2.spice, layout/integ.py | op-amp 2 (as op-amp 1), 100 k, 2.5 pF, reset switches, drawn |
+| comp | circuit/comp.spice | hysteresis strings with RANGE taps, preamp, StrongARM latch, SR latch reset by RST |
+| sampler | circuit/sampler.spice | reset and RANGE synchronisers, strobe, clock gate, DAC flip-flop, single-device DAC switches |
+| top | circuit/pwsdm.spice | wiring only |
+| CIC | rtl/cic.sv | third-order CIC, R = 64 or 32, 20-bit output |
+| model | rtl/pwsdm_model.sv | real-number model of the modulator at its pins |
+
+Both op-amps are two-stage Miller amplifiers with a cascoded lvt NMOS input pair. PMOS bleeders take 20 of
+each 30 uA half-tail at the cascode sources, so the PMOS loads carry 15 uA and stay saturated at 125 C, where
+the output PMOS leaves them only 0.45 V. This gives op-amp 1 at least 70.4 dB and op-amp 2 at least 73.1 dB
+over outputs of VCM +- 0.45 V at every corner and crossing (rows opamp1_gain and opamp2_gain, doc/crossings.txt).
+
+The comparator's output latch is reset by RST, so Q, BS and every DAC node stay at -Vs from power-up through
+reset to the first decision. Every loop bench counts the CLK edges with BS high before the first sampling edge
+(rows start_lc8, start_lc16, start_dc, start_dcfs and start_sine, max 0).
+
+Both op-amps carry a release chain that pulls the first-stage outputs down when the output common mode falls
+below about 0.3 V, because without it a second DC state with both outputs at VSS holds at ss and -40 C.
+
+The DAC switches are single devices, a PMOS to VREFP and an NMOS to VREFN, not the transmission gates that the
+specification names. The complementary device has only VDD - 1.3 V or 0.3 V of gate drive at these levels.
+Bench sampler_ron (schematic) adds it beside each switch:
+
+| Corner | VREFP, PMOS alone / with NMOS | VREFN, NMOS alone / with PMOS | Extra DAC delay | Extra charge an edge |
+|---|---|---|---|---|
+| tt | 158.6 / 158.5 ohm | 108.5 / 108.5 ohm | 64 / 82 ps | 33% |
+| ss_cold | 163.2 / 163.2 ohm | 128.9 / 128.9 ohm | 83 / 140 ps | 38% |
+| ff_hot | 165.0 / 144.2 ohm | 120.3 / 118.2 ohm | 61 / 61 ps | 27% |
+| hot_rchigh | 161.3 / 161.2 ohm | 161.6 / 154.9 ohm | 65 / 59 ps | 26% |
+| cold_rclow | 163.2 / 163.2 ohm | 128.9 / 128.9 ohm | 83 / 140 ps | 38% |
+
+The complement lowers the on-resistance only where it is lowest already, and costs DAC delay (rise / fall),
+slower falling edges and supply charge, so the switches stay single devices.
+
+## Layout
+
+`make gds` draws integ1 and integ2 with layout/integ.py (one circuit, two cap sizes) and the bias with
+layout/bias.py, on klayout.db and the kit's layers, from the primitives in layout/prims.py; `make layout_png`
+draws doc/CELL_layout.png. No GDS is committed. Every port is a metal-4 pin (71/16 with its 71/5 label) on the
+block's top edge, and every tap ring is tied to its rail in each gap of the row under it and at its corners.
+
+The op-amps are drawn as mirror images about a VSS shield on the axis: each item left of the axis is placed
+again mirrored on the right with the paired nets swapped (SP/SN, C1/C2, X1/X2, ZA/ZB, AOP/AON, OUTN/OUTP,
+INP/INN, DN/DP). Each matched island straddles the axis in a pattern that is its own mirror image with the
+pair swapped, so both devices see the same distances to the diffusion's ends, and it ends in a dummy finger at
+each end on its own diffusion:
+
+| Island | Fingers | Pattern (units of two fingers) |
+|---|---|---|
+| input pair | W 5 / L 2, two rows | A B A B over B A B A, end dummies (xmdum in the schematic) |
+| PMOS: bleeders, loads, CMFB loads, PB, VBC and CMO diodes | W 6 / L 3, one island | each pair a centroid a side, every PB- and CMO-gated device in the same fingers |
+| second-stage sinks | W 16 / L 2 | A B B A B A A B |
+| output PMOS | W 10 / L 1.2 | A B A B B B A A A B A B (common centroid) |
+| IB mirror | W 4 / L 1 | TAIL CT TAIL RT TAIL IB TAIL RT TAIL CT TAIL |
+| Rin, Rdac a side | four 24.9 um strips each | rin rdac rdac rin, a common centroid a side |
+
+A paired net's left piece shares its metal-3 track with its mirror image, the two halves of a net are joined by
+a bridge between two VSS shields, and C1 and C2 are bridged over the bleeders with their spines over the pair.
+Every MIM is reached by a 0.8 um metal-4 strap along one edge, because Magic counts metal 4 over metal 3 across
+a top plate that screens it (design notes; pending mim_plate). The bias draws its k = 4 pair as B B A B B with
+end dummies and its PMOS mirror as two rows of fourteen units with xm3, xm4 and the three outputs each centred.
+
+![integ1](doc/integ1_layout.png)
+
+Paired-net wiring capacitance of integ1 from Magic's extraction (`make pairs`, doc/pairs.txt, on the tree of
+4c728fc); integ2 reads the same to 0.01 fF. The aim is 1 % or 1 fF, whichever is larger. Couplings compare
+C(a, n) with C(b, swap(n)) for every other net n; the worst is given.
+
+| Pair | Total, fF | Difference | Worst coupling difference | Before (2f6e81c drawing, review) |
+|---|---|---|---|---|
+| SP / SN | 190.1 / 189.7 | 0.42 fF | 0.20 fF (to VSS) | 314.0 / 320.2 fF; SP-X2 6.7 against SN-X1 0.3 fF |
+| C1 / C2 | 64.0 / 64.4 | 0.38 fF | 0.28 fF (to VSS) | |
+| X1 / X2 | 182.7 / 183.1 | 0.42 fF | 0.27 fF (to VSS) | 199.9 / 211.0 fF |
+| ZA / ZB | 41.6 / 41.6 | 0.00 fF | 0.21 fF | 128.9 / 137.2 fF; ZB-AOP 7.5 against ZA-AON 0 fF |
+| AOP / AON | 153.4 / 153.4 | 0.03 fF | 0.20 fF | |
+| OUTP / OUTN | 124.7 / 124.7 | 0.03 fF | 0.15 fF | SN-OUTN 12.5 against SP-OUTP 7.6 fF |
+| INP / INN, DP / DN | 37.3, 34.2 each | 0.00 fF | 0.15 fF | |
+| inner resistor nodes (rin, rdac, rcn/rcp) | 5.5 to 8.7 | 0.00 fF | 0.15 fF | |
+
+| Block | Size | Area | Wiring C | LVS | Own row (extracted, tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|
+| integ1 | 201.5 x 288.1 um | 58036 um2 (42373 before, 35332 on 2f6e81c) | 3022 fF (2613 before, 2219 on 2f6e81c) | match, 14 ports | gbw1 >= 20 MHz: 85.4 / 136.5 / 52.5 MHz |
+| integ2 | 201.5 x 273.6 um | 55115 um2 (not drawn before) | 2985 fF | match, 14 ports | gbw2 >= 20 MHz: 71.1 / 127.0 / 44.8 MHz |
+| bias | 88.0 x 39.7 um | 3493 um2 (not drawn before) | 415 fF | match, 5 ports | itot_bias <= 40 uA at tt: 37.3 uA (26.4 and 55.1 uA at ss_cold and ff_hot, bench bias_op) |
+
+Sizes, areas, wiring and own rows are from the configurations' runs in the whole run on 4c728fc; the bias's
+ss_cold and ff_hot currents from `signoff sim` of bias_op on the same extraction. The plan's 40 uA is the bias
+share of its power budget at tt, so the row holds at tt; at ff_hot the constant-gm core runs 55 uA. DRC (the
+kit's KLayout deck and Magic) finds no violation in any of the three. The mirrored drawing is larger and carries
+more wiring than the drawing it replaces, because every paired net has a spine on each side. Fault
+integ1_crossed_gate (a crossed gate in the pair's upper row) is caught by LVS.
+
+The benches simulate the drawn blocks from the project's own extraction. `make extracted` has Magic extract
+each GDS (signoff extract) and layout/fingers.py turn the fingers of each device (same four nets, model, w and
+l) into one kit instance with m and mult equal to their number, with each finger's junction areas and every
+wiring capacitor (164 MOSFETs to 46 in integ1, 83 to 14 in the bias). signoff signs each off through its
+`extracted` key, which requires it to match the schematic and to hold Magic's capacitance. The extraction
+carries device mismatch and wiring capacitance. It has no length-of-diffusion stress or gradient, which Magic
+does not extract (the mirrored islands cancel the first by their drawing), and no wire resistance, because
+the project keeps signoff's default capacitance-only extraction. The estimated wire loads of circuit/pwsdm.spice
+all sit on nets between blocks and stay until the top level is drawn.
+
+The kit's standard cells of the sampler are simulated without junction areas, because signoff keeps their plain SPICE.
+`make junctions` puts the sampler on Magic-extracted copies of them instead, which delays the DAC edges by 122
+to 427 ps and adds 3.1 to 3.4 uA (doc/kit_junctions.txt, schematic sampler).
+
+## Loop step and latch decisions
+
+Every loop deck (lc8, lc16, dc, dcfs, sine and the loops of bench model and model_tt) takes its largest step
+and tolerances from bench/loop.inc: 2 ns and trtol 1. With ngspice's trtol of 7 the step control let the
+comparator latch resolve against its input (lc8 at ff_hot: 14 of 378 decisions, the worst against 654 mV; at
+0.25 ns still 3), so the loop figures were partly the simulator's. Each loop bench now prints `against`, the
+sampling edges where Q goes against the preamp differential by more than 10 mV (meas/decisions.py), held at 0
+by the rows against_lc8 to against_model_tt. The settings tried, with counts, figures and times, are in the
+design notes (latch decisions set by the step control).
+
+`make stepref` (outside CI) runs lc8 and dc at 0 V at each corner at a reference setting (0.25 ns, trtol 1,
+chgtol 1e-16, reltol 1e-4), at half of it, and at the adopted setting, every one over 24 us, and writes
+doc/stepref.txt: the decisions that halving changed, and the adopted figures against the reference (0.5 % of
+the limit cycle, 0.1 mV of DC error). On the tree of a5dcfc6 (taps at 17 and 20.5 units) halving changed no
+decision of 320 at any corner. The adopted setting meets the reference at ff_hot and misses it at tt and
+ss_cold, where its loop leaves the reference's orbit at a decision of small preamp differential and runs
+another: lc8 +0.64 % and -0.65 %, DC error 0.25 and 0.34 mV off. A finer largest step (1 and 0.5 ns) changes
+nothing; reltol 1e-4 or chgtol 1e-16 gives the reference's orbit at 1.8 and 2.4 times the time, which would
+take the sine record past the 90 minutes of the whole run (design notes, adopted step against the references
+at the new taps; step_reference in signoff/pending). On the tree before the taps moved (9eafd01, 20 and 24
+units) the adopted setting met lc8 at all three corners, and dc at 0 V over 46 us was within 0.073, 0.001 and
+0.032 mV of the 0.25 ns reference, whose halved run did not finish in 4 hours.
+
+Before and after, at tt / ss_cold / ff_hot, integ1, integ2 and bias extracted in all. Before: the whole run
+on 9eafd01 (2 ns and trtol 7, sine 1 ns, bench model's loops 0.25 ns; taps at 20 and 24 units). Step: `signoff
+sim` of each bench at trtol 1, taps unchanged. Step and taps: `signoff sim` at trtol 1 with the taps at 17 and
+20.5 units (doc/tapsweep.txt), and for the cells marked (w) the whole `.ci/run` on e1d46ed, which also gave
+every figure of the last column again and 0 against in every loop run at every corner, as did the whole run on
+bf615e4 (Results).
+
+| Row | Before | Step | Step and taps |
+|---|---|---|---|
+| lc_f8 | 1.67 / 1.60 / 2.03 MHz | 1.652 / 1.600 / 2.065 MHz | 2.410 / 1.600 / 2.078 MHz |
+| lc_f16 | 1.94 / 1.61 / 2.21 MHz | 1.941 / 1.605 / 2.058 MHz | 2.071 / 1.994 / 2.572 MHz |
+| dc_error, worst of -0.5, 0, 0.5 V | 0.33 / 0.31 / 0.27 mV | not run | 0.24 / 0.28 / 0.36 mV (w) |
+| dc_large, worst of +-0.8 V | 0.38 / 0.48 / 0.43 mV | not run | 0.44 / 0.33 / 0.45 mV (w) |
+| sndr_transistor, tt | 72.2 dB | not run | 73.5 dB (w) |
+| model_lc | -2.5 / +3.9 / -2.5 % | -1.90 / +5.10 / -3.13 % | +5.04 / +5.10 / -2.50 % |
+| model_lc16 | +2.4 / +4.2 / -5.0 % | +2.20 / +4.58 / -2.34 % | -2.50 / -5.13 / +2.68 % |
+| decisions against, lc8 / lc16 at ff_hot | 14 / not counted | 0 / 0 | 0 / 0 |
+
+The sine record (bench sine) takes the same step. It kept 1 ns before, because at 2 ns and trtol 7 its
+integrator peaks moved by 7 and 13 % against 1 ns; those 2 ns runs carried the false decisions above. At
+trtol 1 the record at 1 ns (``signoff sim`` of a copy of the deck at tt on a5dcfc6, beside other runs) reads
+69.1 dB, 0 decisions against and integrator peaks of 0.597 / 0.590 V, against 73.5 dB and 0.597 / 0.588 V
+at 2 ns in the whole run on bf615e4: the peaks agree within 0.3 %, and the SNDR of the two steps differs by
+their orbits, inside the 68.4 to 75.6 dB that eight noise draws of the model give on the same record.
+
+## The sine record and its time step
+
+Bench sine records 8192 samples of BS at 32 MHz with a -10 dBFS tone in bin 5. The 62.5 kHz band holds
+16 bins. The Blackman-Harris window gives 4 to DC and 9 to the tone, so the in-band noise rests on 7 bins, and
+the figure moves by about 3 dB with the tone's phase. It shows that the transistors convert, and the model will
+carry the SNDR. The whole run's record, on the extracted integ1, reads 70.4 dB. Runs of the schematic at tt with the tone's phase moved (`signoff sim` on copies of the deck,
+step and phase changed, fixed measure):
+
+| Phase | 1 ns: SNDR | 1 ns: v1 / v2 peak | 2 ns: SNDR | 2 ns: v1 / v2 peak |
+|---|---|---|---|---|
+| 0 deg | 70.6 dB | 0.656 / 0.683 V | 72.6 dB | 0.703 / 0.777 V |
+| 120 deg | 68.8 dB | 0.657 / 0.684 V | 67.7 dB | 0.704 / 0.774 V |
+| 240 deg | 71.3 dB | 0.653 / 0.679 V | 72.3 dB | 0.705 / 0.764 V |
+
+The in-band figures of the two steps overlap inside their own spread, so they decide nothing. The integrator
+peaks do: they differ between the steps by 7% (v1) and 13% (v2), against at most 0.6% and 1.7% over the phases at one
+step, and the noise from 78 to 250 kHz reads -42.5 to -43.4 dBc at 1 ns against -39.3 to -43.1 dBc at 2 ns.
+These runs were at trtol 7, and the record now takes the loop step (above). At trtol 7 the lc and dc benches
+had kept 2 ns: at tt lc8 and lc16 read the same at both steps
+(1.778 and 1.806 MHz, schematic), at ss_cold lc16 reads 1.600 MHz at 2 ns against 1.626 MHz at 1 ns, and at ff_hot lc8 2.164
+against 2.058 MHz, a neighbouring orbit of the sampled loop (design review R3), and dc read the same at both
+steps in earlier runs.
+
+`make sine_corners` runs the sine record once at the slow and fast corners (doc/sine_corners.txt, schematic,
+phase 0): 70.1 dB at ss_cold and 73.7 dB at ff_hot.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the two crossings of the passives against the
+transistors (doc/crossings.txt, integ1, integ2 and the bias extracted and the other blocks schematic, run on the
+tree of 4c728fc beside its whole run, outside CI; startup ran before its operating point moved to KLU and
+converged at both crossings). Every block works at both, and every row of the specification and of the project
+holds there. lc8 at hot_rchigh has the least room: 1.445 MHz against 1.4 MHz (1.585 MHz on 3c0b67f).
+
+| Bench | hot_rchigh: ff, 1.62 V, 125 C, res and cap high | cold_rclow: ss, 1.62 V, -40 C, res and cap low |
+|---|---|---|
+| bias_op, total current | 37.4 uA | 37.8 uA |
+| startup, 1 us / 100 us ramp | 0.32 / 0 us | 0.46 / 0 us |
+| integ_ol, gain at x = 0 / +-0.9 V | 75.7 / 71.7 dB | 82.8 / 81.1 dB |
+| integ2_ol, gain at x = 0 / +-0.9 V | 77.5 / 73.0 dB | 83.7 / 81.8 dB |
+| loop1, margin differential / common mode | 72.8 / 66.5 deg | 68.6 / 57.3 deg |
+| loop2, margin differential / common mode | 76.4 / 65.9 deg | 73.6 / 56.7 deg |
+| comp_delay, decision at +0.1 / -0.1 mV | 0.48 / 0.36 ns | 0.92 / 0.82 ns |
+| sampler_ron, NMOS / PMOS | 161.6 / 161.3 ohm | 128.9 / 163.2 ohm |
+| lc8 / lc16 | 1.445 / 1.524 MHz | 2.308 / 2.293 MHz |
+| dc error at -0.5 / 0 / +0.5 V | -0.25 / 0.24 / 0.19 mV | -0.08 / 0.22 / 0.35 mV |
+| CLK edges with BS high before the first sample, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
+| power (lc16) | 1.365 mW | 1.400 mW |
+
+The input noise of integ1 at 100 kHz read 114.5 nV/rtHz at hot_rchigh on the earlier drawing (integ_ol .noise,
+an estimate, not run again here), above the plan's 100 nV/rtHz, and stands in the pending list.
+
+## Model
+
+rtl/pwsdm_model.sv is a real-number model of the modulator at the pins of the transistor top level. Between
+the sampling edges and the DAC edges it advances the state equations exactly (a matrix exponential of each
+interval, cached by its length):
+
+    du1/dt = w1x (x - 2 vos1 + n) - w1y y1 - l1 u1     dv1/dt = (u1 - v1) / lag1
+    du2/dt = w2x v1 - w2y y2 - l2 u2                   dv2/dt = (u2 - v2) / lag2
+    dq/dt  = (v2 - th(range, y) - q) / lag_comp        d = q > 0 at each sampling edge
+
+with l = (wx + wy) / a for each op-amp's DC gain a, n the input-referred noise of integ1 as a seeded
+sequence, and an assumed 10 ps rms jitter on both edges. A late DAC edge holds the old DAC levels and
+threshold for its delay, and every state moves by its row of the system matrix times that change. vos1 is
+the integ1 deck's vsd - vod/a1, and the loop nulls vsd, so the bitstream mean is x - 2 vos1. Bench model
+(meas/model.py, one command bench with its blocks in `cell`) runs six decks at its corner, two at a time,
+through the sign-off header and netlist (bench/model/, meas/model_params.py): integ1 and integ2 in AC (w, DC
+gain, excess lag over 1 to 6 MHz, offset, .noise), the comparator on slow ramps and in AC, one deck a tap
+(thresholds, preamp lag), and the whole loop at zero input from reset at 16 MHz and at 32 MHz, at the loop
+step of bench/loop.inc (reset state as the integrating capacitors' voltages, release, DAC levels, CK to DAC edge
+delays and the limit-cycle frequencies). It then runs the model from the same reset state, released where
+RST falls, on the same edges. The lags were added after the first cut ran 21% fast, and the start state and
+step setting after the loop decided against its input (doc/design_notes.rst). Bench model_tt runs the same
+decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the circuit fault.
+
+| Figure (bench model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| w1 / w2 | 1.890 / 4.008 Mrad/s | 1.582 / 3.339 Mrad/s | 2.267 / 4.836 Mrad/s |
+| op-amp 1 / 2 DC gain | 81.2 / 83.1 dB | 81.6 / 83.5 dB | 75.0 / 77.5 dB |
+| excess lag integ1 / integ2 / preamp | 5.92 / 5.57 / 2.36 ns | 7.24 / 6.66 / 3.03 ns | 4.99 / 4.74 / 2.07 ns |
+| CK to DAC edge, rise / fall | 16.15 / 16.20 ns | 16.39 / 16.47 ns | 16.04 / 16.07 ns |
+| reset state v1 / v2 (capacitor voltages) | 0.152 / 0.194 V | 0.404 / 0.564 V | 0.113 / 0.135 V |
+| integ1 input noise (.noise, estimate) | 94.8 nV/rtHz | 84.4 nV/rtHz | 112.0 nV/rtHz |
+| limit cycle at 16 MHz, transistors / model | 1.761 / 1.692 MHz | 1.682 / 1.772 MHz | 2.123 / 2.051 MHz |
+| limit cycle at 32 MHz, transistors / model | 1.935 / 1.993 MHz | 1.662 / 1.749 MHz | 2.221 / 2.051 MHz |
+| model with loop delay +2 / -2 ns, F = 8 (*) | -7.87 / +3.09 % | +1.61 / +5.72 % | -1.90 / +2.33 % |
+| model with loop delay +2 / -2 ns, F = 16 (*) | +2.06 / -1.83 % | -1.61 / +1.87 % | +1.97 / -1.93 % |
+| SNDR F = 8, 4 draws | 62.6 to 64.9 dB | 61.4 to 62.4 dB | 64.8 to 66.4 dB |
+| SNDR F = 16, 4 draws | 67.7 to 69.7 dB | 66.7 to 67.6 dB | 70.7 to 71.5 dB |
+| SNDR on the sine bench's record, 8 draws | 66.8 to 74.2 dB | 61.1 to 72.0 dB | 66.2 to 76.2 dB |
+
+All from the whole run on 3c0b67f, and the first draw of each is the row figure, but for (*): `signoff sim` of
+bench model after the taps moved to 17 and 20.5 units (h8 0.205, h16 0.258), worst of four start states. The
+taps come from the model's delay sweep over 16 start states at the corners and crossings (doc/tapsweep.txt).
+No tap keeps ±2 ns of delay within half of one fs/N step at every corner, as the plan aimed: the change mostly
+moves the nearly lossless loop to another of its orbits. lc_delay_p2 at tt stays in the pending list (design
+notes, taps off a frequency step). The model follows the
+transistor bits for 3 us or more after release at five of the six corner and range pairs, and then parts from
+them on a different orbit of the nearly lossless loop (doc/design_notes.rst), so model_lc and model_lc16
+compare two orbits over most of their window.
+
+The model's SNDR moves with the noise and jitter draw and with the sixth digit of a parameter, because the
+sampled loop's orbit does: over four draws the long records move by about 1.5 dB, and the 8192-sample record
+by up to 12 dB. With ideal parameters tests/test_model.py holds the model to eq. 10 of "Continuous-Time
+Sigma-Delta Modulator With an Embedded Pulsewidth Modulation" (63.2 and 69.2 dB within 1.5 dB), to eq. 8
+(2 MHz within 2% at a 1 GHz sampling rate and h = 0.5) and to 1 - x² within 2% up to x = 0.8. Its
+results: 63.4 and 70.2 dB, 1.976 MHz, and ratios within 0.5%.
+
+## Logic
+
+The CIC (rtl/cic.sv) takes BS on rising CLK edges with STB high, maps it to ±1 and integrates three times in
+20-bit registers, which wrap safely. It decimates by 64 at RANGE = 1 (fs = 32 MHz) and by 32 at RANGE = 0
+(fs = 16 MHz), both to 500 kS/s, and shifts the R = 32 word left by three, so full scale reads ±2^18 in
+both ranges. RANGE passes two flip-flops, and a change clears the CIC. DVALID stays low for the first three
+words after reset or a change.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | CLK, 32 MHz |
+| reset_n | input | RESET_N, asynchronous, released by the sampler's synchronised reset |
+| range_in | input | RANGE |
+| stb | input | STB, one bit taken per rising CLK edge with STB high |
+| bs | input | BS, 1 is +1 |
+| dout[19:0] | output | word, two's complement |
+| dvalid | output | one CLK cycle per word |
+
+Bench cic (bench/cic_tb.sv, Icarus) drives the CIC with the model's bitstream (ideal parameters) at -10 dBFS
+and at 0.9 V DC through both ranges, with a RANGE change and a reset in mid-record, and compares every word
+with a direct sinc³ sum of the bits taken. It also checks the three held words, one word every R bits and
+DVALID one CLK wide. Bench cicreset starts every flip-flop unknown and counts unknown DOUT and DVALID bits
+over 2200 cycles through reset, release and a RANGE change. Bench flow (bench/flow.sh) runs the stock
+OpenROAD flow on sky130hd at 32 MHz with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty
+and a 5% derate, then times the routed CIC one corner a session with OpenRCX parasitics. BS is timed from the
+falling edge. The flow's own `make lvs` fails as installed (the platform CDL), so the bench runs no LVS.
+
+| Figure | Result | Run |
+|---|---|---|
+| words compared, failures | 1088, 0 | bench cic |
+| unknown output bits after reset | 0 | bench cicreset |
+| route and antenna violations | 0 | bench flow |
+| worst slack slow / fast | 0.506 / 0.126 ns, both hold; setup 0.941 ns on BS to the first integrator at slow | bench flow |
+| cells, flip-flops, area | 1190 and 152, 12162 um2 with taps, die 166.9 x 166.9 um | bench flow |
+
+## Use
+
+`signoff` is a tool this project needs: it runs the benches at every corner and holds each figure to the
+specification. Only a last line of SIGNOFF PASS is signed off. The logic and the model also need Icarus
+Verilog (12 or 13), and bench flow needs Yosys, OpenROAD and the OpenROAD flow scripts at $FLOW_HOME.
+
+    make sim
+    make ci
+
+`make sim` runs one bench at one corner (BENCH=lc8 and CORNER=tt unless given). `make ci` is the test
+command, which CI runs: the unit tests of the measurements, the GDS of integ1, integ2 and the bias and their merged extractions, then
+`signoff run` on every configuration in signoff/ (pwsdm, integ1, integ2 and bias). Each target installs the
+pinned Python packages that it needs (numpy 2.4.6, and pytest 9.2.0 for the tests) and Icarus where it is
+missing. `make block BENCH=integ_ol
+CORNER=ff_hot` runs one of the block benches (blocks/blocks.toml). Outside CI, `make crossings`, `make
+sine_corners` and `make junctions` write doc/crossings.txt, doc/sine_corners.txt and doc/kit_junctions.txt,
+and `make layout_png` draws doc/integ1_layout.png, doc/integ2_layout.png and doc/bias_layout.png; `make pairs`
+writes doc/pairs.txt. `make plots` draws doc/sndr_amplitude.png,
+doc/spectrum_f16.png and doc/lc_dc.png from the last whole run's folder (build/signoff/pwsdm/spec) with
+matplotlib 3.11.2; the committed plots come from the run on 3c0b67f above.
 
 ## CPU time
 
