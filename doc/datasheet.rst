@@ -125,9 +125,9 @@ The noise figure is an estimate from .noise at the operating point. ngspice's de
 transient, so no transistor run contains noise, and the model adds it as a seeded white sequence. The model
 also adds an assumed 10 ps rms clock jitter. The 8192-sample transistor record holds 7 noise bins in the band,
 so its SNDR is a check that the transistors convert, not a measurement of the converter. Over eight noise
-draws the model gives 68.4 to 75.6 dB on the same record and stimulus at tt (run on 4c728fc), and the transistor figure lies
-inside that spread. The long model records move by about 2 dB over four draws (67.7 to 69.7 dB at F = 16,
-tt).
+draws the model gives 63.6 to 71.5 dB on the same record and stimulus at tt, and the transistors, with no noise
+or jitter, 73.5 dB (whole run on bf615e4). The long model records move by about 1 to 2 dB over four draws
+(69.2 to 70.4 dB at F = 16, tt).
 
 CIC and its flow
 ----------------
@@ -176,15 +176,15 @@ state and integ1's input noise. Its parameters come from bench model at each cor
 ================================ =========== =========== ===========
 Parameter                        tt          ss_cold     ff_hot
 ================================ =========== =========== ===========
-w1, integ1 input / DAC (Mrad/s)  1.890       1.582       2.267
-w2, integ2 (Mrad/s)              4.008       3.339       4.836
-op-amp 1 DC gain (dB)            81.2        81.6        75.0
-op-amp 2 DC gain (dB)            83.1        83.5        77.5
-excess lag, integ1 / integ2 (ns) 5.92 / 5.57 7.24 / 6.66 4.99 / 4.74
-preamp lag (ns)                  2.36        3.03        2.07
-CK to DAC edge, rise / fall (ns) 16.15/16.20 16.39/16.47 16.04/16.07
-reset state v1 / v2 (V)          0.152/0.194 0.404/0.564 0.113/0.135
-integ1 noise (nV/√Hz)            94.8        84.4        112.0
+w1, integ1 input / DAC (Mrad/s)  1.963       1.638       2.365
+w2, integ2 (Mrad/s)              3.857       3.214       4.652
+op-amp 1 DC gain (dB)            81.8        82.2        76.5
+op-amp 2 DC gain (dB)            83.2        83.7        77.7
+excess lag, integ1 / integ2 (ns) 5.49 / 6.00 6.65 / 7.18 4.69 / 5.19
+preamp lag (ns)                  2.14        2.80        1.87
+CK to DAC edge, rise / fall (ns) 16.14/16.21 16.39/16.48 16.05/16.09
+reset state v1 / v2 (V)          0.160/0.184 0.430/0.571 0.115/0.128
+integ1 noise (nV/√Hz)            94.2        83.8        111.5
 limit cycle F = 8, trans. (MHz)  2.410       1.600       2.078
 limit cycle F = 8, model (MHz)   2.532       1.682       2.026
 limit cycle F = 16, trans. (MHz) 2.071       1.994       2.572
@@ -193,8 +193,8 @@ loop delay +2/-2 ns, F = 8 (%)   -7.9 / +3.1 +1.6 / +5.7 -1.9 / +2.3
 loop delay +2/-2 ns, F = 16 (%)  +2.1 / -1.8 -1.6 / +1.9 +2.0 / -1.9
 ================================ =========== =========== ===========
 
-The limit-cycle and loop-delay rows come from ``signoff sim`` of bench model with the hysteresis taps at 17
-and 20.5 units (the delay rows worst of four start states); the others from the whole run on 3c0b67f.
+All from bench model in the whole run on bf615e4, with the hysteresis taps at 17 and 20.5 units (the delay
+rows worst of four start states).
 
 The transistor loops of bench model run at the loop step of every loop bench (2 ns largest step, trtol 1)
 and start the model from the integrating capacitors' voltages where RST falls.

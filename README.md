@@ -78,9 +78,9 @@ rebuild the extractions (``make extracted``). The whole run on bf615e4 caught al
 reads 40 us at tt and ss_cold and 18.1 us at ff_hot (``signoff sim`` of startup on a patched copy). A fourth, integ1_crossed_gate, is caught by LVS in
 integ1.toml.
 
-On the sine bench's own stimulus and 8192-sample record, the model reads 68.5 dB for its first noise draw and
-68.4 to 75.6 dB over eight draws at tt, beside the transistors' 72.2 dB (bench model in the whole run on
-4c728fc; the transistors read 73.5 dB on bf615e4).
+On the sine bench's own stimulus and 8192-sample record, the model reads 71.5 dB for its first noise draw and
+63.6 to 71.5 dB over eight draws at tt, beside the transistors' 73.5 dB (whole run on bf615e4). The model adds
+integ1's noise and 10 ps of clock jitter; the transistor run carries neither, so it may read above the model.
 
 ## Blocks
 
@@ -239,8 +239,9 @@ The sine record (bench sine) takes the same step. It kept 1 ns before, because a
 integrator peaks moved by 7 and 13 % against 1 ns; those 2 ns runs carried the false decisions above. At
 trtol 1 the record at 1 ns (``signoff sim`` of a copy of the deck at tt on a5dcfc6, beside other runs) reads
 69.1 dB, 0 decisions against and integrator peaks of 0.597 / 0.590 V, against 73.5 dB and 0.597 / 0.588 V
-at 2 ns in the whole run on bf615e4: the peaks agree within 0.3 %, and the SNDR of the two steps differs by
-their orbits, inside the 68.4 to 75.6 dB that eight noise draws of the model give on the same record.
+at 2 ns in the whole run on bf615e4. The peaks agree within 0.3 %; the SNDR differs by 4.4 dB, more than the
+3 dB that the tone's phase moves it at one step (below), as the two runs take different orbits of the loop.
+Both clear the 57 dB limit by over 12 dB.
 
 ## The sine record and its time step
 
@@ -320,23 +321,23 @@ decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the cir
 
 | Figure (bench model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| w1 / w2 | 1.890 / 4.008 Mrad/s | 1.582 / 3.339 Mrad/s | 2.267 / 4.836 Mrad/s |
-| op-amp 1 / 2 DC gain | 81.2 / 83.1 dB | 81.6 / 83.5 dB | 75.0 / 77.5 dB |
-| excess lag integ1 / integ2 / preamp | 5.92 / 5.57 / 2.36 ns | 7.24 / 6.66 / 3.03 ns | 4.99 / 4.74 / 2.07 ns |
-| CK to DAC edge, rise / fall | 16.15 / 16.20 ns | 16.39 / 16.47 ns | 16.04 / 16.07 ns |
-| reset state v1 / v2 (capacitor voltages) | 0.152 / 0.194 V | 0.404 / 0.564 V | 0.113 / 0.135 V |
-| integ1 input noise (.noise, estimate) | 94.8 nV/rtHz | 84.4 nV/rtHz | 112.0 nV/rtHz |
-| limit cycle at 16 MHz, transistors / model | 1.761 / 1.692 MHz | 1.682 / 1.772 MHz | 2.123 / 2.051 MHz |
-| limit cycle at 32 MHz, transistors / model | 1.935 / 1.993 MHz | 1.662 / 1.749 MHz | 2.221 / 2.051 MHz |
-| model with loop delay +2 / -2 ns, F = 8 (*) | -7.87 / +3.09 % | +1.61 / +5.72 % | -1.90 / +2.33 % |
-| model with loop delay +2 / -2 ns, F = 16 (*) | +2.06 / -1.83 % | -1.61 / +1.87 % | +1.97 / -1.93 % |
-| SNDR F = 8, 4 draws | 62.6 to 64.9 dB | 61.4 to 62.4 dB | 64.8 to 66.4 dB |
-| SNDR F = 16, 4 draws | 67.7 to 69.7 dB | 66.7 to 67.6 dB | 70.7 to 71.5 dB |
-| SNDR on the sine bench's record, 8 draws | 66.8 to 74.2 dB | 61.1 to 72.0 dB | 66.2 to 76.2 dB |
+| w1 / w2 | 1.963 / 3.857 Mrad/s | 1.638 / 3.214 Mrad/s | 2.365 / 4.652 Mrad/s |
+| op-amp 1 / 2 DC gain | 81.8 / 83.2 dB | 82.2 / 83.7 dB | 76.5 / 77.7 dB |
+| excess lag integ1 / integ2 / preamp | 5.49 / 6.00 / 2.14 ns | 6.65 / 7.18 / 2.80 ns | 4.69 / 5.19 / 1.87 ns |
+| CK to DAC edge, rise / fall | 16.14 / 16.21 ns | 16.39 / 16.48 ns | 16.05 / 16.09 ns |
+| reset state v1 / v2 (capacitor voltages) | 0.160 / 0.184 V | 0.430 / 0.571 V | 0.115 / 0.128 V |
+| integ1 input noise (.noise, estimate) | 94.2 nV/rtHz | 83.8 nV/rtHz | 111.5 nV/rtHz |
+| limit cycle at 16 MHz, transistors / model | 2.410 / 2.532 MHz | 1.600 / 1.682 MHz | 2.078 / 2.026 MHz |
+| limit cycle at 32 MHz, transistors / model | 2.071 / 2.019 MHz | 1.994 / 1.891 MHz | 2.572 / 2.641 MHz |
+| model with loop delay +2 / -2 ns, F = 8 | -7.87 / +3.09 % | +1.61 / +5.72 % | -1.90 / +2.33 % |
+| model with loop delay +2 / -2 ns, F = 16 | +2.06 / -1.83 % | -1.61 / +1.87 % | +1.97 / -1.93 % |
+| SNDR F = 8, 4 draws | 63.8 to 65.1 dB | 63.0 to 63.3 dB | 64.0 to 65.1 dB |
+| SNDR F = 16, 4 draws | 69.2 to 70.4 dB | 67.6 to 69.2 dB | 70.4 to 71.8 dB |
+| SNDR on the sine bench's record, 8 draws | 63.6 to 71.5 dB | 64.7 to 73.1 dB | 71.2 to 73.4 dB |
 
-All from the whole run on 3c0b67f, and the first draw of each is the row figure, but for (*): `signoff sim` of
-bench model after the taps moved to 17 and 20.5 units (h8 0.205, h16 0.258), worst of four start states. The
-taps come from the model's delay sweep over 16 start states at the corners and crossings (doc/tapsweep.txt).
+All from the whole run on bf615e4 (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
+of each is the row figure; the loop-delay rows are the worst of four start states. The taps come from the
+model's delay sweep over 16 start states at the corners and crossings (doc/tapsweep.txt).
 No tap keeps ±2 ns of delay within half of one fs/N step at every corner, as the plan aimed: the change mostly
 moves the nearly lossless loop to another of its orbits. lc_delay_p2 at tt stays in the pending list (design
 notes, taps off a frequency step). The model follows the
