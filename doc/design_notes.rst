@@ -544,8 +544,9 @@ Adopted step against the references at the new taps
   lc8 2.4103 against 2.3949 MHz at tt (+0.64 %) and 1.6000 against 1.6104 at ss_cold (-0.65 %), DC error
   0.164 against -0.081 mV and 0.000 against 0.337 mV, against 0.5 % and 0.1 mV. Tried on lc8 at tt and
   ss_cold (``signoff sim`` of copies of the deck; the rows marked (b) ran as a second batch of 4, (s) within
-  ``make stepref``, the others as one batch of 8, each beside 5 runs at nice 17). Decisions changed are
-  against the reference, of 320:
+  ``make stepref``, the others as one batch of 8, each beside 5 runs at nice 17; (c) a third batch of 6 beside
+  the sine record, where 2 ns at trtol 1 took 288 to 293 s and reltol 1e-4 556 to 580 s). Decisions changed
+  are against the reference, of 320:
 
   ==================================== ================= ====================== ===========
   setting                              tt / ss_cold MHz  decisions changed      time a run
@@ -557,6 +558,7 @@ Adopted step against the references at the new taps
   0.5 ns, trtol 1                      2.4103 / 1.6000   65 / 11                440 to 459 s
   2 ns, trtol 1, reltol 5e-4           2.3590 / 1.6104   39 / 4                 354 to 381 s (b)
   2 ns, trtol 1, reltol 3e-4           2.3590 / 1.6104   15 / 4                 424 to 434 s (b)
+  2 ns, trtol 1, reltol 2e-4           2.3590 / 1.6104   15 / 0                 464 to 478 s (c)
   2 ns, trtol 1, reltol 1e-4           2.3949 / 1.6104   0 / 0                  649 to 700 s
   2 ns, trtol 1, chgtol 1e-16          2.3949 / 1.6104   0 / 0                  891 to 905 s
   ==================================== ================= ====================== ===========
@@ -564,7 +566,7 @@ Adopted step against the references at the new taps
   The largest step does not set the orbit; the Newton and truncation tolerance does. At tt with h8 at 17
   units the loop has orbits at 2.359, 2.395 and 2.410 MHz that a small change of the state picks among, a
   spread of 2 % in the figure, four times the 0.5 % aimed at. reltol 1e-4 matches the reference at both
-  corners but takes 1.8 times as long as 1 ns at trtol 1 in the same batch; the sine record at 3901 s would
+  corners but takes 1.8 to 2.0 times as long as the adopted setting in the same batch; the sine record at 3901 s would
   take about 7000 s, past the 90 minutes that bound the whole run, so the adopted setting stays and the miss
   stands in the pending list (step_reference).
 

@@ -273,9 +273,10 @@ phase 0): 70.1 dB at ss_cold and 73.7 dB at ff_hot.
 
 `make crossings` runs each block's shortest bench once at the two crossings of the passives against the
 transistors (doc/crossings.txt, integ1, integ2 and the bias extracted and the other blocks schematic, run on the
-tree of 4c728fc beside its whole run, outside CI; startup ran before its operating point moved to KLU and
-converged at both crossings). Every block works at both, and every row of the specification and of the project
-holds there. lc8 at hot_rchigh has the least room: 1.445 MHz against 1.4 MHz (1.585 MHz on 3c0b67f).
+tree of 5ebff61 beside its whole run, outside CI). Every block works at both, every row of the specification
+and of the project holds there, and no loop run decides against its input. lc8 at hot_rchigh, 1.445 MHz on
+4c728fc against the 1.4 MHz limit, runs at 1.922 MHz with the taps at 17 and 20.5 units. comp_delay is centred
+on the threshold at tt, so its +-0.1 mV steps land 0.006 / -0.194 mV and 0.192 / -0.008 mV at the crossings.
 
 | Bench | hot_rchigh: ff, 1.62 V, 125 C, res and cap high | cold_rclow: ss, 1.62 V, -40 C, res and cap low |
 |---|---|---|
@@ -285,11 +286,12 @@ holds there. lc8 at hot_rchigh has the least room: 1.445 MHz against 1.4 MHz (1.
 | integ2_ol, gain at x = 0 / +-0.9 V | 77.5 / 73.0 dB | 83.7 / 81.8 dB |
 | loop1, margin differential / common mode | 72.8 / 66.5 deg | 68.6 / 57.3 deg |
 | loop2, margin differential / common mode | 76.4 / 65.9 deg | 73.6 / 56.7 deg |
-| comp_delay, decision at +0.1 / -0.1 mV | 0.48 / 0.36 ns | 0.92 / 0.82 ns |
+| comp_delay, decision at +0.1 / -0.1 mV step | 0.54 / 0.35 ns | 0.84 / 1.28 ns |
 | sampler_ron, NMOS / PMOS | 161.6 / 161.3 ohm | 128.9 / 163.2 ohm |
-| lc8 / lc16 | 1.445 / 1.524 MHz | 2.308 / 2.293 MHz |
-| dc error at -0.5 / 0 / +0.5 V | -0.25 / 0.24 / 0.19 mV | -0.08 / 0.22 / 0.35 mV |
+| lc8 / lc16 | 1.922 / 1.673 MHz | 2.300 / 2.446 MHz |
+| dc error at -0.5 / 0 / +0.5 V | 0.05 / 0.16 / 0.30 mV | -0.16 / 0.18 / 0.45 mV |
 | CLK edges with BS high before the first sample, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
+| decisions against the preamp, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
 | power (lc16) | 1.365 mW | 1.400 mW |
 
 The input noise of integ1 at 100 kHz read 114.5 nV/rtHz at hot_rchigh on the earlier drawing (integ_ol .noise,
