@@ -27,6 +27,9 @@ ran extracted (row_labels, a tool item in signoff/pending), so the source column
 Model rows come from the real-number model with parameters from block runs at the same corner. "Before" is
 the whole run on 4c728fc and 9eafd01 (taps at 20 and 24 units, trtol 7).
 
+The whole `.ci/run` on a clean clone of 5ebff61 (74 minutes, with `make crossings` and lc8 runs beside it)
+ended the same way, every figure equal to bf615e4's.
+
 | Row | Limit | Worst | tt / ss_cold / ff_hot | Before, worst | Source |
 |---|---|---|---|---|---|
 | sndr_f16_tt, sndr_f16 | >= 60 dB tt, >= 57 dB | 68.2 dB | 69.5 / 68.2 / 71.6 dB | 67.2 dB | model, 131072 samples |
