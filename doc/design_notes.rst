@@ -566,9 +566,9 @@ Adopted step against the references at the new taps
   The largest step does not set the orbit; the Newton and truncation tolerance does. At tt with h8 at 17
   units the loop has orbits at 2.359, 2.395 and 2.410 MHz that a small change of the state picks among, a
   spread of 2 % in the figure, four times the 0.5 % aimed at. reltol 1e-4 matches the reference at both
-  corners but takes 1.8 to 2.0 times as long as the adopted setting in the same batch; the sine record at 3901 s would
-  take about 7000 s, past the 90 minutes that bound the whole run, so the adopted setting stays and the miss
-  stands in the pending list (step_reference).
+  corners but takes 1.8 times as long as 1 ns at trtol 1 in the first batch and 1.9 to 2.0 times the adopted
+  setting in the third; the sine record at 3901 s would take about 7000 s, past the 90 minutes that bound the
+  whole run, so the adopted setting stays and the miss stands in the pending list (step_reference).
 
 Logic
 -----
