@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from meas import bitstream, model_params, spectrum
+from meas import beat, bitstream, model_params, spectrum
 from meas.wrdata import DataError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -115,6 +115,18 @@ def lc_frequency(binary, directory, params, vin=0.0, name="model_lc", range_sel=
     return bitstream.frequency(times, bits)
 
 
+# the beat of the zero-input limit cycle: 50 windows of 20 us from 4 us, 1 ms in all
+BEAT_START_S = 4e-6
+BEAT_STOP_S = 1004e-6
+
+
+def lc_beat(binary, directory, params, name, range_sel=0, seed=1, stop=BEAT_STOP_S):
+    """Mean, first, lowest and highest window and beat period of the zero-input limit cycle from BEAT_START_S."""
+    times, bits = run(binary, directory, name, params=params, range=range_sel, vin=0.0,
+                      start=round(BEAT_START_S * 1e9), stop=round(stop * 1e9, 3), seed=seed)
+    return beat.summary(times, bits, BEAT_START_S, stop)
+
+
 # start states: the measured reset state with seed 1 first, then draws uniform within +-0.2 V of it, the
 # reset state's own spread over the corners, each with the next model seed
 START_SEED = 20261223
@@ -139,8 +151,9 @@ def worst(values):
 
 
 def delay_shifts(binary, directory, p, range_sel, states, label="lc"):
-    """Frequency at the measured delay and its shift in % with both edges 2 ns later and earlier, a start state each."""
-    nominal, shifts = [], {"p2": [], "m2": []}
+    """The beat at the measured delay and the shift in % of its 1 ms mean and of its first window with both
+    edges 2 ns later and earlier, a start state each."""
+    nominal, shifts = [], {"p2": [], "m2": [], "p2_first": [], "m2_first": []}
     for state in states:
         start = {key: state[key] for key in ("v1_reset", "v2_reset")}
         found = {}
@@ -149,12 +162,26 @@ def delay_shifts(binary, directory, p, range_sel, states, label="lc"):
             params = os.path.join(directory, name + ".params")
             write_parameters(params, dict(p, **start, delay_rise=p["delay_rise"] + sign * DELAY_SHIFT_S,
                                           delay_fall=p["delay_fall"] + sign * DELAY_SHIFT_S))
-            found[shift] = lc_frequency(binary, directory, params, name=name, range_sel=range_sel,
-                                        seed=state["seed"])
+            found[shift] = lc_beat(binary, directory, params, name, range_sel, state["seed"])
         nominal.append(found["n"])
-        for shift in shifts:
-            shifts[shift].append(100.0 * (found[shift] / found["n"] - 1.0))
+        for shift in ("p2", "m2"):
+            shifts[shift].append(100.0 * (found[shift]["mean"] / found["n"]["mean"] - 1.0))
+            shifts[shift + "_first"].append(100.0 * (found[shift]["first"] / found["n"]["first"] - 1.0))
     return nominal, shifts
+
+
+def beat_figures(label, nominal, shifts):
+    """The measured start state's mean, first window and beat period, the lowest and highest window over
+    every start state, and the worst shifts, in MHz, us and %."""
+    out = {f"{label}_beat_mean_mhz": nominal[0]["mean"] / 1e6,
+           f"{label}_beat_first_mhz": nominal[0]["first"] / 1e6,
+           f"{label}_beat_min_mhz": min(s["min"] for s in nominal) / 1e6,
+           f"{label}_beat_max_mhz": max(s["max"] for s in nominal) / 1e6,
+           f"{label}_beat_us": nominal[0]["period"] * 1e6}
+    for shift in ("p2", "m2"):
+        out[f"{label}_delay_{shift}_pct"] = worst(shifts[shift])
+        out[f"{label}_delay_{shift}_first_pct"] = worst(shifts[shift + "_first"])
+    return out
 
 
 # model against the transistor loops from the same reset and window: 16 MHz (F = 8) and 32 MHz (F = 16)
@@ -199,9 +226,7 @@ def measure(directory, figures):
     out.update(lc_comparison(binary, directory, params, figures))
     states = start_states(p, DELAY_STATES)
     for label, (_, range_sel) in LC_RUNS.items():
-        _, shifts = delay_shifts(binary, directory, p, range_sel, states, "delay_" + label)
-        for shift, values in shifts.items():
-            out[f"{label}_delay_{shift}_pct"] = worst(values)
+        out.update(beat_figures(label, *delay_shifts(binary, directory, p, range_sel, states, "delay_" + label)))
     for vin in DC_INPUTS:
         label = f"{'m' if vin < 0 else 'p'}{abs(vin):g}".replace(".", "p")
         out[f"lc_vin_{label}_mhz"] = lc_frequency(binary, directory, params, vin, "lc_vin_" + label) / 1e6

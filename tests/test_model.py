@@ -250,42 +250,71 @@ def params_file(path):
     return {line.split()[0]: float(line.split()[1]) for line in open(path)}
 
 
-# a stand-in for the model: f = 1 / (100 (delay_rise + 3 delay_fall)) (1 + v1_reset) (1 + range), which each
-# start state and range moves, so a shift missing on one edge, with the wrong sign or against another state shows
-def fake_lc(calls):
-    def lc_frequency(binary, directory, params, vin=0.0, name="model_lc", range_sel=0, seed=1):
+# a stand-in for the model's beat: mean f = 1 / (100 (delay_rise + 3 delay_fall)) (1 + v1_reset) (1 + range),
+# which each start state and range moves, so a shift missing on one edge, with the wrong sign or against another
+# state shows; the first window 1 / (100 (3 delay_rise + delay_fall)) apart from it, and the windows +-10 %
+def fake_beat(calls):
+    def lc_beat(binary, directory, params, name, range_sel=0, seed=1, stop=model.BEAT_STOP_S):
         p = params_file(params)
         calls.append((name, range_sel, seed, p["v1_reset"], p["v2_reset"]))
-        return (1 + p["v1_reset"]) * (1 + range_sel) / (100 * (p["delay_rise"] + 3 * p["delay_fall"]))
-    return lc_frequency
+        scale = (1 + p["v1_reset"]) * (1 + range_sel)
+        mean = scale / (100 * (p["delay_rise"] + 3 * p["delay_fall"]))
+        return {"mean": mean, "first": scale / (100 * (3 * p["delay_rise"] + p["delay_fall"])),
+                "min": 0.9 * mean, "max": 1.1 * mean, "period": 1e-4 * (1 + p["v1_reset"])}
+    return lc_beat
 
 
 def test_delay_shifts_known_answer(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(model, "lc_frequency", fake_lc(calls))
+    monkeypatch.setattr(model, "lc_beat", fake_beat(calls))
     p = {"delay_rise": 16e-9, "delay_fall": 18e-9, "v1_reset": 0.15, "v2_reset": 0.19}
     states = model.start_states(p, 3)
     nominal, shifts = model.delay_shifts("vvp", str(tmp_path), p, 1, states)
-    assert nominal[0] == pytest.approx(2 * 1.15 / (100 * 70e-9))
-    assert nominal[1] == pytest.approx(2 * (1 + states[1]["v1_reset"]) / (100 * 70e-9))
+    assert nominal[0]["mean"] == pytest.approx(2 * 1.15 / (100 * 70e-9))
+    assert nominal[1]["mean"] == pytest.approx(2 * (1 + states[1]["v1_reset"]) / (100 * 70e-9))
     assert shifts["p2"] == pytest.approx([100 * (70 / 78 - 1)] * 3)
     assert shifts["m2"] == pytest.approx([100 * (70 / 62 - 1)] * 3)
+    assert shifts["p2_first"] == pytest.approx([100 * (66 / 74 - 1)] * 3)
+    assert shifts["m2_first"] == pytest.approx([100 * (66 / 58 - 1)] * 3)
     assert [c[2:] for c in calls[::3]] == [(s["seed"], pytest.approx(s["v1_reset"], abs=1e-9),
                                             pytest.approx(s["v2_reset"], abs=1e-9)) for s in states]
     assert len(calls) == 9 and all(c[1] == 1 for c in calls)
 
 
+# the lowest and highest window over the start states in either order, the rest from the measured state
+@pytest.mark.parametrize("order", [1, -1])
+def test_beat_figures_take_extremes_over_states(order):
+    nominal = [{"mean": 2.0e6, "first": 2.1e6, "min": 1.8e6, "max": 2.3e6, "period": 160e-6},
+               {"mean": 1.9e6, "first": 1.7e6, "min": 1.6e6, "max": 2.2e6, "period": 300e-6},
+               {"mean": 2.1e6, "first": 2.4e6, "min": 1.9e6, "max": 2.5e6, "period": 90e-6}]
+    shifts = {"p2": [1.0, -4.0, 2.0], "m2": [3.0, 0.5, -1.0], "p2_first": [-7.0, 1.0, 2.0], "m2_first": [0.0, 0.0, 9.0]}
+    measured = nominal[0]
+    if order < 0:
+        nominal = [nominal[0]] + nominal[:0:-1]
+        shifts = {key: [v[0]] + v[:0:-1] for key, v in shifts.items()}
+    out = model.beat_figures("lc16", nominal, shifts)
+    assert out["lc16_beat_min_mhz"] == pytest.approx(1.6) and out["lc16_beat_max_mhz"] == pytest.approx(2.5)
+    assert out["lc16_beat_mean_mhz"] == measured["mean"] / 1e6 and out["lc16_beat_first_mhz"] == 2.1
+    assert out["lc16_beat_us"] == pytest.approx(160.0)
+    assert out["lc16_delay_p2_pct"] == -4.0 and out["lc16_delay_m2_pct"] == 3.0
+    assert out["lc16_delay_p2_first_pct"] == -7.0 and out["lc16_delay_m2_first_pct"] == 9.0
+
+
 def test_measure_prints_worst_delay_shifts_of_both_ranges(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(model, "lc_frequency", fake_lc(calls))
+    monkeypatch.setattr(model, "lc_beat", fake_beat(calls))
+    monkeypatch.setattr(model, "lc_frequency", lambda *args, **kwargs: 1.8e6)
     monkeypatch.setattr(model, "compile_model", lambda directory: "vvp")
     monkeypatch.setattr(model, "sndr", lambda *args, **kwargs: 60.0)
     monkeypatch.setattr(model, "sine_bench", lambda *args, **kwargs: 60.0)
     out = model.measure(str(tmp_path), dict(FIGURES, lc_freq=1.8e6, lc32_freq=1.9e6))
-    # delays 18 and 17 ns: 69 ns against 77 and 61 ns, alike over the states and ranges
+    # delays 18 and 17 ns: 69 ns against 77 and 61 ns on the mean, 71 against 79 and 63 on the first window
     for label in ("lc", "lc16"):
         assert out[f"{label}_delay_p2_pct"] == pytest.approx(100 * (69 / 77 - 1))
         assert out[f"{label}_delay_m2_pct"] == pytest.approx(100 * (69 / 61 - 1))
+        assert out[f"{label}_delay_p2_first_pct"] == pytest.approx(100 * (71 / 79 - 1))
+        assert out[f"{label}_delay_m2_first_pct"] == pytest.approx(100 * (71 / 63 - 1))
+    assert out["lc16_beat_mean_mhz"] == pytest.approx(2 * out["lc_beat_mean_mhz"])
     shifted = [c for c in calls if c[0].startswith("delay_")]
-    assert len(shifted) == 2 * 3 * model.DELAY_STATES
+    assert len(shifted) == len(calls) == 2 * 3 * model.DELAY_STATES
     assert {c[2] for c in shifted} == set(range(1, model.DELAY_STATES + 1))
