@@ -1,5 +1,6 @@
 import argparse
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -34,6 +35,7 @@ def model_record(binary, out, figures_path, bench, corner, stop, name):
 
 def decks(out):
     """Each point's deck with its stop time from the model's beat period at its corner, and their config."""
+    os.makedirs(out, exist_ok=True)
     binary = model.compile_model(os.path.abspath(out))
     benches, stops = [], []
     for bench, corner in POINTS:
@@ -117,8 +119,8 @@ def main(argv=None):
             decks(args.out)
             return 0
         lines, ok = table(args.out)
-    except (DataError, OSError) as error:
-        print(f"beat: {error}", file=sys.stderr)
+    except (DataError, OSError, subprocess.CalledProcessError) as error:
+        print(f"beatrun: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0 if ok else 1
