@@ -66,22 +66,22 @@ def period(series, step):
     return step * (zero + first + int(np.argmax(rest[first:end])))
 
 
-def summary(times, bits, start, stop, width=WINDOW_S, slide=SLIDE_S):
-    """Mean over whole cycles, first, lowest and highest window, and beat period, in Hz and s."""
+def summary(times, bits, start, stop, width=WINDOW_S, slide=SLIDE_S, beat=True):
+    """Mean over whole cycles, first, lowest and highest window and, if beat, the beat period, in Hz and s."""
     found = windows(times, bits, start, stop, width)
     edges = rising(times, bits)
     edges = edges[(edges >= start) & (edges < stop)]
-    t0 = np.arange(start, stop - width + 1e-12, slide)
-    lo, hi = np.searchsorted(edges, t0), np.searchsorted(edges, t0 + width)
-    if np.any(hi - lo < 2):
-        raise DataError(f"a {width:g} s window from {start:g} s holds no whole limit cycle")
-    slid = (hi - lo - 1) / (edges[hi - 1] - edges[lo])
-    return {
+    out = {
         "mean": in_window(edges, start, stop - start),
         "first": float(found[0]),
         "min": float(found.min()),
         "max": float(found.max()),
-        "period": period(slid, slide),
         "windows": found,
     }
-
+    if beat:
+        t0 = np.arange(start, stop - width + 1e-12, slide)
+        lo, hi = np.searchsorted(edges, t0), np.searchsorted(edges, t0 + width)
+        if np.any(hi - lo < 2):
+            raise DataError(f"a {width:g} s window from {start:g} s holds no whole limit cycle")
+        out["period"] = period((hi - lo - 1) / (edges[hi - 1] - edges[lo]), slide)
+    return out

@@ -25,12 +25,12 @@ def point_name(bench, corner):
     return f"{bench}_{corner}"
 
 
-def model_record(binary, out, figures_path, bench, corner, stop, name):
-    """The model with the parameters of figures_path over the transistor run's span, measured start state."""
+def model_record(binary, out, figures_path, bench, stop, name, beat_period=True):
+    """The model with the parameters of figures_path from the measured reset state, seed 1, up to stop."""
     p = model.model_parameters(printed.figures(open(figures_path).read(), figures_path))
     params = os.path.join(out, f"{name}.params")
     model.write_parameters(params, p)
-    return model.lc_beat(binary, out, params, name, RANGE[bench], seed=1, stop=stop)
+    return model.lc_beat(binary, out, params, name, RANGE[bench], seed=1, stop=stop, beat_period=beat_period)
 
 
 def decks(out):
@@ -40,7 +40,7 @@ def decks(out):
     benches, stops = [], []
     for bench, corner in POINTS:
         name = point_name(bench, corner)
-        found = model_record(binary, os.path.abspath(out), f"{out}/figures.{corner}.txt", bench, corner,
+        found = model_record(binary, os.path.abspath(out), f"{out}/figures.{corner}.txt", bench,
                              model.BEAT_STOP_S, f"model_{name}_1ms")
         stop = stop_time(found["period"])
         stops.append(f"{name} {found['period']:.6g} {stop:.6g}")
@@ -74,28 +74,29 @@ def table(out):
     binary = model.compile_model(os.path.abspath(out))
     stops = {}
     for line in open(f"{out}/stops.txt"):
-        name, _, stop = line.split()
-        stops[name] = float(stop)
+        name, beat_s, stop = line.split()
+        stops[name] = float(beat_s), float(stop)
     lines, ok = [], True
     for bench, corner in POINTS:
         name = point_name(bench, corner)
         try:
-            stop = stops[name]
+            beat_s, stop = stops[name]
             times, bits, against = transistor_record(f"{out}/{name}")
             end = START_S + np.floor((stop - START_S) / beat.WINDOW_S + 1e-9) * beat.WINDOW_S
-            tr = beat.summary(times, bits, START_S, end)
-            mo = model_record(binary, os.path.abspath(out), f"{out}/figures.{corner}.txt", bench, corner, end,
-                              f"model_{name}")
+            # the span holds one beat, too short to read a period from: the model's 1 ms period stands
+            tr = beat.summary(times, bits, START_S, end, beat=False)
+            mo = model_record(binary, os.path.abspath(out), f"{out}/figures.{corner}.txt", bench, end,
+                              f"model_{name}", beat_period=False)
         except (DataError, KeyError, OSError) as error:
             lines += [f"{name}: failed: {error}", ""]
             ok = False
             continue
         lines.append(f"{name}: {START_S * 1e6:g} to {end * 1e6:g} us, {len(tr['windows'])} windows of "
-                     f"{beat.WINDOW_S * 1e6:g} us, decisions against the preamp {against}")
-        lines.append(f"{'':<12} {'mean':>7} {'lowest':>7} {'highest':>7} {'beat us':>8}")
+                     f"{beat.WINDOW_S * 1e6:g} us, model beat period over 1 ms {beat_s * 1e6:.0f} us, "
+                     f"decisions against the preamp {against}")
+        lines.append(f"{'MHz':<12} {'mean':>7} {'lowest':>7} {'highest':>7}")
         for label, s in (("transistors", tr), ("model", mo)):
-            lines.append(f"{label:<12} {s['mean'] / 1e6:>7.3f} {s['min'] / 1e6:>7.3f} {s['max'] / 1e6:>7.3f} "
-                         f"{s['period'] * 1e6:>8.0f}")
+            lines.append(f"{label:<12} {s['mean'] / 1e6:>7.3f} {s['min'] / 1e6:>7.3f} {s['max'] / 1e6:>7.3f}")
         lines.append("window from us, transistors / model MHz: " + ", ".join(
             f"{(START_S + k * beat.WINDOW_S) * 1e6:g} {a / 1e6:.3f} / {b / 1e6:.3f}"
             for k, (a, b) in enumerate(zip(tr["windows"], mo["windows"]))))

@@ -120,11 +120,11 @@ BEAT_START_S = 4e-6
 BEAT_STOP_S = 1004e-6
 
 
-def lc_beat(binary, directory, params, name, range_sel=0, seed=1, stop=BEAT_STOP_S):
+def lc_beat(binary, directory, params, name, range_sel=0, seed=1, stop=BEAT_STOP_S, beat_period=True):
     """Mean, first, lowest and highest window and beat period of the zero-input limit cycle from BEAT_START_S."""
     times, bits = run(binary, directory, name, params=params, range=range_sel, vin=0.0,
                       start=round(BEAT_START_S * 1e9), stop=round(stop * 1e9, 3), seed=seed)
-    return beat.summary(times, bits, BEAT_START_S, stop)
+    return beat.summary(times, bits, BEAT_START_S, stop, beat=beat_period)
 
 
 # start states: the measured reset state with seed 1 first, then draws uniform within +-0.2 V of it, the

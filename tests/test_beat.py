@@ -79,3 +79,11 @@ def test_window_without_a_cycle_fails():
 def test_garbled_times_fail(times):
     with pytest.raises(DataError):
         beat.windows(times, np.zeros(len(times), dtype=bool), 0.0, 20e-6)
+
+
+def test_span_without_beat_has_no_period():
+    t, bits = record(2e6, 0.10, 325e-6, stop=350e-6)
+    s = beat.summary(t, bits, 4e-6, 344e-6, beat=False)
+    assert "period" not in s and len(s["windows"]) == 17
+    with pytest.raises(DataError):
+        beat.summary(t, bits, 4e-6, 344e-6)

@@ -254,7 +254,7 @@ def params_file(path):
 # which each start state and range moves, so a shift missing on one edge, with the wrong sign or against another
 # state shows; the first window 1 / (100 (3 delay_rise + delay_fall)) apart from it, and the windows +-10 %
 def fake_beat(calls):
-    def lc_beat(binary, directory, params, name, range_sel=0, seed=1, stop=model.BEAT_STOP_S):
+    def lc_beat(binary, directory, params, name, range_sel=0, seed=1, stop=model.BEAT_STOP_S, beat_period=True):
         p = params_file(params)
         calls.append((name, range_sel, seed, p["v1_reset"], p["v2_reset"]))
         scale = (1 + p["v1_reset"]) * (1 + range_sel)
