@@ -337,9 +337,9 @@ Taps off a frequency step
   2. Half taps at 16.5 to 23.5 (F = 8) and 20.5 to 27.5 units (F = 16), by a copy of the sweep: at F = 16,
      20.5 units holds the three corners within 2.8 % (hot_rchigh +6.2 %); at F = 8 none holds the three.
   3. Other start-state draws (4 states, draws within +-0.02 V, the seed alone; those tables not kept): the
-     least worst tap moved between 17, 21 and 22 units at F = 8 and between 20, 21 and 24 at F = 16. A
-     +-2 ns change mostly moves the nearly lossless loop to another of its orbits, whose frequencies spread by
-     up to 20 % over the start states at one tap, rather than across one clean fs/N step.
+     least worst tap moved between 17, 21 and 22 units at F = 8 and between 20, 21 and 24 at F = 16. The
+     cause is the limit cycle's slow beat (next note): each figure counted the 4 to 24 us window, one phase of a
+     beat of 100 to 340 us, and a start state or a delay change moves that phase.
 
   With no tap in the middle of a step everywhere, each tap is chosen for the room its frequencies leave to the
   1.4 to 2.8 MHz band over every set and start state, and then for the shift. h8 moved to 17 units: 1.62 to
@@ -363,16 +363,44 @@ Taps off a frequency step
 
   Before, on bench model's figures with h8 at 20 and h16 at 24 units: F = 8 +1.83 / +8.31, +1.89 / +2.20 and
   -5.77 / +14.98 % at tt, ss_cold and ff_hot, F = 16 -1.63 / +1.72, -5.58 / -1.45 and -1.70 / +2.05 %.
-  lc_delay_p2 at tt stays in the pending list. The transistor lc8 at hot_rchigh moved from 1.431 to 1.922 MHz,
+  lc_delay_p2 at tt was left in the pending list. The transistor lc8 at hot_rchigh moved from 1.431 to 1.922 MHz,
   away from the 1.4 MHz limit.
 
-  The sweep run again on bench model's figures after the move (doc/tapsweep.txt) puts the least worst shift at
-  20 units for F = 8 (13.4 %, against 14.9 % at 17) and at 24 units for F = 16 (10.3 %, against 16.9 % at
-  20.5). The worst shift of a tap moves by several % with the figures it runs on, as much as the taps differ,
-  so it ranks no tap firmly; the taps stand for their room to the band (17 units: 1.62 to 2.55 MHz; 20.5
-  units: 1.62 to 2.64 MHz) and for the rows at the three corners, which 20 and 24 units missed three times
-  (F = 8 at tt and ff_hot, F = 16 at ss_cold) against once.
-  The rows lc_delay_p2 to lc16_delay_m2 hold the shift at every corner, worst over four start states.
+  The rows then held the first window's shift; they now hold the shift of the 1 ms mean (next note).
+
+Limit cycle over its slow beat
+  The zero-input limit cycle is no fixed orbit: over 20 us windows its frequency swings slowly, with no
+  noise, no jitter and ideal op-amp gain, because each half-period is a whole number of sampling periods
+  (3, 4 and 5 at tt, F = 8) and their mix moves slowly. Every lc figure counted one window, 4 to 24 us,
+  which reset, loop delay or a solver tolerance moves to another phase of the beat. Bench model now runs the
+  model for 1 ms from 4 us (50 windows of 20 us) at each start state and prints the 1 ms mean, the lowest and
+  highest window and the beat period (the first autocorrelation peak of 20 us windows slid by 1 us,
+  meas/beat.py); rows lc_beat_low to lc16_beat_high hold the windows in 1.4 to 2.8 MHz, and the loop-delay
+  rows hold the shift of the 1 ms mean, with the first window's shift printed beside it. On the figures of
+  bench model at tt on 36adba7 (``python3 -m meas.model --figures``): 2.000 to 2.532 MHz, mean 2.271, beat
+  202 us at F = 8; 2.013 to 2.271 MHz, mean 2.139, beat 106 us at F = 16; lc_delay_p2 -4.81 % on the mean
+  against -7.87 % on the first window.
+
+  ``python3 -m meas.tapsweep`` sweeps the taps within three units of today's on bench model's figures of
+  36adba7 at the three corners and both crossings (four start states, doc/tapsweep.txt), and a copy of it
+  with a second draw of four start states (the measured reset and three draws of generator seed 7, model
+  seeds 10 to 13; its table not kept) read 17 to 19 and 20.5 to 22 units again:
+
+  ====  ==================  ==================  ==============================================
+  tap   room, two draws     worst 1 ms shift    corners whose shift row it misses
+  ====  ==================  ==================  ==============================================
+  17    4.8 / 4.8 %         4.8 / 4.6 %         none
+  19    6.0 / 5.2 %         6.7 / 6.6 %         tt (F = 8, 6 %)
+  20.5  5.4 / 5.4 %         8.1 / 8.5 %         none (cold_rclow +8.1 %, a crossing)
+  22    6.3 / 6.3 %         6.7 / 6.5 %         ss_cold and ff_hot (F = 16, 3 %)
+  ====  ==================  ==================  ==============================================
+
+  Room is the smaller of lowest window / 1.4 MHz - 1 and 1 - highest window / 2.8 MHz over every set. 17
+  units is bound by ff_hot's highest window, 2.667 MHz, a window of cycles of six samples alone, and 20.5
+  units by 2.650 MHz at ff_hot. The rooms differ by 0.4 to 1.2 points, under the one cycle in 53 (1.9 %)
+  that a 20 us window resolves, and 19 units moved by 0.8 points between the two draws, so the room ranks no
+  tap firmly. Both taps stay: each leaves at least 4.8 % to the band at every corner and crossing and keeps
+  every loop-delay row met at the three corners, which the taps with more room miss.
 
 DAC edge asymmetry costs SNDR
   The ideal model with 2 ns between rising and falling DAC edges loses 9 dB at F = 8 and 15 dB at F = 16,
@@ -563,9 +591,9 @@ Adopted step against the references at the new taps
   2 ns, trtol 1, chgtol 1e-16          2.3949 / 1.6104   0 / 0                  891 to 905 s
   ==================================== ================= ====================== ===========
 
-  The largest step does not set the orbit; the Newton and truncation tolerance does. At tt with h8 at 17
-  units the loop has orbits at 2.359, 2.395 and 2.410 MHz that a small change of the state picks among, a
-  spread of 2 % in the figure, four times the 0.5 % aimed at. reltol 1e-4 matches the reference at both
+  The largest step does not set the decisions; the Newton and truncation tolerance does. One decision that
+  parts two runs moves the phase of the limit cycle's slow beat (limit cycle over its slow beat), and the 4 to 24 us window then reads
+  2.359, 2.395 or 2.410 MHz at tt, a spread of 2 % in the figure, four times the 0.5 % aimed at. reltol 1e-4 matches the reference at both
   corners but takes 1.8 times as long as 1 ns at trtol 1 in the first batch and 1.9 to 2.0 times the adopted
   setting in the third; the sine record at 3901 s would take about 7000 s, past the 90 minutes that bound the
   whole run, so the adopted setting stays and the miss stands in the pending list (step_reference).

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reading it against the specification and by stepping the ideal loop
 equations over each CLK half period. Each fault below was shown by a concrete case, and the plan was fixed before
 the circuits were drawn up. A second reading of the plan added the start-up case S1. A review of the first whole
-sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, and a layout review of integ1 added D17 onwards. No limit was eased.
+sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, a layout review of integ1 added D17 onwards, and a review of the run on 36adba7 added D26 and D27. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +284,28 @@ sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, and
        bias node is hinted (design notes, start-up targets from a failed operating point).
      - Row startup 0.30 / 0.51 / 0.10 us at tt / ss_cold / ff_hot; with the planted fault 40 / 40 / 18.1 us
        (``signoff sim`` of startup on a747641 and on a patched copy).
+   * - D26
+     - The zero-input limit cycle beats slowly: over 20 us windows the model swings by up to +-14 % at F = 8
+       and +-7 % at F = 16 over 100 to 340 us, with no noise and ideal gain, and reached 2.65 MHz at ff_hot
+       (run on 36adba7). Every lc figure counted the one window from 4 to 24 us, and no row saw the swing.
+     - high
+     - Bench model runs the model 1 ms from 4 us at four start states and prints the mean, the lowest and
+       highest 20 us window and the beat period (meas/beat.py, tests/test_beat.py), held in 1.4 to 2.8 MHz
+       by rows lc_beat_low to lc16_beat_high; the taps were swept again on the windows within three units and
+       kept at 17 and 20.5 units (design notes, limit cycle over its slow beat). ``make beat`` runs the loop
+       on transistors over one model beat and a window at ff_hot (F = 8 and 16) and ss_cold (F = 8)
+       (doc/beat.txt).
+     - Rows lc_beat_low to lc16_beat_high at the three corners; bench model at both crossings in
+       ``make crossings`` (doc/crossings.txt); doc/tapsweep.txt; doc/beat.txt.
+   * - D27
+     - Change of measure, not a repair: the loop-delay rows lc_delay_p2 to lc16_delay_m2 compared first
+       windows, whose phase of the beat the delay change moves (lc_delay_p2 at tt -7.87 %).
+     - medium
+     - The rows hold the shift of the model's 1 ms mean, worst over four start states, with the same limits
+       (6 % at F = 8, 3 % at F = 16); bench model prints the first window's shift beside each
+       (lc_delay_p2_first_pct to lc16_delay_m2_first_pct).
+     - Rows lc_delay_p2 to lc16_delay_m2 at the three corners (tests/test_model.py, delay shifts on a known
+       stand-in).
 
 Op-amp first stage with bleeders
 --------------------------------
