@@ -47,12 +47,9 @@ def decks(out):
         deck = open(f"bench/{bench}.sp").read()
         with open(f"{out}/{name}.sp", "w") as f:
             f.write(stepref.stopped(deck, f"{stop * 1e6:g}u"))
-        benches.append(f'[[bench]]\nname = "{name}"\ndeck = "{out}/{name}.sp"\n'
-                       f'post = "python3 -m meas.loop lc --start {START_S:g}"\nminutes = 300\n')
-    config = open("signoff/pwsdm.toml").read()
-    cut = config.index("[[spec]]")
-    with open(f"{out}/beat.toml", "w") as f:
-        f.write(config[:cut] + "\n".join(benches) + "\n" + config[cut:])
+        benches.append(stepref.bench_entry(name, f"{out}/{name}.sp", f"python3 -m meas.loop lc --start {START_S:g}",
+                                           300))
+    stepref.write_config(f"{out}/beat.toml", benches)
     with open(f"{out}/stops.txt", "w") as f:
         f.write("\n".join(stops) + "\n")
     with open(f"{out}/points.txt", "w") as f:

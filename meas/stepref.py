@@ -82,11 +82,20 @@ def decks(out):
             with open(f"{out}/{bench}_{name}.sp", "w") as f:
                 f.write(deck.replace(".include bench/loop.inc", f".include {out}/loop_{name}.inc"))
             post = "python3 -m meas.loop lc" if bench == "lc8" else "python3 -m meas.loop dc"
-            benches.append(f'[[bench]]\nname = "{bench}_{name}"\ndeck = "{out}/{bench}_{name}.sp"\n'
-                           f'post = "{post} --start {START_S:g}"\nminutes = 240\n')
+            benches.append(bench_entry(f"{bench}_{name}", f"{out}/{bench}_{name}.sp", f"{post} --start {START_S:g}",
+                                       240))
+    write_config(f"{out}/stepref.toml", benches)
+
+
+def bench_entry(name, deck, post, minutes):
+    return f'[[bench]]\nname = "{name}"\ndeck = "{deck}"\npost = "{post}"\nminutes = {minutes}\n'
+
+
+def write_config(path, benches):
+    """signoff/pwsdm.toml with these bench entries before its rows."""
     config = open("signoff/pwsdm.toml").read()
     cut = config.index("[[spec]]")
-    with open(f"{out}/stepref.toml", "w") as f:
+    with open(path, "w") as f:
         f.write(config[:cut] + "\n".join(benches) + "\n" + config[cut:])
 
 
