@@ -103,7 +103,6 @@ def table(out):
     return lines, ok
 
 
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("action", choices=["corners", "decks", "table"])
