@@ -67,7 +67,17 @@ edges later. A sampling edge is a rising CLK edge with STB high. The comparator 
 DAC take the decision on the following falling edge, 16.0 to 16.5 ns later at the DAC outputs.
 
 RANGE passes two flip-flops on CLK. It selects the comparator's hysteresis tap (h = 0.258 at F = 16, 0.205 at
-F = 8) and the strobe. The CIC synchronises it again, clears itself on a change and holds DVALID low for three
+F = 8) and the strobe. F names the ratio fs / f at the nominal 2 MHz. The loop's own ratio and frequency at
+zero input beat slowly over 70 to 330 µs; from the model, bench model in the whole run on @@run@@, the 1 ms
+mean and the lowest to highest 20 µs window over four start states:
+
+======== ======================== ============================= ======================== =============================
+Corner   F = 8: fs / f            F = 8: limit cycle (MHz)      F = 16: fs / f           F = 16: limit cycle (MHz)
+======== ======================== ============================= ======================== =============================
+@@ranges@@
+======== ======================== ============================= ======================== =============================
+
+ The CIC synchronises it again, clears itself on a change and holds DVALID low for three
 words. DVALID also stays low for the first three words after reset. The first valid word comes 4R samples
 (8 µs) after the release or the change.
 
@@ -94,14 +104,18 @@ Parameter                                    Limit       tt / ss_cold / ff_hot  
 SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     69.5 / 68.2 / 71.6 dB         model       bench model
 SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     65.1 / 63.2 / 65.1 dB         model       bench model
 SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     73.5 dB (tt only)             extracted   bench sine
-zero-input limit cycle, F = 8                1.4-2.8 MHz 2.41 / 1.60 / 2.08 MHz        extracted   bench lc8
-zero-input limit cycle, F = 16               1.4-2.8 MHz 2.07 / 1.99 / 2.57 MHz        extracted   bench lc16
+zero-input limit cycle, F = 8, 4 to 24 µs    1.4-2.8 MHz 2.41 / 1.60 / 2.08 MHz        extracted   bench lc8
+zero-input limit cycle, F = 16, 4 to 24 µs   1.4-2.8 MHz 2.07 / 1.99 / 2.57 MHz        extracted   bench lc16
+zero-input, F = 8, windows of one beat       1.4-2.8 MHz 1.600 to 1.897 MHz (ss_cold), extracted   make beat
+                                                         2.078 to 2.650 MHz (ff_hot)
+zero-input, F = 16, windows of one beat      1.4-2.8 MHz 2.300 to 2.572 MHz (ff_hot)   extracted   make beat
+model limit cycle, F = 8, 20 µs windows      1.4-2.8 MHz @@w8@@ model       bench model
+over 1 ms
+same, F = 16                                 1.4-2.8 MHz @@w16@@ model       bench model
 model limit cycle against transistors, F = 8 ±10 %       +5.0 / +5.1 / -2.5 %          model       bench model
 same, F = 16                                 ±10 %       -2.5 / -5.1 / +2.7 %          model       bench model
-model limit-cycle shift at +2 / -2 ns, F = 8 ±6 %        -7.9 / +3.1, +1.6 / +5.7,     model       bench model
-                                                         -1.9 / +2.3 % (tt unmet)
-same, F = 16                                 ±3 %        +2.1 / -1.8, -1.6 / +1.9,     model       bench model
-                                                         +2.0 / -1.9 %
+model 1 ms mean shift at +2 / -2 ns, F = 8   ±6 %        @@d8@@ model       bench model
+same, F = 16                                 ±3 %        @@d16@@ model       bench model
 DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.25 / 0.28 / 0.36 mV (worst) extracted   bench dc
 DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.44 / 0.33 / 0.45 mV (worst) extracted   bench dcfs
 decisions against the preamp by over 10 mV   0           0 in every loop bench         extracted   lc8 to sine, model
@@ -115,8 +129,10 @@ bias supply current                                      37.3 / 26.4 / 55.1 µA 
 ============================================ =========== ============================= =========== ====================
 
 In the table, "extracted" means integ1, integ2 and the bias from their layouts and the comparator and sampler
-from their schematics. The limit-cycle shift is the model's, worst of four start states, with the loop delay
-2 ns longer and 2 ns shorter; at tt, F = 8 it misses its ±6 % (pending lc_delay_p2).
+from their schematics. lc8 and lc16 count the limit cycle from 4 to 24 µs, one phase of its slow beat; the
+model's windows cover 1 ms from 4 µs, and ``make beat`` runs the transistors over one model beat and a window
+(4 to 344 µs for lc8 at ff_hot, 4 to 204 µs for the others, on 57740e1). The limit-cycle shift is the model's,
+of the 1 ms mean, worst of four start states, with the loop delay 2 ns longer and 2 ns shorter.
 
 The power limit holds at the typical corner, where the specification sets it. At ff_hot the op-amps' bias
 currents rise with the bias block's 15.6 uA an output and the supply is 1.98 V.
@@ -208,8 +224,10 @@ Limits of use
 
 Every transistor loop bench runs at a largest step of 2 ns with trtol 1 and counts the sampling edges where the
 latch goes against the preamp by more than 10 mV (0 at every corner, rows against_lc8 to against_model_tt).
-A +-2 ns change of loop delay moves the model's limit cycle by more than half of one fs/N step at some
-corners (pending lc_delay_m2 and lc16_delay_p2). The input noise of integ1
+The zero-input limit cycle beats slowly, so a frequency counted over 20 µs reads one phase of it: over one
+beat the transistors' windows span 1.600 to 2.650 MHz at ss_cold and ff_hot (``make beat``). A +-2 ns change
+of loop delay moves the model's 1 ms mean by less than half of one fs/N step at the three corners, but by 3.5
+and 8.5 % at F = 16 at the two crossings (pending lc16_delay_crossings). The input noise of integ1
 is 100.8 nV/√Hz at 100 kHz at ff_hot against the design plan's 100 nV/√Hz (an estimate from .noise). The
 kit's standard cells of the sampler are simulated without junction areas. Magic-extracted copies delay the
 DAC edges by 0.12 to 0.43 ns (`make junctions`, schematic sampler).

@@ -197,6 +197,47 @@ The kit's standard cells of the sampler are simulated without junction areas, be
 `make junctions` puts the sampler on Magic-extracted copies of them instead, which delays the DAC edges by 122
 to 427 ps and adds 3.1 to 3.4 uA (doc/kit_junctions.txt, schematic sampler).
 
+## Limit cycle over its slow beat
+
+At zero input the limit cycle is no fixed orbit. Each half-period is a whole number of sampling periods (3, 4
+and 5 at tt, F = 8), and their mix moves slowly, so the frequency counted over 20 us swings over a beat of
+70 to 330 us, with no noise, no jitter and ideal op-amp gain. lc_f8 and lc_f16 count one window, 4 to 24 us
+of bench time, which is one phase of that beat. Bench model runs the model 1 ms from 4 us (50 windows of
+20 us) from four start states and prints for each range the 1 ms mean, the lowest and highest window and the
+beat period (meas/beat.py: the first autocorrelation peak of 20 us windows slid by 1 us). Rows lc_beat_low to
+lc16_beat_high hold every window within 1.4 to 2.8 MHz at each corner, and the loop-delay rows hold the shift
+of the 1 ms mean (design review D26 and D27).
+
+| Set | F = 8: mean, windows, beat | F = 16: mean, windows, beat | Run |
+|---|---|---|---|
+@@beat_rows@@
+| hot_rchigh | 1.781 MHz, 1.600 to 2.000, 285 us | 1.692 MHz, 1.610 to 1.772, 151 us | `make crossings` on ae2b028 |
+| cold_rclow | 2.308 MHz, 2.026 to 2.633, 153 us | 2.563 MHz, 2.446 to 2.675, 69 us | `make crossings` on ae2b028 |
+
+The mean and the beat are those of the measured reset state, the windows the lowest and highest over the four
+start states. The taps were swept again on these windows, within three units of each (doc/tapsweep.txt), and
+stay at 17 and 20.5 units: the taps with more room to the band gain less than the one cycle in 53 that a
+20 us window resolves, and miss loop-delay rows that these keep (design notes, limit cycle over its slow beat).
+
+`make beat` (outside CI, doc/beat.txt) runs the loop on transistors at zero input for one model beat period
+and one window, and at least 200 us, at the band's top (lc8 and lc16 at ff_hot) and bottom (lc8 at ss_cold,
+where the model's lowest windows are), three runs side by side, and the model with the same corner's
+parameters (bench model's figures on 36adba7) over the same windows. It ran on 57740e1, beside `make
+crossings` and a whole `.ci/run`; its table comes from meas/beatrun.py as of 1d62b35. integ1, integ2 and the
+bias ran extracted, the comparator and the sampler as schematics.
+
+| Point | Span | Transistors: mean, windows | Model: mean, windows | Against | Time |
+|---|---|---|---|---|---|
+| lc8 at ff_hot | 4 to 344 us, 17 windows | 2.393 MHz, 2.078 to 2.650 | 2.303 MHz, 2.025 to 2.633 | 0 | 97 min |
+| lc16 at ff_hot | 4 to 204 us, 10 windows | 2.435 MHz, 2.300 to 2.572 | 2.498 MHz, 2.330 to 2.641 | 0 | 58 min |
+| lc8 at ss_cold | 4 to 204 us, 10 windows | 1.748 MHz, 1.600 to 1.897 | 1.792 MHz, 1.641 to 1.968 | 0 | 61 min |
+
+No transistor window leaves the band: the highest, 2.650 MHz for lc8 at ff_hot (224 to 244 us), leaves 5.4 %
+to 2.8 MHz, and the lowest, 1.600 MHz for lc8 at ss_cold (its first window), 14 % above 1.4 MHz. The
+transistors beat as the model does, with window ranges within 4 % of the model's, but not in step with it: at
+ff_hot, F = 8, the transistors' windows rise for 220 us where the model's peak at 164 us, so the two compare
+over a whole beat, not window by window.
+
 ## Loop step and latch decisions
 
 Every loop deck (lc8, lc16, dc, dcfs, sine and the loops of bench model and model_tt) takes its largest step
@@ -276,8 +317,11 @@ phase 0): 70.1 dB at ss_cold and 73.7 dB at ff_hot.
 
 `make crossings` runs each block's shortest bench once at the two crossings of the passives against the
 transistors (doc/crossings.txt, integ1, integ2 and the bias extracted and the other blocks schematic, run on the
-tree of 5ebff61 beside its whole run, outside CI). Every block works at both, every row of the specification
-and of the project holds there, and no loop run decides against its input. lc8 at hot_rchigh, 1.445 MHz on
+tree of ae2b028 beside `make beat`, outside CI; every figure but bench model's, new in the list, equals that
+of the run on 5ebff61). Every block works at both, and no loop run decides against its input. Every row of
+the specification and of the project holds there but the F = 16 loop-delay shift, which the rows hold at the
+three corners: 2 ns more and less delay move the model's 1 ms mean -0.15 / +3.52 % at hot_rchigh and
+-3.52 / +8.55 % at cold_rclow against 3 % (pending lc16_delay_crossings). lc8 at hot_rchigh, 1.445 MHz on
 4c728fc against the 1.4 MHz limit, runs at 1.922 MHz with the taps at 17 and 20.5 units. comp_delay is centred
 on the threshold at tt, so its +-0.1 mV steps land 0.006 / -0.194 mV and 0.192 / -0.008 mV at the crossings.
 
@@ -296,6 +340,12 @@ on the threshold at tt, so its +-0.1 mV steps land 0.006 / -0.194 mV and 0.192 /
 | CLK edges with BS high before the first sample, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
 | decisions against the preamp, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
 | power (lc16) | 1.365 mW | 1.400 mW |
+| bench model: SNDR F = 8 / F = 16 | 61.0 / 66.3 dB | 66.5 / 72.4 dB |
+| bench model: model against transistors, F = 8 / F = 16 | -3.33 / +3.13 % | -7.26 / +3.84 % |
+| bench model: limit cycle over 1 ms, F = 8 | 1.781 MHz, windows 1.600 to 2.000 | 2.308 MHz, windows 2.026 to 2.633 |
+| bench model: limit cycle over 1 ms, F = 16 | 1.692 MHz, windows 1.610 to 1.772 | 2.563 MHz, windows 2.446 to 2.675 |
+| bench model: loop delay +2 / -2 ns, F = 8 | +0.17 / -0.22 % | -0.10 / +0.20 % |
+| bench model: loop delay +2 / -2 ns, F = 16 | -0.15 / +3.52 % | -3.52 / +8.55 % |
 
 The input noise of integ1 at 100 kHz read 114.5 nV/rtHz at hot_rchigh on the earlier drawing (integ_ol .noise,
 an estimate, not run again here), above the plan's 100 nV/rtHz, and stands in the pending list.
@@ -340,15 +390,16 @@ decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the cir
 | SNDR F = 16, 4 draws | 69.2 to 70.4 dB | 67.6 to 69.2 dB | 70.4 to 71.8 dB |
 | SNDR on the sine bench's record, 8 draws | 63.6 to 71.5 dB | 64.7 to 73.1 dB | 71.2 to 73.4 dB |
 
-All from the whole run on bf615e4 (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
-of each is the row figure; the loop-delay rows are the worst of four start states. The taps come from the
-model's delay sweep over 16 start states at the corners and crossings (doc/tapsweep.txt).
-No tap keeps ±2 ns of delay within half of one fs/N step at every corner, as the plan aimed: the change mostly
-moves the nearly lossless loop to another of its orbits. lc_delay_p2 at tt stays in the pending list (design
-notes, taps off a frequency step). The model follows the
-transistor bits for 3 us or more after release at five of the six corner and range pairs, and then parts from
-them on a different orbit of the nearly lossless loop (doc/design_notes.rst), so model_lc and model_lc16
-compare two orbits over most of their window.
+All from the whole run on @@run@@ (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
+of each SNDR is the row figure. The loop-delay rows are the worst of four start states on the 1 ms mean, with
+the first window's shift beside them; the beat windows are the lowest and highest over the four start states.
+The taps were placed by the model's delay sweep over 16 start states (design notes, taps off a frequency
+step) and kept by a sweep on the beat's windows (doc/tapsweep.txt). On the 1 ms mean, +-2 ns of delay stays
+within half of one fs/N step at every corner, as the plan aimed; on the first window alone it did not at tt
+(F = 8, -7.87 %), because the delay moves the beat's phase. At the crossings the F = 16 shift reaches 3.5 and
+8.5 % (pending lc16_delay_crossings). The model follows the transistor bits for 3 us or more after release at
+five of the six corner and range pairs, and then parts from them in the phase of the beat, so model_lc and
+model_lc16 compare two phases of it over most of their window.
 
 The model's SNDR moves with the noise and jitter draw and with the sixth digit of a parameter, because the
 sampled loop's orbit does: over four draws the long records move by about 1.5 dB, and the 8192-sample record
@@ -407,7 +458,8 @@ command, which CI runs: the unit tests of the measurements, the GDS of integ1, i
 pinned Python packages that it needs (numpy 2.4.6, and pytest 9.2.0 for the tests) and Icarus where it is
 missing. `make block BENCH=integ_ol
 CORNER=ff_hot` runs one of the block benches (blocks/blocks.toml). Outside CI, `make crossings`, `make
-sine_corners` and `make junctions` write doc/crossings.txt, doc/sine_corners.txt and doc/kit_junctions.txt,
+sine_corners`, `make junctions` and `make beat` write doc/crossings.txt, doc/sine_corners.txt,
+doc/kit_junctions.txt and doc/beat.txt (its three transistor runs take 1 to 1.6 hours side by side),
 and `make layout_png` draws doc/integ1_layout.png, doc/integ2_layout.png and doc/bias_layout.png; `make pairs`
 writes doc/pairs.txt. `make plots` draws doc/sndr_amplitude.png,
 doc/spectrum_f16.png and doc/lc_dc.png from the last whole run's folder (build/signoff/pwsdm/spec) with
