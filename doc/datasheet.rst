@@ -68,16 +68,18 @@ DAC take the decision on the following falling edge, 16.0 to 16.5 ns later at th
 
 RANGE passes two flip-flops on CLK. It selects the comparator's hysteresis tap (h = 0.258 at F = 16, 0.205 at
 F = 8) and the strobe. F names the ratio fs / f at the nominal 2 MHz. The loop's own ratio and frequency at
-zero input beat slowly over 70 to 330 µs; from the model, bench model in the whole run on @@run@@, the 1 ms
+zero input beat slowly over 70 to 330 µs; from the model, bench model in the whole run on 1d62b35, the 1 ms
 mean and the lowest to highest 20 µs window over four start states:
 
 ======== ======================== ============================= ======================== =============================
 Corner   F = 8: fs / f            F = 8: limit cycle (MHz)      F = 16: fs / f           F = 16: limit cycle (MHz)
 ======== ======================== ============================= ======================== =============================
-@@ranges@@
+tt       7.06 (6.32 to 8.00)      2.265 (2.000 to 2.532)        14.96 (14.09 to 15.90)   2.139 (2.013 to 2.271)
+ss_cold  8.93 (8.05 to 9.94)      1.791 (1.610 to 1.987)        16.97 (16.11 to 17.83)   1.886 (1.795 to 1.987)
+ff_hot   6.91 (6.00 to 8.00)      2.316 (2.000 to 2.667)        12.92 (12.08 to 13.96)   2.477 (2.293 to 2.650)
 ======== ======================== ============================= ======================== =============================
 
- The CIC synchronises it again, clears itself on a change and holds DVALID low for three
+The CIC synchronises it again, clears itself on a change and holds DVALID low for three
 words. DVALID also stays low for the first three words after reset. The first valid word comes 4R samples
 (8 µs) after the release or the change.
 
@@ -109,13 +111,16 @@ zero-input limit cycle, F = 16, 4 to 24 µs   1.4-2.8 MHz 2.07 / 1.99 / 2.57 MHz
 zero-input, F = 8, windows of one beat       1.4-2.8 MHz 1.600 to 1.897 MHz (ss_cold), extracted   make beat
                                                          2.078 to 2.650 MHz (ff_hot)
 zero-input, F = 16, windows of one beat      1.4-2.8 MHz 2.300 to 2.572 MHz (ff_hot)   extracted   make beat
-model limit cycle, F = 8, 20 µs windows      1.4-2.8 MHz @@w8@@ model       bench model
-over 1 ms
-same, F = 16                                 1.4-2.8 MHz @@w16@@ model       bench model
+model limit cycle, F = 8, 20 µs windows      1.4-2.8 MHz 2.000-2.532 / 1.610-1.987 /   model       bench model
+over 1 ms                                                2.000-2.667 MHz
+same, F = 16                                 1.4-2.8 MHz 2.013-2.271 / 1.795-1.987 /   model       bench model
+                                                         2.293-2.650 MHz
 model limit cycle against transistors, F = 8 ±10 %       +5.0 / +5.1 / -2.5 %          model       bench model
 same, F = 16                                 ±10 %       -2.5 / -5.1 / +2.7 %          model       bench model
-model 1 ms mean shift at +2 / -2 ns, F = 8   ±6 %        @@d8@@ model       bench model
-same, F = 16                                 ±3 %        @@d16@@ model       bench model
+model 1 ms mean shift at +2 / -2 ns, F = 8   ±6 %        -5.0 / +2.2, +0.1 / +1.2,     model       bench model
+                                                         -0.3 / -0.1 %
+same, F = 16                                 ±3 %        -0.1 / +0.1, -0.1 / +0.1,     model       bench model
+                                                         -0.1 / +0.2 %
 DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.25 / 0.28 / 0.36 mV (worst) extracted   bench dc
 DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.44 / 0.33 / 0.45 mV (worst) extracted   bench dcfs
 decisions against the preamp by over 10 mV   0           0 in every loop bench         extracted   lc8 to sine, model

@@ -210,7 +210,9 @@ of the 1 ms mean (design review D26 and D27).
 
 | Set | F = 8: mean, windows, beat | F = 16: mean, windows, beat | Run |
 |---|---|---|---|
-@@beat_rows@@
+| tt | 2.265 MHz, 2.000 to 2.532, 200 us | 2.139 MHz, 2.013 to 2.271, 107 us | whole run on 1d62b35 |
+| ss_cold | 1.791 MHz, 1.610 to 1.987, 195 us | 1.886 MHz, 1.795 to 1.987, 93 us | whole run on 1d62b35 |
+| ff_hot | 2.316 MHz, 2.000 to 2.667, 330 us | 2.477 MHz, 2.293 to 2.650, 159 us | whole run on 1d62b35 |
 | hot_rchigh | 1.781 MHz, 1.600 to 2.000, 285 us | 1.692 MHz, 1.610 to 1.772, 151 us | `make crossings` on ae2b028 |
 | cold_rclow | 2.308 MHz, 2.026 to 2.633, 153 us | 2.563 MHz, 2.446 to 2.675, 69 us | `make crossings` on ae2b028 |
 
@@ -384,13 +386,15 @@ decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the cir
 | integ1 input noise (.noise, estimate) | 94.2 nV/rtHz | 83.8 nV/rtHz | 111.5 nV/rtHz |
 | limit cycle at 16 MHz, transistors / model | 2.410 / 2.532 MHz | 1.600 / 1.682 MHz | 2.078 / 2.026 MHz |
 | limit cycle at 32 MHz, transistors / model | 2.071 / 2.019 MHz | 1.994 / 1.891 MHz | 2.572 / 2.641 MHz |
-| model with loop delay +2 / -2 ns, F = 8 | -7.87 / +3.09 % | +1.61 / +5.72 % | -1.90 / +2.33 % |
-| model with loop delay +2 / -2 ns, F = 16 | +2.06 / -1.83 % | -1.61 / +1.87 % | +1.97 / -1.93 % |
+| model over 1 ms, F = 8: mean, windows, beat | 2.265, 2.000 to 2.532 MHz, 200 us | 1.791, 1.610 to 1.987 MHz, 195 us | 2.316, 2.000 to 2.667 MHz, 330 us |
+| model over 1 ms, F = 16: mean, windows, beat | 2.139, 2.013 to 2.271 MHz, 107 us | 1.886, 1.795 to 1.987 MHz, 93 us | 2.477, 2.293 to 2.650 MHz, 159 us |
+| loop delay +2 / -2 ns, F = 8: 1 ms mean (first window) | -5.04 / +2.20 % (-7.87 / +3.09) | +0.06 / +1.17 % (+1.61 / +5.72) | -0.26 / -0.08 % (-1.90 / +2.33) |
+| loop delay +2 / -2 ns, F = 16: 1 ms mean (first window) | -0.07 / +0.14 % (+2.08 / -1.83) | -0.13 / +0.09 % (-1.61 / +1.63) | -0.15 / +0.16 % (+1.97 / -1.93) |
 | SNDR F = 8, 4 draws | 63.8 to 65.1 dB | 63.0 to 63.3 dB | 64.0 to 65.1 dB |
 | SNDR F = 16, 4 draws | 69.2 to 70.4 dB | 67.6 to 69.2 dB | 70.4 to 71.8 dB |
 | SNDR on the sine bench's record, 8 draws | 63.6 to 71.5 dB | 64.7 to 73.1 dB | 71.2 to 73.4 dB |
 
-All from the whole run on @@run@@ (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
+All from the whole run on 1d62b35 (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
 of each SNDR is the row figure. The loop-delay rows are the worst of four start states on the 1 ms mean, with
 the first window's shift beside them; the beat windows are the lowest and highest over the four start states.
 The taps were placed by the model's delay sweep over 16 start states (design notes, taps off a frequency
