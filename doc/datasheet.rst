@@ -68,7 +68,7 @@ DAC take the decision on the following falling edge, 16.0 to 16.5 ns later at th
 
 RANGE passes two flip-flops on CLK. It selects the comparator's hysteresis tap (h = 0.258 at F = 16, 0.205 at
 F = 8) and the strobe. F names the ratio fs / f at the nominal 2 MHz. The loop's own ratio and frequency at
-zero input beat slowly over 70 to 330 µs; from the model, bench model in the whole run on 1d62b35, the 1 ms
+zero input beat slowly over 70 to 330 µs; from the model, bench model in the whole run on 27477b1, the 1 ms
 mean and the lowest to highest 20 µs window over four start states:
 
 ======== ======================== ============================= ======================== =============================
@@ -91,13 +91,12 @@ delay is 3.05 µs (R = 64) and 3.09 µs (R = 32).
 Electrical characteristics
 --------------------------
 
-From the whole sign-off run on commit 230d40f (`.ci/run` on a clean clone, 2026-12-24), loop decks at a 2 ns
+From the whole sign-off run on commit 27477b1 (`.ci/run` on a clean clone, 2026-12-24), loop decks at a 2 ns
 largest step and trtol 1, hysteresis taps at 17 and 20.5 units. integ1, integ2 and the bias are simulated from
 their extracted layouts (Magic's extraction with the fingers of each device merged, ``make extracted``)
 wherever a bench holds them; the comparator and the sampler are schematics, and the wire loads between blocks
 are estimates. The extraction carries device mismatch and wiring capacitance, but no length-of-diffusion
-stress, gradient or wire resistance. Start-up comes from ``signoff sim`` of its bench on a747641, after the
-repair of its operating point (the run gave no value at ss_cold). Model figures come from the real-number
+stress, gradient or wire resistance. Model figures come from the real-number
 model with parameters from block runs at the same corner.
 
 ============================================ =========== ============================= =========== ====================
@@ -147,7 +146,7 @@ transient, so no transistor run contains noise, and the model adds it as a seede
 also adds an assumed 10 ps rms clock jitter. The 8192-sample transistor record holds 7 noise bins in the band,
 so its SNDR is a check that the transistors convert, not a measurement of the converter. Over eight noise
 draws the model gives 63.6 to 71.5 dB on the same record and stimulus at tt, and the transistors, with no noise
-or jitter, 73.5 dB (whole run on bf615e4). The long model records move by about 1 to 2 dB over four draws
+or jitter, 73.5 dB (whole runs on bf615e4 and 27477b1). The long model records move by about 1 to 2 dB over four draws
 (69.2 to 70.4 dB at F = 16, tt).
 
 CIC and its flow
@@ -210,12 +209,18 @@ limit cycle F = 8, trans. (MHz)  2.410       1.600       2.078
 limit cycle F = 8, model (MHz)   2.532       1.682       2.026
 limit cycle F = 16, trans. (MHz) 2.071       1.994       2.572
 limit cycle F = 16, model (MHz)  2.019       1.891       2.641
-loop delay +2/-2 ns, F = 8 (%)   -7.9 / +3.1 +1.6 / +5.7 -1.9 / +2.3
-loop delay +2/-2 ns, F = 16 (%)  +2.1 / -1.8 -1.6 / +1.9 +2.0 / -1.9
+limit cycle F = 8, 1 ms (MHz)    2.265       1.791       2.316
+beat period F = 8 (µs)           200         195         330
+limit cycle F = 16, 1 ms (MHz)   2.139       1.886       2.477
+beat period F = 16 (µs)          107         93          159
+loop delay +2/-2 ns, F = 8 (%)   -5.0 / +2.2 +0.1 / +1.2 -0.3 / -0.1
+loop delay +2/-2 ns, F = 16 (%)  -0.1 / +0.1 -0.1 / +0.1 -0.1 / +0.2
 ================================ =========== =========== ===========
 
-All from bench model in the whole run on bf615e4, with the hysteresis taps at 17 and 20.5 units (the delay
-rows worst of four start states).
+All from bench model in the whole run on 27477b1, with the hysteresis taps at 17 and 20.5 units. The 20 µs
+limit-cycle figures are the window of the transistor loop, 4 to 24 µs, and the model's over the same window
+from the same reset state; the 1 ms figures and the beat are the model's over 4 µs to 1 ms; the delay rows
+are the shift of the 1 ms mean, worst of four start states.
 
 The transistor loops of bench model run at the loop step of every loop bench (2 ns largest step, trtol 1)
 and start the model from the integrating capacitors' voltages where RST falls.

@@ -295,7 +295,8 @@ sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, a l
        kept at 17 and 20.5 units (design notes, limit cycle over its slow beat). ``make beat`` runs the loop
        on transistors over one model beat and a window at ff_hot (F = 8 and 16) and ss_cold (F = 8)
        (doc/beat.txt).
-     - Rows lc_beat_low to lc16_beat_high at the three corners; bench model at both crossings in
+     - Rows lc_beat_low to lc16_beat_high at the three corners, met in the whole run on 27477b1 (worst
+       1.610 and 2.667 MHz at F = 8, 1.795 and 2.650 MHz at F = 16); bench model at both crossings in
        ``make crossings`` (doc/crossings.txt); doc/tapsweep.txt; doc/beat.txt.
    * - D27
      - Change of measure, not a repair: the loop-delay rows lc_delay_p2 to lc16_delay_m2 compared first
@@ -304,8 +305,8 @@ sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, a l
      - The rows hold the shift of the model's 1 ms mean, worst over four start states, with the same limits
        (6 % at F = 8, 3 % at F = 16); bench model prints the first window's shift beside each
        (lc_delay_p2_first_pct to lc16_delay_m2_first_pct).
-     - Rows lc_delay_p2 to lc16_delay_m2 at the three corners (tests/test_model.py, delay shifts on a known
-       stand-in).
+     - Rows lc_delay_p2 to lc16_delay_m2 at the three corners, met in the whole run on 27477b1 (worst
+       -5.04 % at F = 8, +0.16 % at F = 16); tests/test_model.py, delay shifts on a known stand-in.
 
 Op-amp first stage with bleeders
 --------------------------------

@@ -4,7 +4,9 @@ PWSDM2 is a second-order pulsewidth sigma-delta modulator with a third-order CIC
 converter of an industrial sensor-interface chip. Two active-RC integrators (w1 = 2e6 rad/s, w2 = 4e6 rad/s),
 a clocked comparator with a resistor-ratio hysteresis and a single-bit NRZ resistor DAC close a limit cycle
 near 2 MHz whose duty cycle carries the input. The comparator is sampled at 16 MHz (RANGE = 0, F = 8) or
-32 MHz (RANGE = 1, F = 16), and the CIC decimates by 32 or 64 to 20-bit words at 500 kS/s. The datasheet is
+32 MHz (RANGE = 1, F = 16); F names the ratio at the nominal 2 MHz. At zero input the model's limit cycle
+averages 2.265 MHz at F = 8 (fs / f = 7.06, 20 us windows 2.000 to 2.532 MHz) and 2.139 MHz at F = 16
+(14.96, 2.013 to 2.271 MHz) over 1 ms at tt (bench model, whole run on 27477b1). The CIC decimates by 32 or 64 to 20-bit words at 500 kS/s. The datasheet is
 doc/datasheet.rst.
 
     INP/INN -> integ1 -> integ2 -> comp (hysteresis taps by RANGE) -> sampler -> BS, STB -> CIC -> DOUT, DVALID
@@ -14,21 +16,18 @@ doc/datasheet.rst.
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of bf615e4 (2026-12-24, 80 minutes on 8 cores with `make stepref`
-and a sine record at 1 ns beside it at nice 17), corners tt, ss_cold and ff_hot, every loop deck at a 2 ns
-largest step and trtol 1, the hysteresis taps at 17 and 20.5 units. integ1, integ2 and the bias are
-simulated from their extracted layouts (the merged netlists of `make extracted`) wherever a bench holds
-them; the comparator and the sampler are schematics, and the wire loads between blocks are estimates. The
-run ended SIGNOFF PASS on integ1, integ2 and bias and SIGNOFF OPEN on pwsdm: 45 of 46 rows met, 3 of 3 faults
-caught, and lc_delay_p2 open (pending). Every figure but startup equals that of the whole run on 230d40f; there
-startup gave no value at ss_cold, where its operating point fell back to a dead core, and the bench now starts
-the integrators at their design values (review D25). signoff labels every row "schematic", also where blocks
-ran extracted (row_labels, a tool item in signoff/pending), so the source column says which ran extracted.
-Model rows come from the real-number model with parameters from block runs at the same corner. "Before" is
-the whole run on 4c728fc and 9eafd01 (taps at 20 and 24 units, trtol 7).
-
-The whole `.ci/run` on a clean clone of 5ebff61 (74 minutes, with `make crossings` and lc8 runs beside it)
-ended the same way, every figure equal to bf615e4's.
+From the whole `.ci/run` on a clean clone of 27477b1 (2026-12-24, 92 minutes on 8 cores, with three
+design runs beside it at nice 19), corners tt, ss_cold and ff_hot, every loop deck at a 2 ns largest step and
+trtol 1, the hysteresis taps at 17 and 20.5 units. integ1, integ2 and the bias are simulated from their
+extracted layouts (the merged netlists of `make extracted`) wherever a bench holds them; the comparator and
+the sampler are schematics, and the wire loads between blocks are estimates. The run ended SIGNOFF PASS on
+integ1, integ2, bias and pwsdm: 50 of 50 rows met and 3 of 3 faults caught. Every figure of the rows it shares
+with the whole run on bf615e4 is equal; the loop-delay rows are now taken on the model's 1 ms mean, and the
+four lc_beat rows are new. signoff labels every row "schematic", also where blocks ran extracted
+(row_labels, a tool item in signoff/pending), so the source column says which ran extracted. Model rows come
+from the real-number model with parameters from block runs at the same corner. "Before" is the whole run on
+4c728fc and 9eafd01 (taps at 20 and 24 units, trtol 7). lc_f8 and lc_f16 count the transistor loop from 4 to
+24 us, one phase of the limit cycle's slow beat (Limit cycle over its slow beat, below).
 
 | Row | Limit | Worst | tt / ss_cold / ff_hot | Before, worst | Source |
 |---|---|---|---|---|---|
@@ -37,12 +36,14 @@ ended the same way, every figure equal to bf615e4's.
 | sndr_f16_stretch | 66 dB tt, printed | 69.5 dB | tt only | 68.4 dB | model |
 | model_lc | +-10 % | +5.1 % | +5.0 / +5.1 / -2.5 % | +3.9 % | model against transistors, F = 8 |
 | model_lc16 (the project's) | +-10 % | -5.1 % | -2.5 / -5.1 / +2.7 % | -5.0 % | model against transistors, F = 16 |
-| lc_delay_p2, lc_delay_m2 (the project's) | +-6 % | -7.87 % (tt, pending) | -7.87 / +1.61 / -1.90 and +3.09 / +5.72 / +2.33 % | new | model, loop delay +2 and -2 ns, worst of 4 start states |
-| lc16_delay_p2, lc16_delay_m2 (the project's) | +-3 % | +2.06 % | +2.06 / -1.61 / +1.97 and -1.83 / +1.87 / -1.93 % | new | as above, F = 16 |
+| lc_delay_p2, lc_delay_m2 (the project's) | +-6 % | -5.04 % | -5.04 / +0.06 / -0.26 and +2.20 / +1.17 / -0.08 % | -7.87 % (first window, tt) | model, loop delay +2 and -2 ns, 1 ms mean, worst of 4 start states |
+| lc16_delay_p2, lc16_delay_m2 (the project's) | +-3 % | +0.16 % | -0.07 / -0.13 / -0.15 and +0.14 / +0.09 / +0.16 % | +2.08 % (first window) | as above, F = 16 |
+| lc_beat_low, lc_beat_high (the project's) | >= 1.4, <= 2.8 MHz | 1.610 / 2.667 MHz | 2.000-2.532 / 1.610-1.987 / 2.000-2.667 MHz | new | model, 20 us windows over 4 us to 1 ms, 4 start states, F = 8 |
+| lc16_beat_low, lc16_beat_high (the project's) | >= 1.4, <= 2.8 MHz | 1.795 / 2.650 MHz | 2.013-2.271 / 1.795-1.987 / 2.293-2.650 MHz | new | as above, F = 16 |
 | sndr_f16_short (the project's) | >= 60 dB tt | 69.6 dB | tt only | 69.3 dB | model, 6 us loop |
 | sndr_transistor | >= 57 dB | 73.5 dB | tt only, 8192 samples | 72.2 dB | three blocks extracted |
-| lc_f8 | 1.4 to 2.8 MHz | 1.60 MHz | 2.41 / 1.60 / 2.08 MHz | 1.60 MHz | three blocks extracted |
-| lc_f16 | 1.4 to 2.8 MHz | 2.57 MHz | 2.07 / 1.99 / 2.57 MHz | 1.61 MHz | three blocks extracted |
+| lc_f8 | 1.4 to 2.8 MHz | 1.60 MHz | 2.41 / 1.60 / 2.08 MHz | 1.60 MHz | three blocks extracted, 4 to 24 us |
+| lc_f16 | 1.4 to 2.8 MHz | 2.57 MHz | 2.07 / 1.99 / 2.57 MHz | 1.61 MHz | three blocks extracted, 4 to 24 us |
 | dc_error | +-5 mV | 0.36 mV | 0.25 / 0.28 / 0.36 mV worst of -0.5, 0, 0.5 V | 0.33 mV | three blocks extracted |
 | dc_large | +-8 mV | 0.45 mV | 0.44 / 0.33 / 0.45 mV worst of +-0.8 V | 0.48 mV | three blocks extracted |
 | against_lc8 to against_model_tt (the project's) | 0 | 0 | 0 in every loop bench at every corner | new | three blocks extracted; model's loops |
@@ -210,9 +211,9 @@ of the 1 ms mean (design review D26 and D27).
 
 | Set | F = 8: mean, windows, beat | F = 16: mean, windows, beat | Run |
 |---|---|---|---|
-| tt | 2.265 MHz, 2.000 to 2.532, 200 us | 2.139 MHz, 2.013 to 2.271, 107 us | whole run on 1d62b35 |
-| ss_cold | 1.791 MHz, 1.610 to 1.987, 195 us | 1.886 MHz, 1.795 to 1.987, 93 us | whole run on 1d62b35 |
-| ff_hot | 2.316 MHz, 2.000 to 2.667, 330 us | 2.477 MHz, 2.293 to 2.650, 159 us | whole run on 1d62b35 |
+| tt | 2.265 MHz, 2.000 to 2.532, 200 us | 2.139 MHz, 2.013 to 2.271, 107 us | whole run on 27477b1 |
+| ss_cold | 1.791 MHz, 1.610 to 1.987, 195 us | 1.886 MHz, 1.795 to 1.987, 93 us | whole run on 27477b1 |
+| ff_hot | 2.316 MHz, 2.000 to 2.667, 330 us | 2.477 MHz, 2.293 to 2.650, 159 us | whole run on 27477b1 |
 | hot_rchigh | 1.781 MHz, 1.600 to 2.000, 285 us | 1.692 MHz, 1.610 to 1.772, 151 us | `make crossings` on ae2b028 |
 | cold_rclow | 2.308 MHz, 2.026 to 2.633, 153 us | 2.563 MHz, 2.446 to 2.675, 69 us | `make crossings` on ae2b028 |
 
@@ -394,7 +395,7 @@ decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the cir
 | SNDR F = 16, 4 draws | 69.2 to 70.4 dB | 67.6 to 69.2 dB | 70.4 to 71.8 dB |
 | SNDR on the sine bench's record, 8 draws | 63.6 to 71.5 dB | 64.7 to 73.1 dB | 71.2 to 73.4 dB |
 
-All from the whole run on 1d62b35 (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
+All from the whole run on 27477b1 (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
 of each SNDR is the row figure. The loop-delay rows are the worst of four start states on the 1 ms mean, with
 the first window's shift beside them; the beat windows are the lowest and highest over the four start states.
 The taps were placed by the model's delay sweep over 16 start states (design notes, taps off a frequency
@@ -471,32 +472,34 @@ matplotlib 3.11.2; the committed plots come from the run on 3c0b67f above.
 
 ## CPU time
 
-One thread a run, from the whole run on bf615e4 on 8 cores, which starts the jobs in the order of the rows
-(the sine record first), with reference runs beside it at nice 17. Wall time a run, from the run folder's
-files. integ1, integ2 and the bias run as their merged extractions.
+One thread a run, from the whole run on 27477b1 on 8 cores, which starts the jobs in the order of the rows
+(the sine record first), with three design runs beside it at nice 19 (up to five ngspice runs). Wall time a
+run, from the run folder's files. integ1, integ2 and the bias run as their merged extractions.
 
 | Bench | Runs | Simulated | Maximum step | Time a run |
 |---|---|---|---|---|
-| sine | 1 | 263 us | 2 ns, trtol 1 | 4489 s (3901 s on 230d40f) |
-| dc | 9 | 46 us | 2 ns, trtol 1 | 689 to 810 s |
-| dcfs | 6 | 46 us | 2 ns, trtol 1 | 821 to 1023 s |
-| lc8 | 3 | 24 us | 2 ns, trtol 1 | 469 to 615 s |
-| lc16 | 3 | 24 us | 2 ns, trtol 1 | 336 to 348 s |
-| offset | 30 | operating point | | under 1 s |
-| loop1, loop2, integ_ol, integ2_ol | 3 each | op and ac | | 2 to 5 s |
-| startup | 6 | 41 to 140 us | | 5 to 7 s |
-| model | 3 | 4 block decks, two 24 us loops at once, model records | 2 ns, trtol 1 (loops) | 990 to 1081 s |
-| model_tt | 1 | 4 block decks, 6 us loop, one model record | 2 ns (loop) | 100 s |
-| cic, cicreset | 1 each | Icarus | | 11 s, 1 s |
-| flow | 1 | OpenROAD, two corners timed | | 304 s |
-| slew1 | 3 | 4 us | 0.05 ns | 66 to 69 s |
-| slew2 | 3 | 4 us | 0.05 ns | 61 to 66 s |
+| sine | 1 | 263 us | 2 ns, trtol 1 | 5131 s (4489 s on bf615e4, 3901 s on 230d40f) |
+| dc | 9 | 46 us | 2 ns, trtol 1 | 659 to 745 s |
+| dcfs | 6 | 46 us | 2 ns, trtol 1 | 770 to 797 s, 1399 s at ff_hot and +0.8 V |
+| lc8 | 3 | 24 us | 2 ns, trtol 1 | 734 to 781 s |
+| lc16 | 3 | 24 us | 2 ns, trtol 1 | 591 to 699 s |
+| offset | 30 | operating point | | under 2 s |
+| loop1, loop2, integ_ol, integ2_ol | 3 each | op and ac | | 2 to 12 s |
+| startup | 6 | 41 to 140 us | | 7 to 10 s |
+| model | 3 | 4 block decks, two 24 us loops at once, model records (1 ms beat runs too) | 2 ns, trtol 1 (loops) | 1549 to 1568 s |
+| model_tt | 1 | 4 block decks, 6 us loop, one model record | 2 ns (loop) | 123 s |
+| cic, cicreset | 1 each | Icarus | | 12 s, 1 s |
+| flow | 1 | OpenROAD, two corners timed | | 314 s |
+| slew1 | 3 | 4 us | 0.05 ns | 100 to 113 s |
+| slew2 | 3 | 4 us | 0.05 ns | 89 to 96 s |
 
-The sine record bounds the run: its 4489 s are most of the 80 minutes, the other benches ended 50 minutes in
-(about 16 on 230d40f, with less beside it), and the three planted faults then take 118 s. The whole
-`.ci/run` took 80 minutes with the reference runs beside it, 70 on 230d40f and 68 on e1d46ed, against the 30
-that CI aims at (ci_time in signoff/pending). Before the loop step moved to trtol 1, it took 38 minutes on
-3c0b67f with the sine record at 1 ns and trtol 7.
+The sine record bounds the run: its 5131 s are most of the 92 minutes, the other benches ended 56 minutes in,
+and the three planted faults then take 142 s. The whole `.ci/run` took 92 minutes on 27477b1 with three
+design runs beside it at nice 19, over the 90 that it must never pass; 80 on bf615e4 with reference runs
+beside it at nice 17, 70 on 230d40f and 68 on e1d46ed; all against the 30 that CI aims at (ci_time in
+signoff/pending). The sine record alone took 3901 s with little beside it, so the run's time rests on what
+else the machine runs. Before the loop step moved to trtol 1, it took 38 minutes on 3c0b67f with the sine
+record at 1 ns and trtol 7.
 
 The merged extraction took about a fifth off each loop run: lc8 at tt ran 134 s merged
 against 168 s on Magic's netlist and 123 s on the schematic, side by side. Time points and Newton iterations
