@@ -8,11 +8,12 @@ xrdac2 DP SN VSS sky130_fd_pr__res_high_po w=0.35 l=99.5  $ 100k
 xc1 SP OUTN sky130_fd_pr__cap_mim_m3_1 w=49 l=49  $ 5p
 xc2 SN OUTP sky130_fd_pr__cap_mim_m3_1 w=49 l=49  $ 5p
 
-* reset switches, long l for low leakage and injection
-xsn1 SP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ ron a few k is enough
-xsp1 SP RSTB OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes the high side
-xsn2 SN RST OUTP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xsn1
-xsp2 SN RSTB OUTP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xsp1
+* reset switches, long l for low leakage and injection; lvt, as standard vt at ss_cold leaves both
+* halves nearly off from 0.8 to 1.05 v (260k at 0.8 v), where the switches sit at 0.75 v
+xsn1 SP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ with xsp1 4.6k at ss_cold, 35p off at 125 C
+xsp1 SP RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice xsn1 for the high side
+xsn2 SN RST OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsn1
+xsp2 SN RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xsp1
 
 * bias, 10u in, nmos at 1.25u per um
 xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode
@@ -40,7 +41,8 @@ xmh1 X1 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 xmh2 X2 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xmh1
 
 * bleeders take 20u of each 30u half-tail at the cascode sources, so the loads carry 15u and keep
-* their saturation at 125 C, where the output pmos leaves them only 0.45 v
+* their saturation at 125 C, where the output pmos leaves them only 0.45 v. Unlike integ2's, this cascode
+* keeps 1.4u at least on a dac step (casc_dcfs), and integ2's 15u bleed would take 2.5 db of the 70 db gain
 xmbl1 C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 2 units
 xmbl2 C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ as xmbl1
 

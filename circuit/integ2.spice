@@ -8,11 +8,12 @@ xrdac2 DP SN VSS sky130_fd_pr__res_high_po w=0.35 l=99.5  $ 100k
 xc1 SP OUTN sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5  $ 2.5p
 xc2 SN OUTP sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5  $ 2.5p
 
-* reset switches, long l for low leakage and injection
-xsn1 SP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ ron a few k is enough
-xsp1 SP RSTB OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes the high side
-xsn2 SN RST OUTP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xsn1
-xsp2 SN RSTB OUTP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xsp1
+* reset switches, long l for low leakage and injection; lvt, as standard vt at ss_cold leaves both
+* halves nearly off from 0.8 to 1.05 v (260k at 0.8 v), where the switches sit at 0.75 v
+xsn1 SP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ with xsp1 4.6k at ss_cold, 35p off at 125 C
+xsp1 SP RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice xsn1 for the high side
+xsn2 SN RST OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsn1
+xsp2 SN RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xsp1
 
 * bias, 10u in, nmos at 1.25u per um
 xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode
@@ -39,14 +40,15 @@ xrrk2 RK RT VSS sky130_fd_pr__res_high_po w=0.35 l=48  $ as xrrk1, one a side of
 xmh1 X1 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ standard vt: off at an input cm of VCM
 xmh2 X2 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xmh1
 
-* bleeders take 20u of each 30u half-tail at the cascode sources, so the loads carry 15u and keep
-* their saturation at 125 C, where the output pmos leaves them only 0.45 v
-xmbl1 C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 2 units
-xmbl2 C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ as xmbl1
+* bleeders take 15u of each 30u half-tail at the cascode sources; at 20u the cascode turned off on a
+* dac step (casc_dcfs) and its source rose toward VDD. The fixed loads take the 5u more at the diode's
+* density, so they keep their saturation at 125 C, where the output pmos leaves them only 0.45 v
+xmbl1 C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ 1.5 units
+xmbl2 C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ as xmbl1
 
-* loads, 5u fixed and 10u from the cmfb a side
-xm3a X1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 0.5 unit, long for ro and offset
-xm4a X2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as xm3a
+* loads, 10u fixed and 10u from the cmfb a side
+xm3a X1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 1 unit, long for ro and offset
+xm4a X2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ as xm3a
 xm3b X1 CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 1:1 to xm10
 xm4b X2 CMO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ as xm3b
 

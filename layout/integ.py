@@ -1,7 +1,7 @@
 import sys
 from prims import *
 
-# integ1 and integ2 are one circuit but for the integrating caps: cell name, cap w and l in um
+# integ1 and integ2 are one circuit but for the integrating caps and the bleed: cell name, cap w and l in um
 name, capw, capl = sys.argv[1], float(sys.argv[2]), float(sys.argv[3])
 start(name, "VDD VSS VCM IB INP INN DP DN RST RSTB AOP AON OUTP OUTN".split(), ["SP", "SN", "X1", "X2"],
       # high-impedance and loop nets take the spines nearest the devices
@@ -44,7 +44,7 @@ r0 = y + 1.2
 x1, yt = mrow(r0, fets(4, 1, *pairs("VSS", [("IB", d) for d in mirror]), off="VSS"), [
     fets(8, 1, ["X1", "TAIL"], ["VCM"]),
     fets(4, 1, ["PB", "VSS"], ["IB"]),
-    fets(0.5, 0.5, ["SP", "OUTN"], ["RST"]),
+    fets(2, 0.5, ["SP", "OUTN"], ["RST"], lvt=True),
 ])
 y = mchannel(tapbar(-x1, x1, yt + 0.3, "VSS", ties=ties()) + 0.3)
 P, N = ("IB", "AOP"), ("IB", "AON")
@@ -79,15 +79,20 @@ y = mchannel(yt + 0.5 + 0.41 + 0.3)
 # pmos in one n-well: every PB and CMO device in fingers of W 6, so that their ratios are the drawn ones;
 # bleeders, loads and cmfb loads a centroid a side, over the output stage
 r0 = y + 1.5
-x1, yt = mrow(r0, fets(6, 3, *pairs("VDD", half([("PB", "PB"), ("PB", "C1"), ("PB", "C2"), ("CMO", "X2"),
-                                                   ("CMO", "X1"), ("PB", "C2"), ("PB", "C1"), ("PB", "VBC"),
-                                                   ("CMO", "CMO"), ("PB", "X1")])),
+# integ1 bleeds 2 units a side and loads with half a unit, integ2 bleeds 1.5 and loads with 1
+prow = {
+    "integ1": [("PB", "PB"), ("PB", "C1"), ("PB", "C2"), ("CMO", "X2"), ("CMO", "X1"), ("PB", "C2"), ("PB", "C1"),
+               ("PB", "VBC"), ("CMO", "CMO"), ("PB", "X1")],
+    "integ2": [("PB", "PB"), ("PB", "C2"), ("PB", "C1"), ("CMO", "X2"), ("CMO", "X1"), ("PB", "X1"), ("PB", "X2"),
+               ("PB", "VBC"), ("CMO", "CMO"), ("PB", "C1")],
+}[name]
+x1, yt = mrow(r0, fets(6, 3, *pairs("VDD", half(prow)),
                        pfet=True, lvt=True, off="VDD"), [])
 y = mchannel(tapbar(-x1, x1, yt + 0.3, "VDD", ntap=True, ties=[-x1 + 0.97, x1 - 0.97]) + 0.3, bridges=["C1"])
 P, N = ("X1", "AOP"), ("X2", "AON")
 x2, yt = mrow(y + 0.4, fets(10, 1.2, *pairs("VDD", [P, N, P, N, N, N, P, P, P, N, P, N]), pfet=True, lvt=True,
                             off="VDD"), [
-    fets(1, 0.5, ["SP", "OUTN"], ["RSTB"], pfet=True),
+    fets(4, 0.5, ["SP", "OUTN"], ["RSTB"], pfet=True, lvt=True),
     fets(0.5, 0.5, ["REL", "VDD"], ["RELB"], pfet=True),
     (fets(0.5, 8, ["RELB", "VDD"], ["PB"], pfet=True, lvt=True), fets(0.5, 8, ["VDD", "VDD"], ["VDD"], pfet=True, lvt=True)),
 ])
