@@ -13,7 +13,8 @@ BENCH = os.path.join(ROOT, "bench", "model")
 
 DECKS = {
     "loop": (
-        "v1_reset", "v2_reset", "v1_out_reset", "v2_out_reset", "t_release", "t_first_sample",
+        "v1_reset", "v2_reset", "v1_out_reset", "v2_out_reset", "vg1_reset_mv", "vg2_reset_mv",
+        "t_release", "t_first_sample",
         "v1_first", "v2_first",
         "dac_hi", "dac_lo", "dac2_hi", "dac2_lo", "dac3_hi", "dac3_lo",
         "delay_rise", "delay_fall",

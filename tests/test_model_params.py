@@ -46,6 +46,36 @@ def test_ngspice_error_fails():
         model_params.parse(log, "integ1", model_params.DECKS["integ1"])
 
 
+RESET_LOG = """v1_reset            =  4.305500e-01
+v2_reset            =  7.980000e-01
+vg1_release         =  5.000000e-03
+vg2_release         =  -3.000000e-03
+vg1_reset_mv = 5
+vg2_reset_mv = -3
+"""
+RESET_NAMES = ("v1_reset", "v2_reset", "vg1_reset_mv", "vg2_reset_mv")
+
+
+def test_reset_input_difference_of_a_known_log():
+    figures = model_params.parse(RESET_LOG, "loop", RESET_NAMES)
+    assert figures["vg1_reset_mv"] == 5
+    assert figures["vg2_reset_mv"] == -3
+
+
+def test_missing_reset_input_difference_fails():
+    with pytest.raises(RunError, match="loop: no figure vg2_reset_mv"):
+        model_params.parse(RESET_LOG.replace("vg2_reset_mv = -3\n", ""), "loop", RESET_NAMES)
+
+
+# a failed measure leaves the echo without its value, or ngspice's error in its place
+@pytest.mark.parametrize("line", ["vg1_reset_mv = ", "vg1_reset_mv = nan",
+                                  "Error: vg1_mv: no such vector."])
+def test_garbled_reset_input_difference_fails(line):
+    log = RESET_LOG.replace("vg1_reset_mv = 5", line)
+    with pytest.raises(RunError, match="loop: (line 5 does not parse|ngspice error)"):
+        model_params.parse(log, "loop", RESET_NAMES)
+
+
 def test_limit_cycle_of_known_bitstream(tmp_path):
     # 32 MHz clk, bs moving on its falling edges, high 6 of every 16 samples: 2 MHz
     t = np.arange(0, 24e-6, 0.125e-9)
@@ -126,6 +156,8 @@ def test_loop_deck_on_known_edges(tmp_path):
     assert figures["v2_reset"] == pytest.approx(0.798, abs=1e-6)
     assert figures["v1_out_reset"] == pytest.approx(0.4005, abs=1e-6)
     assert figures["v2_out_reset"] == pytest.approx(0.801, abs=1e-6)
+    assert figures["vg1_reset_mv"] == pytest.approx(5, abs=1e-6)
+    assert figures["vg2_reset_mv"] == pytest.approx(-3, abs=1e-6)
     assert figures["v1_first"] == pytest.approx(0.43525, abs=1e-6)
     assert figures["v2_first"] == pytest.approx(0.8575, abs=1e-6)
     assert_dac_edges(figures)

@@ -20,9 +20,11 @@ let d1 = v(xdut.d1p)-v(xdut.d1n)
 let d2 = v(xdut.d2p)-v(xdut.d2n)
 let d3 = v(xdut.d3p)-v(xdut.d3n)
 * capacitor voltages, the integrators' charge: the output plus the op-amp input, which is not near zero
-* where an op-amp is driven out of its linear range (ss_cold in reset: 10.6 and 24 mV)
-let v1c = v1d+v(xdut.xi1.sp)-v(xdut.xi1.sn)
-let v2c = v2d+v(xdut.xi2.sp)-v(xdut.xi2.sn)
+* where an op-amp is driven out of its linear range (ss_cold in reset with the 40k switches of 27477b1: 11 and 32 mV)
+let vg1 = v(xdut.xi1.sp)-v(xdut.xi1.sn)
+let vg2 = v(xdut.xi2.sp)-v(xdut.xi2.sn)
+let v1c = v1d+vg1
+let v2c = v2d+vg2
 
 * reset state where the reset switches open: charge, and the outputs beside it
 meas tran t_release when v(xdut.rst)=$&vh fall=1
@@ -30,6 +32,14 @@ meas tran v1_reset find v1c at=$&t_release
 meas tran v2_reset find v2c at=$&t_release
 meas tran v1_out_reset find v1d at=$&t_release
 meas tran v2_out_reset find v2d at=$&t_release
+* op-amp input difference in reset, 10 ns before the release edge, which starts the integration
+let t_hold = t_release - 10n
+meas tran vg1_hold find vg1 at=$&t_hold
+meas tran vg2_hold find vg2 at=$&t_hold
+let vg1_mv = 1000*vg1_hold
+let vg2_mv = 1000*vg2_hold
+echo "vg1_reset_mv = $&vg1_mv"
+echo "vg2_reset_mv = $&vg2_mv"
 meas tran t_first_sample when v(xdut.ck)=$&vh rise=1 td=$&t_release
 meas tran v1_first find v1c at=$&t_first_sample
 meas tran v2_first find v2c at=$&t_first_sample
