@@ -41,24 +41,29 @@ signoff: extracted sim_packages logic_tools
 		signoff run $$config 2>&1 | tee build/verdicts/$$(basename $$config .toml).log; \
 	done
 
-# results land in doc/crossings.txt, failures too; one stream a crossing, one run folder a bench and crossing
+# results land in doc/crossings.txt, failures too; one run folder and one log a bench and crossing, six jobs
+# at once, the long ones first; the logs are joined in bench order
 # the commit a doc's runs were taken on, marked where the sources differ from it
 TREE = echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuit bench meas layout signoff crossings || echo ', with changes')"
-CROSSING_BENCHES := bias_op startup integ_ol integ2_ol loop1 loop2 comp_thresh comp_delay sampler_ron lc8 lc16 dc model
+CROSSING_BENCHES := bias_op startup integ_ol integ2_ol loop1 loop2 slew1 slew2 comp_thresh comp_delay sampler_ron lc8 lc16 dc model
+CROSSING_LONG := model dc lc8 lc16
+CROSSING_JOBS ?= 6
 crossings: extracted
 	@mkdir -p build/crossings
 	@$(TREE) > build/crossings/tree.txt
+	@for bench in $(CROSSING_LONG) $(filter-out $(CROSSING_LONG),$(CROSSING_BENCHES)); do \
+		for corner in $(CROSSINGS); do echo "$$corner $$bench"; done; \
+	done | xargs -P $(CROSSING_JOBS) -L 1 sh -c '\
+		case $$1 in \
+			startup) at="--at tramp=1e-6,1e-4 -j 1" ;; \
+			dc) at="--at vin=-0.5,0.0,0.5 -j 3" ;; \
+			*) at="-j 1" ;; \
+		esac; \
+		signoff sim crossings/crossings.toml $$1 --corner $$0 --out build/signoff/crossings.$$0.$$1 $$at \
+			> build/crossings/$$0.$$1.txt 2>&1; true'
 	@for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			case $$bench in \
-				startup) at="--at tramp=1e-6,1e-4" ;; \
-				dc) at="--at vin=-0.5,0.0,0.5" ;; \
-				*) at="" ;; \
-			esac; \
-			signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 \
-				--out build/signoff/crossings.$$corner.$$bench $$at; \
-		done > build/crossings/$$corner.txt 2>&1 & \
-	done; wait
+		for bench in $(CROSSING_BENCHES); do cat build/crossings/$$corner.$$bench.txt; done > build/crossings/$$corner.txt; \
+	done
 	@$(MAKE) --no-print-directory crossings-doc
 
 # the summary lines, then what they leave out: op-amp gain and comparator delays from the run logs
