@@ -60,7 +60,8 @@ Op-amp gain at 125 C
   only 10 uA passes the cascode and the loads carry 15 uA (5 uA fixed at W 12 / L 3, 10 uA from the CMFB at
   W 24 / L 3). The lower current lowers both the saturation voltage and the output conductance of the loads,
   and the input pair keeps its gm. The second stage runs at 120 uA (sink W 128 / L 2), which leaves the
-  loads 0.45 V at hot_rchigh against 0.27 V of saturation voltage. Op-amp 2 has the same sizes.
+  loads 0.45 V at hot_rchigh against 0.27 V of saturation voltage. Op-amp 2 had the same sizes until its
+  bleed fell to 15 uA (cascode cut-off on a DAC step).
 
   The CMO node, three times larger, lowered the common-mode margin of op-amp 1 at ff_hot to 47.8 degrees
   (loop1, extracted). The CMFB sense caps are now 0.2 pF, which puts the sense zero below the common-mode
@@ -108,6 +109,59 @@ Slew probes
   with the output and the slope was feedthrough. One current ramp of 0 to 100 uA in 90 ns read 5.1 V/us for
   op-amp 1 at ss_cold, because the input pair saturated on the output's lag. Benches slew1 and slew2 step
   20 to 80 uA into each virtual ground through 20 k and take the steepest 2 ns slope over all steps.
+
+Reset switches at ss_cold
+  The reset switches (standard Vt, NMOS W 0.5 / PMOS W 1, L 0.5) are nearly off at ss, 1.62 V, -40 C from 0.8
+  to 1.05 V: 259 k at 0.8 V and megohms above, where the op-amp outputs sat in reset. The DAC current through
+  them set a reset state of 0.43 / 0.57 V at ss_cold and 0.50 / 0.67 V at cold_rclow and drove both op-amps
+  out of regulation: 11.0 / 32.0 mV and 21.3 / 52.4 mV across their inputs where RST falls (27477b1, a short
+  copy of bench model's loop that matches its figures, integ1 and integ2 extracted). Standard-Vt switches at
+  W 5 / 10 still gave an 82 mV reset state. Low-Vt switches at W 2 / 4, L 0.5, give 4.6 k at 0.75 V at
+  ss_cold and cold_rclow and 1.7 to 2.8 k elsewhere, 35 pA off at 125 C against 8 pA (3.5 uV through 100 k,
+  common to both sides). The reset state falls to 0.02 V at tt and 0.05 / 0.06 V at cold_rclow. The op-amp
+  input difference 10 ns before the release is now printed by bench model (vg1_reset_mv, vg2_reset_mv):
+  0.03 / 0.04 mV at cold_rclow. Where RST falls it reads up to 1.33 mV there, because the integration has
+  begun by then.
+
+Operating point of slew1 and slew2 at ss_cold
+  With the old reset switches near threshold, dynamic and true gmin stepping stalled at 3.2e-8 and 1.1e-7 S
+  and source stepping failed, so slew1 (four trans) and slew2 (three) took ngspice's transient operating
+  point at ss_cold. Nodesets at VCM or at the design values, KLU, itl1 and itl2, rshunt, srcsteps and
+  tolerances did not help, and each integrator alone converged: the two op-amps in reset, joined by the near-
+  open switches, have no Newton path. The fallback's reset state was within 50 uV of the true point. With
+  the low-Vt switches every tran of both benches converges by dynamic gmin stepping at the three corners
+  (``signoff sim`` on c38d268), and slew1 moves by under 1.3 %.
+
+Cascode cut-off on a DAC step
+  Copies of lc8 and dcfs cut to 12 us (casc_lc8, casc_dcfs, outside sign-off; meas/casc.py) read each
+  cascode's drain current on the schematic and its source on the extraction. With the 20 uA bleed the real
+  bleed is 73 to 81 % of the half-tail, not 67 %, because the bleeders sit at a higher source-drain voltage
+  than their diode, so the cascodes carry 5 to 8.7 uA at rest. Op-amp 2's cascode turned off for 45 to 160 ns
+  about once a microsecond in casc_dcfs at +-0.8 V at every corner, its source rose to 1.41 to 1.54 V, and it
+  stayed off about 30 ns after the virtual ground had settled: a large-signal lag that the model's linear lags
+  do not carry. Op-amp 1's never turned off (1.46 uA lowest, ss_cold). Op-amp 2 now bleeds 15 uA (W 36 / L 3,
+  1.5 units) and its fixed loads carry 10 uA (W 24 / L 3) at the diode's current density, so their saturation
+  at 125 C holds (0.27 V against 0.45 V across them at hot_rchigh): its lowest cascode current is 1.1 uA,
+  its source peaks at 0.76 V, and slew2's settling falls from 37 to 13 ns at ss_cold (27477b1 with the
+  change, ``signoff sim``). The same change in
+  op-amp 1 took its gain at hot_rchigh to 69.86 dB against 70 dB (the loads' output conductance, 2.3 dB), and
+  loads of W 48 / L 6 that win it back need an island of their own in the PMOS row, not drawn; op-amp 1 keeps
+  the 20 uA bleed.
+
+Load of bench integ_ol
+  integ2 itself now loads op-amp 1, with its DAC resistors on its own outputs, so its virtual grounds hold at
+  every frequency and op-amp 1 drives its 100 k input resistors. A first try closed integ2 through 1e9 H, as
+  opamp_dc_loop.inc does: at the 1 Hz gain point integ2 then holds nothing, its virtual ground follows half
+  of the output, and the load reads 200 k (1.3 dB of false gain). integ2 and its own bias run from a supply of
+  their own, so idd_ua keeps its meaning.
+
+Output swing at ff_hot
+  Benches swing1 and swing2 (outside sign-off) step the input until one output sits at a target and read the
+  gain there. At ff_hot op-amp 1 keeps 65.4, 57.3, 52.5 and 50.7 dB at 0.200, 0.150, 0.122 and 0.112 V a
+  side, op-amp 2 65.9, 57.7, 52.8 and 51.1 dB; at hot_rchigh 64.4 / 57.1 / 52.3 / 50.5 dB for op-amp 1 (27477b1,
+  extracted). In the whole run on 27477b1 the lowest output in dcfs at ff_hot and -0.8 V is 0.196 V (op-amp
+  1) and in dc at ff_hot and -0.5 V 0.280 V (op-amp 2), where both keep about 65 dB; the 0.112 and 0.122 V of
+  the review were not found again on that tree.
 
 Bias
 ----

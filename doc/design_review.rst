@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading it against the specification and by stepping the ideal loop
 equations over each CLK half period. Each fault below was shown by a concrete case, and the plan was fixed before
 the circuits were drawn up. A second reading of the plan added the start-up case S1. A review of the first whole
-sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, a layout review of integ1 added D17 onwards, and a review of the run on 36adba7 added D26 and D27. No limit was eased.
+sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, a layout review of integ1 added D17 onwards, a review of the run on 36adba7 added D26 and D27, and a review of the run on 2855587 added D28 to D33. No limit
+was eased.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +308,55 @@ sign-off run added D1 to D6, a review of the run on 2f6e81c added D7 to D16, a l
        (lc_delay_p2_first_pct to lc16_delay_m2_first_pct).
      - Rows lc_delay_p2 to lc16_delay_m2 at the three corners, met in the whole run on 27477b1 (worst
        -5.04 % at F = 8, +0.16 % at F = 16); tests/test_model.py, delay shifts on a known stand-in.
+   * - D28
+     - In reset at ss_cold the standard-Vt reset switches (W 0.5 / 1) sat near threshold, about 40 k to
+       megohms, and the DAC current through them drove both op-amps out of regulation: 11.0 / 32.0 mV at
+       their inputs where RST falls, reset state 0.43 / 0.57 V (21.3 / 52.4 mV and 0.50 / 0.67 V at
+       cold_rclow). The model started from that state.
+     - high
+     - Low-Vt switches W 2 / 4, L 0.5: 4.6 k at ss_cold and cold_rclow, 35 pA off at 125 C. Bench model
+       prints the op-amp input difference 10 ns before the release (vg1_reset_mv, vg2_reset_mv) beside the
+       reset state (design notes, reset switches at ss_cold).
+     - vg1_reset_mv, vg2_reset_mv at the three corners (whole run, README) and both crossings
+       (doc/crossings.txt); tests/test_model_params.py.
+   * - D29
+     - slew1 and slew2 at ss_cold reached their operating points only by ngspice's transient fallback.
+     - medium
+     - Cause: the near-open reset switches of D28 join two op-amps in reset with no Newton path; no bench
+       option or nodeset helped. With D28's switches every tran converges by dynamic gmin stepping (design
+       notes, operating point of slew1 and slew2).
+     - slew1 and slew2 run logs at the three corners (``signoff sim`` on c38d268) and both crossings.
+   * - D30
+     - With 20 of each 30 uA half-tail bled (73 to 81 % in fact), op-amp 2's cascode turned off for 45 to
+       160 ns on DAC steps in casc_dcfs at every corner and its source rose to 1.5 V, a large-signal lag the
+       model does not carry; op-amp 1's kept 1.46 uA at least.
+     - medium
+     - Op-amp 2 bleeds 15 uA (W 36) with fixed loads of 10 uA (W 24 / L 3) at the diode's density: lowest
+       cascode current 1.1 uA, source at most 0.76 V. Op-amp 1 keeps its bleed: the same change cost it
+       the 70 dB gain row at hot_rchigh (69.86 dB), and longer loads were not drawn (design notes, cascode
+       cut-off on a DAC step).
+     - casc_lc8, casc_dcfs (``signoff sim`` of blocks/blocks.toml, tests/test_casc.py); rows opamp2_gain,
+       pm_integ2, pm_cm_integ2 and slew_integ2 in the whole run; doc/crossings.txt.
+   * - D31
+     - Bench integ_ol loaded op-amp 1 with two ideal 100 k resistors for integ2.
+     - low
+     - integ2 itself is the load, with its DAC resistors on its own outputs so that its virtual grounds hold
+       at 1 Hz (design notes, load of bench integ_ol).
+     - Row opamp1_gain in the whole run.
+   * - D32
+     - Pending integ1_noise blamed the input and DAC resistors without the op-amp's own share.
+     - low
+     - The pending row gives op-amp 1's own input density: 20.0 and 20.2 nV/rtHz at ff_hot and hot_rchigh
+       against the plan's 20, the resistors 91.9 and 106.2 (integ_ol .noise on 27477b1, an estimate).
+     - signoff/pending, integ1_noise.
+   * - D33
+     - dcfs and dc at ff_hot were read as taking an op-amp output to 0.112 and 0.122 V against the plan's
+       0.15 V swing.
+     - low
+     - Recorded, not repaired: swing1 and swing2 read 50.7 and 52.5 dB of gain at 0.112 and 0.122 V at
+       ff_hot, and the whole run on 27477b1 takes the outputs no lower than 0.196 V, where they keep about
+       65 dB (design notes, output swing at ff_hot).
+     - swing1, swing2 (``signoff sim`` of blocks/blocks.toml).
 
 Op-amp first stage with bleeders
 --------------------------------

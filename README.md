@@ -92,16 +92,19 @@ integ1's noise and 10 ps of clock jitter; the transistor run carries neither, so
 |---|---|---|
 | bias | circuit/bias.spice, layout/bias.py | constant-gm reference with start-up, three 10 uA outputs, drawn |
 | integ1 | circuit/integ1.spice, layout/integ.py | op-amp 1 (bled cascode first stage), 100 k input and DAC resistors, 5 pF, reset switches, drawn |
-| integ2 | circuit/integ2.spice, layout/integ.py | op-amp 2 (as op-amp 1), 100 k, 2.5 pF, reset switches, drawn |
+| integ2 | circuit/integ2.spice, layout/integ.py | op-amp 2 (as op-amp 1 with a 15 uA bleed), 100 k, 2.5 pF, reset switches, drawn |
 | comp | circuit/comp.spice | hysteresis strings with RANGE taps, preamp, StrongARM latch, SR latch reset by RST |
 | sampler | circuit/sampler.spice | reset and RANGE synchronisers, strobe, clock gate, DAC flip-flop, single-device DAC switches |
 | top | circuit/pwsdm.spice | wiring only |
 | CIC | rtl/cic.sv | third-order CIC, R = 64 or 32, 20-bit output |
 | model | rtl/pwsdm_model.sv | real-number model of the modulator at its pins |
 
-Both op-amps are two-stage Miller amplifiers with a cascoded lvt NMOS input pair. PMOS bleeders take 20 of
-each 30 uA half-tail at the cascode sources, so the PMOS loads carry 15 uA and stay saturated at 125 C, where
-the output PMOS leaves them only 0.45 V. This gives op-amp 1 at least 70.4 dB and op-amp 2 at least 73.1 dB
+Both op-amps are two-stage Miller amplifiers with a cascoded lvt NMOS input pair. PMOS bleeders take 20 (op-amp
+1) and 15 uA (op-amp 2) of each 30 uA half-tail at the cascode sources, and the PMOS loads, at the bleeders'
+current density, stay saturated at 125 C, where the output PMOS leaves them only 0.45 V. Op-amp 2's cascode
+turned off on DAC steps at the 20 uA bleed; op-amp 1's keeps 1.46 uA at least and needs the lighter loads for
+its 70 dB (design notes, cascode cut-off on a DAC step). Low-Vt reset switches (W 2 / 4, L 0.5) keep the
+op-amps in regulation in reset at ss_cold (4.6 k). This gives op-amp 1 at least 70.4 dB and op-amp 2 at least 73.1 dB
 over outputs of VCM +- 0.45 V at every corner and crossing (rows opamp1_gain and opamp2_gain, doc/crossings.txt).
 
 The comparator's output latch is reset by RST, so Q, BS and every DAC node stay at -Vs from power-up through
@@ -142,7 +145,7 @@ each end on its own diffusion:
 | Island | Fingers | Pattern (units of two fingers) |
 |---|---|---|
 | input pair | W 5 / L 2, two rows | A B A B over B A B A, end dummies (xmdum in the schematic) |
-| PMOS: bleeders, loads, CMFB loads, PB, VBC and CMO diodes | W 6 / L 3, one island | each pair a centroid a side, every PB- and CMO-gated device in the same fingers |
+| PMOS: bleeders, loads, CMFB loads, PB, VBC and CMO diodes | W 6 / L 3, one island | each pair a centroid a side, every PB- and CMO-gated device in the same fingers; integ2 turns one bleeder unit a side into a load unit |
 | second-stage sinks | W 16 / L 2 | A B B A B A A B |
 | output PMOS | W 10 / L 1.2 | A B A B B B A A A B A B (common centroid) |
 | IB mirror | W 4 / L 1 | TAIL CT TAIL RT TAIL IB TAIL RT TAIL CT TAIL |
