@@ -104,8 +104,9 @@ Both op-amps are two-stage Miller amplifiers with a cascoded lvt NMOS input pair
 current density, stay saturated at 125 C, where the output PMOS leaves them only 0.45 V. Op-amp 2's cascode
 turned off on DAC steps at the 20 uA bleed; op-amp 1's keeps 1.46 uA at least and needs the lighter loads for
 its 70 dB (design notes, cascode cut-off on a DAC step). Low-Vt reset switches (W 2 / 4, L 0.5) keep the
-op-amps in regulation in reset at ss_cold (4.6 k). This gives op-amp 1 at least 70.4 dB and op-amp 2 at least 73.1 dB
-over outputs of VCM +- 0.45 V at every corner and crossing (rows opamp1_gain and opamp2_gain, doc/crossings.txt).
+op-amps in regulation in reset at ss_cold (4.6 k). Op-amp 1 keeps at least 72.2 dB and op-amp 2 at least 70.7 dB
+over outputs of VCM +- 0.45 V at every corner and crossing (rows opamp1_gain and opamp2_gain at hot_rchigh,
+doc/crossings.txt; ``signoff sim`` on c38d268 at the three corners).
 
 The comparator's output latch is reset by RST, so Q, BS and every DAC node stay at -Vs from power-up through
 reset to the first decision. Every loop bench counts the CLK edges with BS high before the first sampling edge
@@ -323,38 +324,44 @@ phase 0): 70.1 dB at ss_cold and 73.7 dB at ff_hot.
 
 `make crossings` runs each block's shortest bench once at the two crossings of the passives against the
 transistors (doc/crossings.txt, integ1, integ2 and the bias extracted and the other blocks schematic, run on the
-tree of ae2b028 beside `make beat`, outside CI; every figure but bench model's, new in the list, equals that
-of the run on 5ebff61). Every block works at both, and no loop run decides against its input. Every row of
-the specification and of the project holds there but the F = 16 loop-delay shift, which the rows hold at the
-three corners: 2 ns more and less delay move the model's 1 ms mean -0.15 / +3.52 % at hot_rchigh and
--3.52 / +8.55 % at cold_rclow against 3 % (pending lc16_delay_crossings). lc8 at hot_rchigh, 1.445 MHz on
-4c728fc against the 1.4 MHz limit, runs at 1.922 MHz with the taps at 17 and 20.5 units. comp_delay is centred
-on the threshold at tt, so its +-0.1 mV steps land 0.006 / -0.194 mV and 0.192 / -0.008 mV at the crossings.
+tree of e06c6c9, six jobs at once with nothing else beside them, outside CI; slew1 and slew2 are new in the
+list). Every block works at both, and no loop run decides against its input. Every row of the specification
+and of the project holds there but the F = 16 loop-delay shift, which the rows hold at the three corners: 2 ns
+more and less delay move the model's 1 ms mean -0.12 / +4.34 % at hot_rchigh and -3.90 / +8.64 % at
+cold_rclow against 3 % (pending lc16_delay_crossings). comp_delay is centred on the threshold at tt, so its
++-0.1 mV steps land 0.006 / -0.194 mV and 0.192 / -0.008 mV at the crossings. "Before" is the run on ae2b028
+(27477b1's circuits), with the reset switches of standard Vt and op-amp 2 bled at 20 uA.
 
-| Bench | hot_rchigh: ff, 1.62 V, 125 C, res and cap high | cold_rclow: ss, 1.62 V, -40 C, res and cap low |
-|---|---|---|
-| bias_op, total current | 37.4 uA | 37.8 uA |
-| startup, 1 us / 100 us ramp | 0.32 / 0 us | 0.46 / 0 us |
-| integ_ol, gain at x = 0 / +-0.9 V | 75.7 / 71.7 dB | 82.8 / 81.1 dB |
-| integ2_ol, gain at x = 0 / +-0.9 V | 77.5 / 73.0 dB | 83.7 / 81.8 dB |
-| loop1, margin differential / common mode | 72.8 / 66.5 deg | 68.6 / 57.3 deg |
-| loop2, margin differential / common mode | 76.4 / 65.9 deg | 73.6 / 56.7 deg |
-| comp_delay, decision at +0.1 / -0.1 mV step | 0.54 / 0.35 ns | 0.84 / 1.28 ns |
-| sampler_ron, NMOS / PMOS | 161.6 / 161.3 ohm | 128.9 / 163.2 ohm |
-| lc8 / lc16 | 1.922 / 1.673 MHz | 2.300 / 2.446 MHz |
-| dc error at -0.5 / 0 / +0.5 V | 0.05 / 0.16 / 0.30 mV | -0.16 / 0.18 / 0.45 mV |
-| CLK edges with BS high before the first sample, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
-| decisions against the preamp, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 |
-| power (lc16) | 1.365 mW | 1.400 mW |
-| bench model: SNDR F = 8 / F = 16 | 61.0 / 66.3 dB | 66.5 / 72.4 dB |
-| bench model: model against transistors, F = 8 / F = 16 | -3.33 / +3.13 % | -7.26 / +3.84 % |
-| bench model: limit cycle over 1 ms, F = 8 | 1.781 MHz, windows 1.600 to 2.000 | 2.308 MHz, windows 2.026 to 2.633 |
-| bench model: limit cycle over 1 ms, F = 16 | 1.692 MHz, windows 1.610 to 1.772 | 2.563 MHz, windows 2.446 to 2.675 |
-| bench model: loop delay +2 / -2 ns, F = 8 | +0.17 / -0.22 % | -0.10 / +0.20 % |
-| bench model: loop delay +2 / -2 ns, F = 16 | -0.15 / +3.52 % | -3.52 / +8.55 % |
+| Bench | hot_rchigh: ff, 1.62 V, 125 C, res and cap high | cold_rclow: ss, 1.62 V, -40 C, res and cap low | Before |
+|---|---|---|---|
+| bias_op, total current | 37.4 uA | 37.8 uA | same |
+| startup, 1 us / 100 us ramp | 0.32 / 0 us | 0.47 / 0 us | 0.32, 0.46 us |
+| integ_ol, gain at x = 0 / +-0.9 V | 76.4 / 72.2 dB | 82.3 / 80.7 dB | 75.7 / 71.7, 82.8 / 81.1 dB (100 k load) |
+| integ2_ol, gain at x = 0 / +-0.9 V | 75.3 / 70.7 dB | 82.4 / 80.6 dB | 77.5 / 73.0, 83.7 / 81.8 dB |
+| loop1, margin differential / common mode | 72.8 / 66.4 deg | 68.6 / 57.3 deg | 72.8 / 66.5, 68.6 / 57.3 deg |
+| loop2, margin differential / common mode | 79.7 / 65.5 deg | 76.9 / 56.4 deg | 76.4 / 65.9, 73.6 / 56.7 deg |
+| slew1, slew rate / virtual-ground peak | 20.1 V/us / 24.2 mV | 25.9 V/us / 26.3 mV | new |
+| slew2, slew rate / virtual-ground peak / settling | 24.2 V/us / 34.8 mV / 15.2 ns | 29.5 V/us / 38.4 mV / 9.6 ns | new |
+| comp_delay, decision at +0.1 / -0.1 mV step | 0.54 / 0.35 ns | 0.84 / 1.28 ns | same |
+| sampler_ron, NMOS / PMOS | 161.6 / 161.3 ohm | 128.9 / 163.2 ohm | same |
+| lc8 / lc16, 4 to 24 us | 1.620 / 1.615 MHz | 2.481 / 2.489 MHz | 1.922 / 1.673, 2.300 / 2.446 MHz |
+| dc error at -0.5 / 0 / +0.5 V | -0.08 / 0.08 / 0.30 mV | -0.15 / 0.22 / 0.43 mV | 0.05 / 0.16 / 0.30, -0.16 / 0.18 / 0.45 mV |
+| CLK edges with BS high before the first sample, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 | same |
+| decisions against the preamp, lc8 / lc16 / dc | 0 / 0 / 0 | 0 / 0 / 0 | same |
+| power (lc16) | 1.365 mW | 1.400 mW | 1.365, 1.400 mW |
+| bench model: reset state v1 / v2 | 0.022 / 0.023 V | 0.060 / 0.065 V | 0.230 / 0.276, 0.503 / 0.673 V |
+| bench model: op-amp input difference in reset, 1 / 2 | 0.05 / 0.09 mV | 0.03 / 0.05 mV | 21.3 / 52.4 mV at cold_rclow (where RST falls) |
+| bench model: SNDR F = 8 / F = 16 | 60.4 / 67.0 dB | 67.1 / 72.2 dB | 61.0 / 66.3, 66.5 / 72.4 dB |
+| bench model: model against transistors, F = 8 / F = 16 | +0.64 / +0.96 % | +5.42 / +5.40 % | -3.33 / +3.13, -7.26 / +3.84 % |
+| bench model: limit cycle over 1 ms, F = 8 | 1.796 MHz, windows 1.600 to 1.987, beat 276 us | 2.319 MHz, windows 2.032 to 2.641, beat 151 us | 1.781, 2.308 MHz |
+| bench model: limit cycle over 1 ms, F = 16 | 1.691 MHz, windows 1.605 to 1.778, beat 147 us | 2.572 MHz, windows 2.442 to 2.679, beat 69 us | 1.692, 2.563 MHz |
+| bench model: loop delay +2 / -2 ns, F = 8 | -0.37 / +0.26 % | +0.19 / +0.11 % | +0.17 / -0.22, -0.10 / +0.20 % |
+| bench model: loop delay +2 / -2 ns, F = 16 | -0.12 / +4.34 % | -3.90 / +8.64 % | -0.15 / +3.52, -3.52 / +8.55 % |
 
-The input noise of integ1 at 100 kHz read 114.5 nV/rtHz at hot_rchigh on the earlier drawing (integ_ol .noise,
-an estimate, not run again here), above the plan's 100 nV/rtHz, and stands in the pending list.
+The reset state moved, so the 20 us transistor windows read another phase of the slow beat: lc8 at
+hot_rchigh reads 1.620 MHz against 1.922, within the model's windows of 1.600 to 1.987 MHz there. The input
+noise of integ1 at 100 kHz reads 114.1 nV/rtHz at hot_rchigh (integ_ol .noise on 27477b1 with integ2 as its
+load, an estimate), above the plan's 100 nV/rtHz, and stands in the pending list with op-amp 1's own 20.2.
 
 ## Model
 
