@@ -33,13 +33,18 @@ block: extracted sim_packages
 test: test_packages
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, each verdict kept for .ci/run
+# every configuration in signoff/, each verdict kept for .ci/run, which judges it; the sine record bounds the run, so
+# pwsdm starts first on six jobs (bench model runs two loops a job) and the block configurations run beside it on one
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= 6
 signoff: extracted sim_packages logic_tools
 	@mkdir -p build/verdicts
-	@for config in $(SIGNOFF_CONFIGS); do \
-		signoff run $$config 2>&1 | tee build/verdicts/$$(basename $$config .toml).log; \
-	done
+	@signoff run $(CONFIG) -j $(SIGNOFF_JOBS) > build/verdicts/$$(basename $(CONFIG) .toml).log 2>&1 & first=$$!; \
+	for config in $(filter-out $(CONFIG),$(SIGNOFF_CONFIGS)); do \
+		signoff run $$config -j 1 > build/verdicts/$$(basename $$config .toml).log 2>&1; \
+	done; \
+	wait $$first || true; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/verdicts/$$(basename $$config .toml).log; done
 
 # results land in doc/crossings.txt, failures too; one run folder and one log a bench and crossing, six jobs
 # at once, the long ones first; the logs are joined in bench order
@@ -95,7 +100,9 @@ plots: sim_packages
 	$(PIP) matplotlib==3.11.2
 	python3 doc/plots.py
 
-ci: test signoff
+# the tests run beside sign-off, which starts first
+ci: test_packages logic_tools
+	@$(MAKE) --no-print-directory -j 2 signoff test
 
 PYTHON_EXE ?= python3
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
