@@ -61,22 +61,22 @@ Operation
 
 RESET_N low closes a switch across each integrating capacitor, clears the DAC flip-flop and the
 comparator's output latch (BS = 0, DAC at -Vs until the first decision) and stops the strobe and the CIC. The integrators then hold a small state set by the DAC current through
-the reset switches (0.17 V and 0.21 V differential at tt). RESET_N passes two flip-flops on CLK. The
+the reset switches (0.021 V and 0.022 V differential at tt). RESET_N passes two flip-flops on CLK. The
 integrators are released on the second rising CLK edge after RESET_N rises, and the first sample is taken two
 edges later. A sampling edge is a rising CLK edge with STB high. The comparator decides on it, and BS and the
 DAC take the decision on the following falling edge, 16.0 to 16.5 ns later at the DAC outputs.
 
 RANGE passes two flip-flops on CLK. It selects the comparator's hysteresis tap (h = 0.258 at F = 16, 0.205 at
 F = 8) and the strobe. F names the ratio fs / f at the nominal 2 MHz. The loop's own ratio and frequency at
-zero input beat slowly over 70 to 330 µs; from the model, bench model in the whole run on 27477b1, the 1 ms
+zero input beat slowly over 70 to 340 µs; from the model, bench model in the whole run on 5b4b969, the 1 ms
 mean and the lowest to highest 20 µs window over four start states:
 
 ======== ======================== ============================= ======================== =============================
 Corner   F = 8: fs / f            F = 8: limit cycle (MHz)      F = 16: fs / f           F = 16: limit cycle (MHz)
 ======== ======================== ============================= ======================== =============================
-tt       7.06 (6.32 to 8.00)      2.265 (2.000 to 2.532)        14.96 (14.09 to 15.90)   2.139 (2.013 to 2.271)
-ss_cold  8.93 (8.05 to 9.94)      1.791 (1.610 to 1.987)        16.97 (16.11 to 17.83)   1.886 (1.795 to 1.987)
-ff_hot   6.91 (6.00 to 8.00)      2.316 (2.000 to 2.667)        12.92 (12.08 to 13.96)   2.477 (2.293 to 2.650)
+tt       7.02 (6.12 to 7.95)      2.280 (2.013 to 2.615)        14.93 (14.12 to 15.87)   2.143 (2.016 to 2.267)
+ss_cold  8.92 (8.00 to 9.94)      1.793 (1.610 to 2.000)        16.93 (16.10 to 17.85)   1.890 (1.792 to 1.987)
+ff_hot   6.91 (6.04 to 8.00)      2.315 (2.000 to 2.650)        12.97 (12.04 to 13.91)   2.467 (2.300 to 2.658)
 ======== ======================== ============================= ======================== =============================
 
 The CIC synchronises it again, clears itself on a change and holds DVALID low for three
@@ -91,7 +91,7 @@ delay is 3.05 µs (R = 64) and 3.09 µs (R = 32).
 Electrical characteristics
 --------------------------
 
-From the whole sign-off run on commit 27477b1 (`.ci/run` on a clean clone, 2026-12-24), loop decks at a 2 ns
+From the whole sign-off run on commit 5b4b969 (`.ci/run` on a clean clone, 2026-12-25), loop decks at a 2 ns
 largest step and trtol 1, hysteresis taps at 17 and 20.5 units. integ1, integ2 and the bias are simulated from
 their extracted layouts (Magic's extraction with the fingers of each device merged, ``make extracted``)
 wherever a bench holds them; the comparator and the sampler are schematics, and the wire loads between blocks
@@ -102,32 +102,32 @@ model with parameters from block runs at the same corner.
 ============================================ =========== ============================= =========== ====================
 Parameter                                    Limit       tt / ss_cold / ff_hot         Source      Run
 ============================================ =========== ============================= =========== ====================
-SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     69.5 / 68.2 / 71.6 dB         model       bench model
-SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     65.1 / 63.2 / 65.1 dB         model       bench model
-SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     73.5 dB (tt only)             extracted   bench sine
-zero-input limit cycle, F = 8, 4 to 24 µs    1.4-2.8 MHz 2.41 / 1.60 / 2.08 MHz        extracted   bench lc8
-zero-input limit cycle, F = 16, 4 to 24 µs   1.4-2.8 MHz 2.07 / 1.99 / 2.57 MHz        extracted   bench lc16
+SNDR, -10 dBFS, F = 16, 131072 samples       ≥ 60 dB     69.5 / 68.5 / 71.1 dB         model       bench model
+SNDR, -10 dBFS, F = 8, 65536 samples         ≥ 54 dB     64.9 / 63.6 / 65.0 dB         model       bench model
+SNDR, -10 dBFS, F = 16, 8192 samples         ≥ 57 dB     75.5 dB (tt only)             extracted   bench sine
+zero-input limit cycle, F = 8, 4 to 24 µs    1.4-2.8 MHz 2.41 / 1.79 / 2.53 MHz        extracted   bench lc8
+zero-input limit cycle, F = 16, 4 to 24 µs   1.4-2.8 MHz 2.07 / 1.79 / 2.52 MHz        extracted   bench lc16
 zero-input, F = 8, windows of one beat       1.4-2.8 MHz 1.600 to 1.897 MHz (ss_cold), extracted   make beat
                                                          2.078 to 2.650 MHz (ff_hot)
 zero-input, F = 16, windows of one beat      1.4-2.8 MHz 2.300 to 2.572 MHz (ff_hot)   extracted   make beat
-model limit cycle, F = 8, 20 µs windows      1.4-2.8 MHz 2.000-2.532 / 1.610-1.987 /   model       bench model
-over 1 ms                                                2.000-2.667 MHz
-same, F = 16                                 1.4-2.8 MHz 2.013-2.271 / 1.795-1.987 /   model       bench model
-                                                         2.293-2.650 MHz
-model limit cycle against transistors, F = 8 ±10 %       +5.0 / +5.1 / -2.5 %          model       bench model
-same, F = 16                                 ±10 %       -2.5 / -5.1 / +2.7 %          model       bench model
-model 1 ms mean shift at +2 / -2 ns, F = 8   ±6 %        -5.0 / +2.2, +0.1 / +1.2,     model       bench model
-                                                         -0.3 / -0.1 %
-same, F = 16                                 ±3 %        -0.1 / +0.1, -0.1 / +0.1,     model       bench model
-                                                         -0.1 / +0.2 %
-DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.25 / 0.28 / 0.36 mV (worst) extracted   bench dc
-DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.44 / 0.33 / 0.45 mV (worst) extracted   bench dcfs
+model limit cycle, F = 8, 20 µs windows      1.4-2.8 MHz 2.013-2.615 / 1.610-2.000 /   model       bench model
+over 1 ms                                                2.000-2.650 MHz
+same, F = 16                                 1.4-2.8 MHz 2.016-2.267 / 1.792-1.987 /   model       bench model
+                                                         2.300-2.658 MHz
+model limit cycle against transistors, F = 8 ±10 %       -0.3 / -4.2 / -3.1 %          model       bench model
+same, F = 16                                 ±10 %       +4.3 / +5.0 / -4.3 %          model       bench model
+model 1 ms mean shift at +2 / -2 ns, F = 8   ±6 %        -4.9 / +2.3, -0.2 / +1.5,     model       bench model
+                                                         +0.2 / +0.2 %
+same, F = 16                                 ±3 %        -0.1 / +0.3, -0.1 / +0.1,     model       bench model
+                                                         -0.2 / +0.1 %
+DC error at -0.5, 0, +0.5 V, fs = 16 MHz     ±5 mV       0.25 / 0.39 / 0.32 mV (worst) extracted   bench dc
+DC error at ±0.8 V, fs = 32 MHz              ±8 mV       0.44 / 0.51 / 0.38 mV (worst) extracted   bench dcfs
 decisions against the preamp by over 10 mV   0           0 in every loop bench         extracted   lc8 to sine, model
-input offset σ before trim                   ≤ 4 mV      2.34 mV (30 samples, tt)      extracted   bench offset
-mean of the same 30 samples                              0.21 mV                       extracted   bench offset
-phase margin, integ1 / integ2                ≥ 55 °      61.6 / 67.0 ° worst (ff_hot)  extracted   benches loop1, loop2
-op-amp 1 / op-amp 2 DC gain, VCM ± 0.45 V                72.8 / 73.6 dB worst (ff_hot) extracted   integ_ol, integ2_ol
-bias start-up after the supply ramp          ≤ 20 µs     0.30 / 0.51 / 0.10 µs (worst) extracted   bench startup
+input offset σ before trim                   ≤ 4 mV      2.45 mV (30 samples, tt)      extracted   bench offset
+mean of the same 30 samples                              0.25 mV                       extracted   bench offset
+phase margin, integ1 / integ2                ≥ 55 °      61.5 / 71.7 ° worst (ff_hot)  extracted   benches loop1, loop2
+op-amp 1 / op-amp 2 DC gain, VCM ± 0.45 V                72.7 / 71.1 dB worst (ff_hot) extracted   integ_ol, integ2_ol
+bias start-up after the supply ramp          ≤ 20 µs     0.31 / 0.52 / 0.10 µs (worst) extracted   bench startup
 power, 32 MHz, zero input, CIC excluded      ≤ 2 mW      1.51 mW (tt)                  extracted   bench lc16
 bias supply current                                      37.3 / 26.4 / 55.1 µA         extracted   bench bias_op
 ============================================ =========== ============================= =========== ====================
@@ -145,9 +145,9 @@ The noise figure is an estimate from .noise at the operating point. ngspice's de
 transient, so no transistor run contains noise, and the model adds it as a seeded white sequence. The model
 also adds an assumed 10 ps rms clock jitter. The 8192-sample transistor record holds 7 noise bins in the band,
 so its SNDR is a check that the transistors convert, not a measurement of the converter. Over eight noise
-draws the model gives 63.6 to 71.5 dB on the same record and stimulus at tt, and the transistors, with no noise
-or jitter, 73.5 dB (whole runs on bf615e4 and 27477b1). The long model records move by about 1 to 2 dB over four draws
-(69.2 to 70.4 dB at F = 16, tt).
+draws the model gives 66.3 to 72.7 dB on the same record and stimulus at tt, and the transistors, with no noise
+or jitter, 75.5 dB (whole run on 5b4b969). The long model records move by about 1 to 2 dB over four draws
+(68.7 to 70.1 dB at F = 16, tt).
 
 CIC and its flow
 ----------------
@@ -197,27 +197,28 @@ state and integ1's input noise. Its parameters come from bench model at each cor
 Parameter                        tt          ss_cold     ff_hot
 ================================ =========== =========== ===========
 w1, integ1 input / DAC (Mrad/s)  1.963       1.638       2.365
-w2, integ2 (Mrad/s)              3.857       3.214       4.652
+w2, integ2 (Mrad/s)              3.859       3.215       4.653
 op-amp 1 DC gain (dB)            81.8        82.2        76.5
-op-amp 2 DC gain (dB)            83.2        83.7        77.7
-excess lag, integ1 / integ2 (ns) 5.49 / 6.00 6.65 / 7.18 4.69 / 5.19
+op-amp 2 DC gain (dB)            81.8        82.4        75.2
+excess lag, integ1 / integ2 (ns) 5.50 / 5.87 6.65 / 7.04 4.69 / 5.04
 preamp lag (ns)                  2.14        2.80        1.87
 CK to DAC edge, rise / fall (ns) 16.14/16.21 16.39/16.48 16.05/16.09
-reset state v1 / v2 (V)          0.160/0.184 0.430/0.571 0.115/0.128
+reset state v1 / v2 (V)          0.022/0.023 0.047/0.050 0.018/0.019
+input difference in reset (mV)   0.03/0.05   0.03/0.04   0.05/0.10
 integ1 noise (nV/√Hz)            94.2        83.8        111.5
-limit cycle F = 8, trans. (MHz)  2.410       1.600       2.078
-limit cycle F = 8, model (MHz)   2.532       1.682       2.026
-limit cycle F = 16, trans. (MHz) 2.071       1.994       2.572
-limit cycle F = 16, model (MHz)  2.019       1.891       2.641
-limit cycle F = 8, 1 ms (MHz)    2.265       1.791       2.316
-beat period F = 8 (µs)           200         195         330
-limit cycle F = 16, 1 ms (MHz)   2.139       1.886       2.477
-beat period F = 16 (µs)          107         93          159
-loop delay +2/-2 ns, F = 8 (%)   -5.0 / +2.2 +0.1 / +1.2 -0.3 / -0.1
-loop delay +2/-2 ns, F = 16 (%)  -0.1 / +0.1 -0.1 / +0.1 -0.1 / +0.2
+limit cycle F = 8, trans. (MHz)  2.410       1.789       2.532
+limit cycle F = 8, model (MHz)   2.403       1.714       2.454
+limit cycle F = 16, trans. (MHz) 2.071       1.789       2.516
+limit cycle F = 16, model (MHz)  2.161       1.879       2.408
+limit cycle F = 8, 1 ms (MHz)    2.280       1.793       2.315
+beat period F = 8 (µs)           198         198         337
+limit cycle F = 16, 1 ms (MHz)   2.143       1.890       2.467
+beat period F = 16 (µs)          106         93          160
+loop delay +2/-2 ns, F = 8 (%)   -4.9 / +2.3 -0.2 / +1.5 +0.2 / +0.2
+loop delay +2/-2 ns, F = 16 (%)  -0.1 / +0.3 -0.1 / +0.1 -0.2 / +0.1
 ================================ =========== =========== ===========
 
-All from bench model in the whole run on 27477b1, with the hysteresis taps at 17 and 20.5 units. The 20 µs
+All from bench model in the whole run on 5b4b969, with the hysteresis taps at 17 and 20.5 units. The 20 µs
 limit-cycle figures are the window of the transistor loop, 4 to 24 µs, and the model's over the same window
 from the same reset state; the 1 ms figures and the beat are the model's over 4 µs to 1 ms; the delay rows
 are the shift of the 1 ms mean, worst of four start states.
@@ -236,8 +237,9 @@ Every transistor loop bench runs at a largest step of 2 ns with trtol 1 and coun
 latch goes against the preamp by more than 10 mV (0 at every corner, rows against_lc8 to against_model_tt).
 The zero-input limit cycle beats slowly, so a frequency counted over 20 µs reads one phase of it: over one
 beat the transistors' windows span 1.600 to 2.650 MHz at ss_cold and ff_hot (``make beat``). A +-2 ns change
-of loop delay moves the model's 1 ms mean by less than half of one fs/N step at the three corners, but by 3.5
-and 8.5 % at F = 16 at the two crossings (pending lc16_delay_crossings). The input noise of integ1
-is 100.8 nV/√Hz at 100 kHz at ff_hot against the design plan's 100 nV/√Hz (an estimate from .noise). The
+of loop delay moves the model's 1 ms mean by less than half of one fs/N step at the three corners, but by 4.3
+and 8.6 % at F = 16 at the two crossings (pending lc16_delay_crossings). The input noise of integ1
+is 100.5 nV/√Hz at 100 kHz at ff_hot against the design plan's 100 nV/√Hz (an estimate from .noise,
+integ_ol with integ2 as its load). The
 kit's standard cells of the sampler are simulated without junction areas. Magic-extracted copies delay the
 DAC edges by 0.12 to 0.43 ns (`make junctions`, schematic sampler).

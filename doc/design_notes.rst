@@ -652,6 +652,34 @@ Adopted step against the references at the new taps
   setting in the third; the sine record at 3901 s would take about 7000 s, past the 90 minutes that bound the
   whole run, so the adopted setting stays and the miss stands in the pending list (step_reference).
 
+Whole run past 90 minutes
+  The whole ``.ci/run`` on 983519b took 5502 s (91.7 minutes), over the 90 it must never pass: 5 minutes before
+  the sine record started (the tests' 240 s, then the extractions and the three block configurations one
+  after another), the record itself 5060 s with up to ten ngspice runs on eight cores in its first 50
+  minutes (bench model runs two loops a job), and the planted faults 141 s after it. Fix: ``make ci`` starts
+  pwsdm's sign-off first on six jobs and runs the tests and the block configurations beside it; on 5b4b969
+  the record started 28 s in (run time in the README, CPU time).
+
+  Simulator options were tried on a 30 us copy of the sine deck at tt (``ngspice -b`` with ``rusage all``,
+  every copy beside four to nine other runs, bits compared at each sampling edge):
+
+  =========================== ========= =========== ============== ======================================================
+  copy                        time      time points Newton a point bitstream against the adopted deck
+  =========================== ========= =========== ============== ======================================================
+  adopted: KLU, 2 ns, trtol 1 494 s     103721      4.2            22452 points rejected; 67 % of the time in device load
+  bypass=1                    421 s     103726      4.1            parts at the first BS edges after release
+  method=gear                 629 s     143865      3.9            parts 3.3 us in
+  itl4=30                     868 s (a) 103721      4.2            same; the iteration limit is never hit
+  =========================== ========= =========== ============== ======================================================
+
+  (a) beside more runs; iterations and points equal to the adopted deck's. No option both saves time and keeps
+  the decisions, so the deck stays as it is.
+
+  The same copy with the drawn sampler's merged extraction, and with the drawn comparator's too (both as drawn
+  on their working branches, not yet merged), ran side by side
+  with the adopted deck under one load: 879 s and 940 s against 889 s, 6 % more with both. At that rate the
+  record with all five blocks extracted would take about 85 minutes alone.
+
 Logic
 -----
 

@@ -297,7 +297,8 @@ was eased.
        on transistors over one model beat and a window at ff_hot (F = 8 and 16) and ss_cold (F = 8)
        (doc/beat.txt).
      - Rows lc_beat_low to lc16_beat_high at the three corners, met in the whole run on 27477b1 (worst
-       1.610 and 2.667 MHz at F = 8, 1.795 and 2.650 MHz at F = 16); bench model at both crossings in
+       1.610 and 2.667 MHz at F = 8, 1.795 and 2.650 MHz at F = 16) and on 5b4b969 after D28 to D31 (1.610
+       and 2.650 MHz, 1.792 and 2.658 MHz); bench model at both crossings in
        ``make crossings`` (doc/crossings.txt); doc/tapsweep.txt; doc/beat.txt.
    * - D27
      - Change of measure, not a repair: the loop-delay rows lc_delay_p2 to lc16_delay_m2 compared first
@@ -307,7 +308,8 @@ was eased.
        (6 % at F = 8, 3 % at F = 16); bench model prints the first window's shift beside each
        (lc_delay_p2_first_pct to lc16_delay_m2_first_pct).
      - Rows lc_delay_p2 to lc16_delay_m2 at the three corners, met in the whole run on 27477b1 (worst
-       -5.04 % at F = 8, +0.16 % at F = 16); tests/test_model.py, delay shifts on a known stand-in.
+       -5.04 % at F = 8, +0.16 % at F = 16) and on 5b4b969 (-4.89 % and +0.28 %); tests/test_model.py, delay
+       shifts on a known stand-in.
    * - D28
      - In reset at ss_cold the standard-Vt reset switches (W 0.5 / 1) sat near threshold, about 40 k to
        megohms, and the DAC current through them drove both op-amps out of regulation: 11.0 / 32.0 mV at
@@ -317,7 +319,8 @@ was eased.
      - Low-Vt switches W 2 / 4, L 0.5: 4.6 k at ss_cold and cold_rclow, 35 pA off at 125 C. Bench model
        prints the op-amp input difference 10 ns before the release (vg1_reset_mv, vg2_reset_mv) beside the
        reset state (design notes, reset switches at ss_cold).
-     - vg1_reset_mv, vg2_reset_mv at the three corners (whole run, README) and both crossings
+     - vg1_reset_mv, vg2_reset_mv at the three corners (whole run on 5b4b969: 0.03 / 0.05, 0.03 / 0.04 and
+       0.05 / 0.10 mV at tt, ss_cold and ff_hot; reset state 0.047 / 0.050 V at ss_cold) and both crossings
        (doc/crossings.txt); tests/test_model_params.py.
    * - D29
      - slew1 and slew2 at ss_cold reached their operating points only by ngspice's transient fallback.
@@ -325,7 +328,8 @@ was eased.
      - Cause: the near-open reset switches of D28 join two op-amps in reset with no Newton path; no bench
        option or nodeset helped. With D28's switches every tran converges by dynamic gmin stepping (design
        notes, operating point of slew1 and slew2).
-     - slew1 and slew2 run logs at the three corners (``signoff sim`` on c38d268) and both crossings.
+     - slew1 and slew2 run logs at the three corners (``signoff sim`` on c38d268) and both crossings; no
+       bench log of the whole run on 5b4b969 holds a transient fallback, dcfs at ss_cold included.
    * - D30
      - With 20 of each 30 uA half-tail bled (73 to 81 % in fact), op-amp 2's cascode turned off for 45 to
        160 ns on DAC steps in casc_dcfs at every corner and its source rose to 1.5 V, a large-signal lag the
@@ -336,13 +340,14 @@ was eased.
        the 70 dB gain row at hot_rchigh (69.86 dB), and longer loads were not drawn (design notes, cascode
        cut-off on a DAC step).
      - casc_lc8, casc_dcfs (``signoff sim`` of blocks/blocks.toml, tests/test_casc.py); rows opamp2_gain,
-       pm_integ2, pm_cm_integ2 and slew_integ2 in the whole run; doc/crossings.txt.
+       pm_integ2, pm_cm_integ2 and slew_integ2 in the whole run on 5b4b969 (worst 71.1 dB, 71.7 and 50.3 deg,
+       21.4 V/us); doc/crossings.txt.
    * - D31
      - Bench integ_ol loaded op-amp 1 with two ideal 100 k resistors for integ2.
      - low
      - integ2 itself is the load, with its DAC resistors on its own outputs so that its virtual grounds hold
        at 1 Hz (design notes, load of bench integ_ol).
-     - Row opamp1_gain in the whole run.
+     - Row opamp1_gain in the whole run on 5b4b969 (72.7 dB at ff_hot).
    * - D32
      - Pending integ1_noise blamed the input and DAC resistors without the op-amp's own share.
      - low

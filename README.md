@@ -5,8 +5,8 @@ converter of an industrial sensor-interface chip. Two active-RC integrators (w1 
 a clocked comparator with a resistor-ratio hysteresis and a single-bit NRZ resistor DAC close a limit cycle
 near 2 MHz whose duty cycle carries the input. The comparator is sampled at 16 MHz (RANGE = 0, F = 8) or
 32 MHz (RANGE = 1, F = 16); F names the ratio at the nominal 2 MHz. At zero input the model's limit cycle
-averages 2.265 MHz at F = 8 (fs / f = 7.06, 20 us windows 2.000 to 2.532 MHz) and 2.139 MHz at F = 16
-(14.96, 2.013 to 2.271 MHz) over 1 ms at tt (bench model, whole run on 27477b1). The CIC decimates by 32 or 64 to 20-bit words at 500 kS/s. The datasheet is
+averages 2.280 MHz at F = 8 (fs / f = 7.02, 20 us windows 2.013 to 2.615 MHz) and 2.143 MHz at F = 16
+(14.93, 2.016 to 2.267 MHz) over 1 ms at tt (bench model, whole run on 5b4b969). The CIC decimates by 32 or 64 to 20-bit words at 500 kS/s. The datasheet is
 doc/datasheet.rst.
 
     INP/INN -> integ1 -> integ2 -> comp (hysteresis taps by RANGE) -> sampler -> BS, STB -> CIC -> DOUT, DVALID
@@ -16,47 +16,48 @@ doc/datasheet.rst.
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of 27477b1 (2026-12-24, 92 minutes on 8 cores, with three
-design runs beside it at nice 19), corners tt, ss_cold and ff_hot, every loop deck at a 2 ns largest step and
-trtol 1, the hysteresis taps at 17 and 20.5 units. integ1, integ2 and the bias are simulated from their
-extracted layouts (the merged netlists of `make extracted`) wherever a bench holds them; the comparator and
-the sampler are schematics, and the wire loads between blocks are estimates. The run ended SIGNOFF PASS on
-integ1, integ2, bias and pwsdm: 50 of 50 rows met and 3 of 3 faults caught. Every figure of the rows it shares
-with the whole run on bf615e4 is equal; the loop-delay rows are now taken on the model's 1 ms mean, and the
-four lc_beat rows are new. signoff labels every row "schematic", also where blocks ran extracted
-(row_labels, a tool item in signoff/pending), so the source column says which ran extracted. Model rows come
-from the real-number model with parameters from block runs at the same corner. "Before" is the whole run on
-4c728fc and 9eafd01 (taps at 20 and 24 units, trtol 7). lc_f8 and lc_f16 count the transistor loop from 4 to
-24 us, one phase of the limit cycle's slow beat (Limit cycle over its slow beat, below).
+From the whole `.ci/run` on a clean clone of 5b4b969 (2026-12-25, 81 minutes on 8 cores, with a short
+comparator run at nice 19 beside it in its first minutes), corners tt, ss_cold and ff_hot, every loop deck at
+a 2 ns largest step and trtol 1, the hysteresis taps at 17 and 20.5 units. integ1, integ2 and the bias are
+simulated from their extracted layouts (the merged netlists of `make extracted`) wherever a bench holds them;
+the comparator and the sampler are schematics, and the wire loads between blocks are estimates. The run ended
+SIGNOFF PASS on integ1, integ2, bias and pwsdm: 50 of 50 rows met and 3 of 3 faults caught. Every figure
+equals that of the whole run on 983519b, the same circuits and benches with the jobs in another order (92
+minutes). signoff labels every row "schematic", also where blocks ran extracted (row_labels, a tool item in
+signoff/pending), so the source column says which ran extracted. Model rows come from the real-number model
+with parameters from block runs at the same corner. "Before" is the whole run on 27477b1, with the reset
+switches of standard Vt and op-amp 2 bled at 20 uA (design review D28 to D31). lc_f8 and lc_f16 count the
+transistor loop from 4 to 24 us, one phase of the limit cycle's slow beat (Limit cycle over its slow beat,
+below).
 
 | Row | Limit | Worst | tt / ss_cold / ff_hot | Before, worst | Source |
 |---|---|---|---|---|---|
-| sndr_f16_tt, sndr_f16 | >= 60 dB tt, >= 57 dB | 68.2 dB | 69.5 / 68.2 / 71.6 dB | 67.2 dB | model, 131072 samples |
-| sndr_f8_tt, sndr_f8 | >= 54 dB tt, >= 51 dB | 63.2 dB | 65.1 / 63.2 / 65.1 dB | 63.6 dB | model, 65536 samples |
-| sndr_f16_stretch | 66 dB tt, printed | 69.5 dB | tt only | 68.4 dB | model |
-| model_lc | +-10 % | +5.1 % | +5.0 / +5.1 / -2.5 % | +3.9 % | model against transistors, F = 8 |
-| model_lc16 (the project's) | +-10 % | -5.1 % | -2.5 / -5.1 / +2.7 % | -5.0 % | model against transistors, F = 16 |
-| lc_delay_p2, lc_delay_m2 (the project's) | +-6 % | -5.04 % | -5.04 / +0.06 / -0.26 and +2.20 / +1.17 / -0.08 % | -7.87 % (first window, tt) | model, loop delay +2 and -2 ns, 1 ms mean, worst of 4 start states |
-| lc16_delay_p2, lc16_delay_m2 (the project's) | +-3 % | +0.16 % | -0.07 / -0.13 / -0.15 and +0.14 / +0.09 / +0.16 % | +2.08 % (first window) | as above, F = 16 |
-| lc_beat_low, lc_beat_high (the project's) | >= 1.4, <= 2.8 MHz | 1.610 / 2.667 MHz | 2.000-2.532 / 1.610-1.987 / 2.000-2.667 MHz | new | model, 20 us windows over 4 us to 1 ms, 4 start states, F = 8 |
-| lc16_beat_low, lc16_beat_high (the project's) | >= 1.4, <= 2.8 MHz | 1.795 / 2.650 MHz | 2.013-2.271 / 1.795-1.987 / 2.293-2.650 MHz | new | as above, F = 16 |
-| sndr_f16_short (the project's) | >= 60 dB tt | 69.6 dB | tt only | 69.3 dB | model, 6 us loop |
-| sndr_transistor | >= 57 dB | 73.5 dB | tt only, 8192 samples | 72.2 dB | three blocks extracted |
-| lc_f8 | 1.4 to 2.8 MHz | 1.60 MHz | 2.41 / 1.60 / 2.08 MHz | 1.60 MHz | three blocks extracted, 4 to 24 us |
-| lc_f16 | 1.4 to 2.8 MHz | 2.57 MHz | 2.07 / 1.99 / 2.57 MHz | 1.61 MHz | three blocks extracted, 4 to 24 us |
-| dc_error | +-5 mV | 0.36 mV | 0.25 / 0.28 / 0.36 mV worst of -0.5, 0, 0.5 V | 0.33 mV | three blocks extracted |
-| dc_large | +-8 mV | 0.45 mV | 0.44 / 0.33 / 0.45 mV worst of +-0.8 V | 0.48 mV | three blocks extracted |
-| against_lc8 to against_model_tt (the project's) | 0 | 0 | 0 in every loop bench at every corner | new | three blocks extracted; model's loops |
-| offset_sigma | <= 4 mV | 2.34 mV | 30 samples at tt | 2.34 mV | three blocks extracted (see below) |
-| offset_mean (the project's, printed) | +-1 mV | 0.21 mV | 30 samples at tt | 0.21 mV | three blocks extracted |
-| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 61.6 / 52.3 deg | 70.2 / 78.4 / 61.6 and 62.2 / 68.7 / 52.3 deg | 61.6 / 52.3 deg | integ1, bias extracted |
-| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 67.0 / 51.2 deg | 74.4 / 81.7 / 67.0 and 61.6 / 68.3 / 51.2 deg | 67.0 / 51.2 deg | integ2, bias extracted |
-| startup | <= 20 us | 0.51 us | 0.30 / 0.51 / 0.10 us (1 us ramp), 0 at 100 us | 0.51 us | three blocks extracted |
+| sndr_f16_tt, sndr_f16 | >= 60 dB tt, >= 57 dB | 68.5 dB | 69.5 / 68.5 / 71.1 dB | 68.2 dB | model, 131072 samples |
+| sndr_f8_tt, sndr_f8 | >= 54 dB tt, >= 51 dB | 63.6 dB | 64.9 / 63.6 / 65.0 dB | 63.2 dB | model, 65536 samples |
+| sndr_f16_stretch | 66 dB tt, printed | 69.5 dB | tt only | 69.5 dB | model |
+| model_lc | +-10 % | -4.2 % | -0.3 / -4.2 / -3.1 % | +5.1 % | model against transistors, F = 8 |
+| model_lc16 (the project's) | +-10 % | +5.0 % | +4.3 / +5.0 / -4.3 % | -5.1 % | model against transistors, F = 16 |
+| lc_delay_p2, lc_delay_m2 (the project's) | +-6 % | -4.89 % | -4.89 / -0.19 / +0.17 and +2.30 / +1.48 / +0.23 % | -5.04 % | model, loop delay +2 and -2 ns, 1 ms mean, worst of 4 start states |
+| lc16_delay_p2, lc16_delay_m2 (the project's) | +-3 % | +0.28 % | -0.12 / -0.12 / -0.20 and +0.28 / +0.07 / +0.12 % | +0.16 % | as above, F = 16 |
+| lc_beat_low, lc_beat_high (the project's) | >= 1.4, <= 2.8 MHz | 1.610 / 2.650 MHz | 2.013-2.615 / 1.610-2.000 / 2.000-2.650 MHz | 1.610 / 2.667 MHz | model, 20 us windows over 4 us to 1 ms, 4 start states, F = 8 |
+| lc16_beat_low, lc16_beat_high (the project's) | >= 1.4, <= 2.8 MHz | 1.792 / 2.658 MHz | 2.016-2.267 / 1.792-1.987 / 2.300-2.658 MHz | 1.795 / 2.650 MHz | as above, F = 16 |
+| sndr_f16_short (the project's) | >= 60 dB tt | 70.3 dB | tt only | 69.6 dB | model, 6 us loop |
+| sndr_transistor | >= 57 dB | 75.5 dB | tt only, 8192 samples | 73.5 dB | three blocks extracted |
+| lc_f8 | 1.4 to 2.8 MHz | 2.53 MHz | 2.41 / 1.79 / 2.53 MHz | 1.60 MHz | three blocks extracted, 4 to 24 us |
+| lc_f16 | 1.4 to 2.8 MHz | 2.52 MHz | 2.07 / 1.79 / 2.52 MHz | 2.57 MHz | three blocks extracted, 4 to 24 us |
+| dc_error | +-5 mV | 0.39 mV | 0.25 / 0.39 / 0.32 mV worst of -0.5, 0, 0.5 V | 0.36 mV | three blocks extracted |
+| dc_large | +-8 mV | 0.51 mV | 0.44 / 0.51 / 0.38 mV worst of +-0.8 V | 0.45 mV | three blocks extracted |
+| against_lc8 to against_model_tt (the project's) | 0 | 0 | 0 in every loop bench at every corner | 0 | three blocks extracted; model's loops |
+| offset_sigma | <= 4 mV | 2.45 mV | 30 samples at tt | 2.34 mV | three blocks extracted (see below) |
+| offset_mean (the project's, printed) | +-1 mV | 0.25 mV | 30 samples at tt | 0.21 mV | three blocks extracted |
+| pm_integ1 / pm_cm_integ1 | >= 55 / 45 deg | 61.5 / 52.3 deg | 70.1 / 78.4 / 61.5 and 62.2 / 68.7 / 52.3 deg | 61.6 / 52.3 deg | integ1, bias extracted |
+| pm_integ2 / pm_cm_integ2 | >= 55 / 45 deg | 71.7 / 50.3 deg | 78.0 / 84.9 / 71.7 and 61.3 / 68.1 / 50.3 deg | 67.0 / 51.2 deg | integ2, bias extracted |
+| startup | <= 20 us | 0.52 us | 0.31 / 0.52 / 0.10 us (1 us ramp), 0 at 100 us | 0.51 us | three blocks extracted |
 | power | <= 2 mW | 1.51 mW | tt only | 1.51 mW | three blocks extracted |
-| opamp1_gain (the plan's) | >= 70 dB | 72.8 dB | 80.5 / 80.9 / 72.8 dB | 72.8 dB | integ1, integ2 extracted |
-| opamp2_gain (the plan's) | >= 50 dB | 73.6 dB | 81.7 / 82.2 / 73.6 dB | 73.6 dB | integ2 extracted |
-| slew_integ1 (the plan's) | >= 6 V/us | 17.4 V/us | 22.5 / 17.4 / 32.8 V/us | 17.4 V/us | integ1, integ2 extracted |
-| slew_integ2 (the plan's) | >= 13 V/us | 20.0 V/us | 23.9 / 20.0 / 38.8 V/us | 20.0 V/us | integ2 extracted |
+| opamp1_gain (the plan's) | >= 70 dB | 72.7 dB | 80.6 / 81.1 / 72.7 dB | 72.8 dB | integ1, integ2 extracted |
+| opamp2_gain (the plan's) | >= 50 dB | 71.1 dB | 80.4 / 81.0 / 71.1 dB | 73.6 dB | integ2 extracted |
+| slew_integ1 (the plan's) | >= 6 V/us | 17.2 V/us | 22.5 / 17.2 / 32.8 V/us | 17.4 V/us | integ1, integ2 extracted |
+| slew_integ2 (the plan's) | >= 13 V/us | 21.4 V/us | 26.8 / 21.4 / 41.9 V/us | 20.0 V/us | integ2 extracted |
 | start_lc8, start_lc16, start_dc, start_dcfs, start_sine (the project's) | 0 | 0 | every run of each bench | 0 | three blocks extracted |
 | cic_failures / cic_checked | 0 / >= 100 | 0 / 1088 | no corner | 0 / 1088 | Icarus, model bitstream |
 | cic_reset | 0 | 0 | no corner | 0 | Icarus |
@@ -71,8 +72,9 @@ is bench lc8 at tt on 2f6e81c with the new measure. The op-amp gains are the wor
 +- 0.45 V a side. The extracted integ1 carries device mismatch and wiring capacitance. It has no
 length-of-diffusion stress or gradient, which the extraction does not carry, and no wire resistance, because
 the project keeps signoff's default capacitance-only extraction; the offset figures hold no more than that.
-Benches dcfs (-0.8 V), slew1 and slew2 reach their operating points at ss_cold only by ngspice's transient
-fallback (notes of the run on bf615e4): the integrators' reset state at ss_cold, which the next repairs take up.
+Every bench now reaches its operating point by ngspice's gmin stepping at every corner: with the low-Vt reset
+switches the run's logs hold no transient fallback, which dcfs (-0.8 V), slew1 and slew2 took at ss_cold on
+bf615e4 and 27477b1.
 
 Three planted faults stand in signoff/pwsdm.toml: bias_startup_off (the start-up injector's gate on VSS, in
 the schematic and the drawing, fails startup with 40 us), fault_circuit_model (both integrating capacitors of
@@ -215,11 +217,11 @@ of the 1 ms mean (design review D26 and D27).
 
 | Set | F = 8: mean, windows, beat | F = 16: mean, windows, beat | Run |
 |---|---|---|---|
-| tt | 2.265 MHz, 2.000 to 2.532, 200 us | 2.139 MHz, 2.013 to 2.271, 107 us | whole run on 27477b1 |
-| ss_cold | 1.791 MHz, 1.610 to 1.987, 195 us | 1.886 MHz, 1.795 to 1.987, 93 us | whole run on 27477b1 |
-| ff_hot | 2.316 MHz, 2.000 to 2.667, 330 us | 2.477 MHz, 2.293 to 2.650, 159 us | whole run on 27477b1 |
-| hot_rchigh | 1.781 MHz, 1.600 to 2.000, 285 us | 1.692 MHz, 1.610 to 1.772, 151 us | `make crossings` on ae2b028 |
-| cold_rclow | 2.308 MHz, 2.026 to 2.633, 153 us | 2.563 MHz, 2.446 to 2.675, 69 us | `make crossings` on ae2b028 |
+| tt | 2.280 MHz, 2.013 to 2.615, 198 us | 2.143 MHz, 2.016 to 2.267, 106 us | whole run on 5b4b969 |
+| ss_cold | 1.793 MHz, 1.610 to 2.000, 198 us | 1.890 MHz, 1.792 to 1.987, 93 us | whole run on 5b4b969 |
+| ff_hot | 2.315 MHz, 2.000 to 2.650, 337 us | 2.467 MHz, 2.300 to 2.658, 160 us | whole run on 5b4b969 |
+| hot_rchigh | 1.796 MHz, 1.600 to 1.987, 276 us | 1.691 MHz, 1.605 to 1.778, 147 us | `make crossings` on e06c6c9 |
+| cold_rclow | 2.319 MHz, 2.032 to 2.641, 151 us | 2.572 MHz, 2.442 to 2.679, 69 us | `make crossings` on e06c6c9 |
 
 The mean and the beat are those of the measured reset state, the windows the lowest and highest over the four
 start states. The taps were swept again on these windows, within three units of each (doc/tapsweep.txt), and
@@ -389,31 +391,32 @@ decks with a 6 us loop and the model at F = 16 alone, at tt, and carries the cir
 
 | Figure (bench model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| w1 / w2 | 1.963 / 3.857 Mrad/s | 1.638 / 3.214 Mrad/s | 2.365 / 4.652 Mrad/s |
-| op-amp 1 / 2 DC gain | 81.8 / 83.2 dB | 82.2 / 83.7 dB | 76.5 / 77.7 dB |
-| excess lag integ1 / integ2 / preamp | 5.49 / 6.00 / 2.14 ns | 6.65 / 7.18 / 2.80 ns | 4.69 / 5.19 / 1.87 ns |
+| w1 / w2 | 1.963 / 3.859 Mrad/s | 1.638 / 3.215 Mrad/s | 2.365 / 4.653 Mrad/s |
+| op-amp 1 / 2 DC gain | 81.8 / 81.8 dB | 82.2 / 82.4 dB | 76.5 / 75.2 dB |
+| excess lag integ1 / integ2 / preamp | 5.50 / 5.87 / 2.14 ns | 6.65 / 7.04 / 2.80 ns | 4.69 / 5.04 / 1.87 ns |
 | CK to DAC edge, rise / fall | 16.14 / 16.21 ns | 16.39 / 16.48 ns | 16.05 / 16.09 ns |
-| reset state v1 / v2 (capacitor voltages) | 0.160 / 0.184 V | 0.430 / 0.571 V | 0.115 / 0.128 V |
+| reset state v1 / v2 (capacitor voltages) | 0.022 / 0.023 V | 0.047 / 0.050 V | 0.018 / 0.019 V |
+| op-amp 1 / 2 input difference in reset | 0.03 / 0.05 mV | 0.03 / 0.04 mV | 0.05 / 0.10 mV |
 | integ1 input noise (.noise, estimate) | 94.2 nV/rtHz | 83.8 nV/rtHz | 111.5 nV/rtHz |
-| limit cycle at 16 MHz, transistors / model | 2.410 / 2.532 MHz | 1.600 / 1.682 MHz | 2.078 / 2.026 MHz |
-| limit cycle at 32 MHz, transistors / model | 2.071 / 2.019 MHz | 1.994 / 1.891 MHz | 2.572 / 2.641 MHz |
-| model over 1 ms, F = 8: mean, windows, beat | 2.265, 2.000 to 2.532 MHz, 200 us | 1.791, 1.610 to 1.987 MHz, 195 us | 2.316, 2.000 to 2.667 MHz, 330 us |
-| model over 1 ms, F = 16: mean, windows, beat | 2.139, 2.013 to 2.271 MHz, 107 us | 1.886, 1.795 to 1.987 MHz, 93 us | 2.477, 2.293 to 2.650 MHz, 159 us |
-| loop delay +2 / -2 ns, F = 8: 1 ms mean (first window) | -5.04 / +2.20 % (-7.87 / +3.09) | +0.06 / +1.17 % (+1.61 / +5.72) | -0.26 / -0.08 % (-1.90 / +2.33) |
-| loop delay +2 / -2 ns, F = 16: 1 ms mean (first window) | -0.07 / +0.14 % (+2.08 / -1.83) | -0.13 / +0.09 % (-1.61 / +1.63) | -0.15 / +0.16 % (+1.97 / -1.93) |
-| SNDR F = 8, 4 draws | 63.8 to 65.1 dB | 63.0 to 63.3 dB | 64.0 to 65.1 dB |
-| SNDR F = 16, 4 draws | 69.2 to 70.4 dB | 67.6 to 69.2 dB | 70.4 to 71.8 dB |
-| SNDR on the sine bench's record, 8 draws | 63.6 to 71.5 dB | 64.7 to 73.1 dB | 71.2 to 73.4 dB |
+| limit cycle at 16 MHz, transistors / model | 2.410 / 2.403 MHz | 1.789 / 1.714 MHz | 2.532 / 2.454 MHz |
+| limit cycle at 32 MHz, transistors / model | 2.071 / 2.161 MHz | 1.789 / 1.879 MHz | 2.516 / 2.408 MHz |
+| model over 1 ms, F = 8: mean, windows, beat | 2.280, 2.013 to 2.615 MHz, 198 us | 1.793, 1.610 to 2.000 MHz, 198 us | 2.315, 2.000 to 2.650 MHz, 337 us |
+| model over 1 ms, F = 16: mean, windows, beat | 2.143, 2.016 to 2.267 MHz, 106 us | 1.890, 1.792 to 1.987 MHz, 93 us | 2.467, 2.300 to 2.658 MHz, 160 us |
+| loop delay +2 / -2 ns, F = 8: 1 ms mean (first window) | -4.89 / +2.30 % (-7.93 / +3.93) | -0.19 / +1.48 % (+1.40 / +7.90) | +0.17 / +0.23 % (+2.27 / -2.08) |
+| loop delay +2 / -2 ns, F = 16: 1 ms mean (first window) | -0.12 / +0.28 % (-1.98 / +1.93) | -0.12 / +0.07 % (-1.61 / -1.60) | -0.20 / +0.12 % (-2.13 / +2.70) |
+| SNDR F = 8, 4 draws | 63.6 to 64.9 dB | 62.9 to 63.6 dB | 64.8 to 65.1 dB |
+| SNDR F = 16, 4 draws | 68.7 to 70.1 dB | 67.3 to 68.5 dB | 71.1 to 72.1 dB |
+| SNDR on the sine bench's record, 8 draws | 66.3 to 72.7 dB | 67.1 to 73.0 dB | 68.5 to 76.2 dB |
 
-All from the whole run on 27477b1 (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
+All from the whole run on 5b4b969 (taps at 17 and 20.5 units, loops at 2 ns and trtol 1), and the first draw
 of each SNDR is the row figure. The loop-delay rows are the worst of four start states on the 1 ms mean, with
 the first window's shift beside them; the beat windows are the lowest and highest over the four start states.
 The taps were placed by the model's delay sweep over 16 start states (design notes, taps off a frequency
 step) and kept by a sweep on the beat's windows (doc/tapsweep.txt). On the 1 ms mean, +-2 ns of delay stays
 within half of one fs/N step at every corner, as the plan aimed; on the first window alone it did not at tt
-(F = 8, -7.87 %), because the delay moves the beat's phase. At the crossings the F = 16 shift reaches 3.5 and
-8.5 % (pending lc16_delay_crossings). The model follows the transistor bits for 3 us or more after release at
-five of the six corner and range pairs, and then parts from them in the phase of the beat, so model_lc and
+(F = 8, -7.93 %), because the delay moves the beat's phase. At the crossings the F = 16 shift reaches 4.3 and
+8.6 % (pending lc16_delay_crossings). In the run on 27477b1 the model followed the transistor bits for 3 us
+or more after release at five of the six corner and range pairs (not counted again since), and then parted from them in the phase of the beat, so model_lc and
 model_lc16 compare two phases of it over most of their window.
 
 The model's SNDR moves with the noise and jitter draw and with the sixth digit of a parameter, because the
@@ -468,8 +471,10 @@ Verilog (12 or 13), and bench flow needs Yosys, OpenROAD and the OpenROAD flow s
     make ci
 
 `make sim` runs one bench at one corner (BENCH=lc8 and CORNER=tt unless given). `make ci` is the test
-command, which CI runs: the unit tests of the measurements, the GDS of integ1, integ2 and the bias and their merged extractions, then
-`signoff run` on every configuration in signoff/ (pwsdm, integ1, integ2 and bias). Each target installs the
+command, which CI runs: the GDS of integ1, integ2 and the bias and their merged extractions, then `signoff
+run` on every configuration in signoff/, pwsdm first on six jobs (SIGNOFF_JOBS) with integ1, integ2 and bias
+after one another on one job beside it, and the unit tests of the measurements beside both; the
+configurations' reports are printed when all have ended. Each target installs the
 pinned Python packages that it needs (numpy 2.4.6, and pytest 9.2.0 for the tests) and Icarus where it is
 missing. `make block BENCH=integ_ol
 CORNER=ff_hot` runs one of the block benches (blocks/blocks.toml). Outside CI, `make crossings`, `make
@@ -482,36 +487,40 @@ matplotlib 3.11.2; the committed plots come from the run on 3c0b67f above.
 
 ## CPU time
 
-One thread a run, from the whole run on 27477b1 on 8 cores, which starts the jobs in the order of the rows
-(the sine record first), with three design runs beside it at nice 19 (up to five ngspice runs). Wall time a
-run, from the run folder's files. integ1, integ2 and the bias run as their merged extractions.
+One thread a run, from the whole run on 5b4b969 on 8 cores. `make ci` starts pwsdm's sign-off first on six
+jobs, which run in the order of the rows (the sine record first, 28 s into the run), with the tests and the
+block configurations beside it; bench model runs two loops a job, so up to nine ngspice runs shared the
+cores while it ran. Wall time a run, from the run folder's files. integ1, integ2 and the bias run as their
+merged extractions.
 
 | Bench | Runs | Simulated | Maximum step | Time a run |
 |---|---|---|---|---|
-| sine | 1 | 263 us | 2 ns, trtol 1 | 5131 s (4489 s on bf615e4, 3901 s on 230d40f) |
-| dc | 9 | 46 us | 2 ns, trtol 1 | 659 to 745 s |
-| dcfs | 6 | 46 us | 2 ns, trtol 1 | 770 to 797 s, 1399 s at ff_hot and +0.8 V |
-| lc8 | 3 | 24 us | 2 ns, trtol 1 | 734 to 781 s |
-| lc16 | 3 | 24 us | 2 ns, trtol 1 | 591 to 699 s |
+| sine | 1 | 263 us | 2 ns, trtol 1 | 4697 s (5064 s on 983519b, 5131 s on 27477b1) |
+| dc | 9 | 46 us | 2 ns, trtol 1 | 624 to 829 s |
+| dcfs | 6 | 46 us | 2 ns, trtol 1 | 662 to 708 s |
+| lc8 | 3 | 24 us | 2 ns, trtol 1 | 382 to 454 s |
+| lc16 | 3 | 24 us | 2 ns, trtol 1 | 410 to 438 s |
 | offset | 30 | operating point | | under 2 s |
-| loop1, loop2, integ_ol, integ2_ol | 3 each | op and ac | | 2 to 12 s |
-| startup | 6 | 41 to 140 us | | 7 to 10 s |
-| model | 3 | 4 block decks, two 24 us loops at once, model records (1 ms beat runs too) | 2 ns, trtol 1 (loops) | 1549 to 1568 s |
-| model_tt | 1 | 4 block decks, 6 us loop, one model record | 2 ns (loop) | 123 s |
-| cic, cicreset | 1 each | Icarus | | 12 s, 1 s |
-| flow | 1 | OpenROAD, two corners timed | | 314 s |
-| slew1 | 3 | 4 us | 0.05 ns | 100 to 113 s |
-| slew2 | 3 | 4 us | 0.05 ns | 89 to 96 s |
+| loop1, loop2, integ_ol, integ2_ol | 3 each | op and ac | | 3 to 6 s |
+| startup | 6 | 41 to 140 us | | 6 to 8 s |
+| model | 3 | 4 block decks, two 24 us loops at once, model records (1 ms beat runs too) | 2 ns, trtol 1 (loops) | 985 to 1027 s |
+| model_tt | 1 | 4 block decks, 6 us loop, one model record | 2 ns (loop) | 137 s |
+| cic, cicreset | 1 each | Icarus | | 8 s, under 1 s |
+| flow | 1 | OpenROAD, two corners timed | | 229 s |
+| slew1 | 3 | 4 us | 0.05 ns | 69 to 87 s |
+| slew2 | 3 | 4 us | 0.05 ns | 75 to 88 s |
 
-The sine record bounds the run: its 5131 s are most of the 92 minutes, the other benches ended 56 minutes in,
-and the three planted faults then take 142 s. The whole `.ci/run` took 92 minutes on 27477b1 with three
-design runs beside it at nice 19, over the 90 that it must never pass; 80 on bf615e4 with reference runs
-beside it at nice 17, 70 on 230d40f and 68 on e1d46ed; all against the 30 that CI aims at (ci_time in
-signoff/pending). The sine record alone took 3901 s with little beside it, so the run's time rests on what
-else the machine runs. Before the loop step moved to trtol 1, it took 38 minutes on 3c0b67f with the sine
-record at 1 ns and trtol 7.
+The sine record bounds the run: it started 28 s in and took 4697 s, the other benches ended 59 minutes in,
+and the three planted faults then took 147 s, 81 minutes in all, against the 30 that CI aims at (ci_time in
+signoff/pending) and the 90 it must never pass. The same tree with the tests, the extractions and the block
+configurations first and pwsdm on eight jobs took 92 minutes on 983519b: the record started 5 minutes in and
+shared the cores with up to ten runs (design notes, whole run past 90 minutes). Earlier: 92 minutes on
+27477b1 with three design runs beside it at nice 19, 80 on bf615e4, 70 on 230d40f, and 38 on 3c0b67f before
+the loop step moved to trtol 1. No simulator option tried saves time and keeps the decisions; with the
+comparator and the sampler extracted too, a copy of the record ran 6 % slower.
 
 The merged extraction took about a fifth off each loop run: lc8 at tt ran 134 s merged
 against 168 s on Magic's netlist and 123 s on the schematic, side by side. Time points and Newton iterations
-(4.5 a point) are the same on all three netlists, so they come from the loop itself, and no remedy for the
-iterations was tried. All loop runs use KLU.
+(4.5 a point) are the same on all three netlists, so they come from the loop itself; bypass, gear and a
+higher iteration limit were tried on the sine deck and none was kept (design notes, whole run past 90
+minutes). All loop runs use KLU.
