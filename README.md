@@ -208,7 +208,7 @@ to 427 ps and adds 3.1 to 3.4 uA (doc/kit_junctions.txt, schematic sampler).
 
 At zero input the limit cycle is no fixed orbit. Each half-period is a whole number of sampling periods (3, 4
 and 5 at tt, F = 8), and their mix moves slowly, so the frequency counted over 20 us swings over a beat of
-70 to 330 us, with no noise, no jitter and ideal op-amp gain. lc_f8 and lc_f16 count one window, 4 to 24 us
+70 to 340 us (model, whole run on 5b4b969 and `make crossings` on e06c6c9), with no noise, no jitter and ideal op-amp gain. lc_f8 and lc_f16 count one window, 4 to 24 us
 of bench time, which is one phase of that beat. Bench model runs the model 1 ms from 4 us (50 windows of
 20 us) from four start states and prints for each range the 1 ms mean, the lowest and highest window and the
 beat period (meas/beat.py: the first autocorrelation peak of 20 us windows slid by 1 us). Rows lc_beat_low to
@@ -301,7 +301,7 @@ Both clear the 57 dB limit by over 12 dB.
 Bench sine records 8192 samples of BS at 32 MHz with a -10 dBFS tone in bin 5. The 62.5 kHz band holds
 16 bins. The Blackman-Harris window gives 4 to DC and 9 to the tone, so the in-band noise rests on 7 bins, and
 the figure moves by about 3 dB with the tone's phase. It shows that the transistors convert, and the model will
-carry the SNDR. The whole run's record, on the extracted integ1, reads 70.4 dB. Runs of the schematic at tt with the tone's phase moved (`signoff sim` on copies of the deck,
+carry the SNDR. The record of the whole run on 5b4b969 (integ1, integ2 and the bias extracted) reads 75.5 dB. Runs of the schematic at tt with the tone's phase moved (`signoff sim` on copies of the deck,
 step and phase changed, fixed measure):
 
 | Phase | 1 ns: SNDR | 1 ns: v1 / v2 peak | 2 ns: SNDR | 2 ns: v1 / v2 peak |
